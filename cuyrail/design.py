@@ -1,0 +1,92 @@
+"""Design files"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class PassArray:
+    length: float
+    finger: float
+    mpa_width: float
+    unit_width: float
+    units: int
+    fingers_per_row: int
+
+    @property
+    def mpa_fingers(self) -> int:
+        return _fingers(self.mpa_width, self.finger, "mpa_width_um")
+
+    @property
+    def unit_fingers(self) -> int:
+        return _fingers(self.unit_width, self.finger, "unit_width_um")
+
+    @property
+    def mpa_rows(self) -> list[int]:
+        """Fingers in each row of MPA, full rows first."""
+        full, rest = divmod(self.mpa_fingers, self.fingers_per_row)
+        return [self.fingers_per_row] * full + ([rest] if rest else [])
+
+    @property
+    def units_per_row(self) -> int:
+        return math.ceil(self.units / 2)
+
+
+def _fingers(width: float, finger: float, key: str) -> int:
+    count = width / finger
+    if count < 1 or abs(count - round(count)) > 1e-6:
+        raise DesignError(f"{key} = {width} is not a whole number of {finger} um fingers")
+    return round(count)
+
+
+def _number(table: dict, key: str, section: str, kind=float, low=0.0):
+    if key not in table:
+        raise DesignError(f"[{section}] has no {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"[{section}] {key} is not a number: {value!r}")
+    if kind is int and value != int(value):
+        raise DesignError(f"[{section}] {key} must be a whole number: {value!r}")
+    if value <= low:
+        raise DesignError(f"[{section}] {key} must be above {low}: {value!r}")
+    return kind(value)
+
+
+def load(path: str | Path) -> dict:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"cannot read design file {path}: {error.strerror}") from error
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path} is not valid TOML: {error}") from error
+
+
+def pass_array(design: dict) -> PassArray:
+    table = design.get("pass")
+    if not isinstance(table, dict):
+        raise DesignError("design has no [pass] table")
+    array = PassArray(
+        length=_number(table, "length_um", "pass"),
+        finger=_number(table, "finger_um", "pass"),
+        mpa_width=_number(table, "mpa_width_um", "pass"),
+        unit_width=_number(table, "unit_width_um", "pass"),
+        units=_number(table, "units", "pass", int),
+        fingers_per_row=_number(table, "fingers_per_row", "pass", int),
+    )
+    for count in (array.mpa_fingers, array.unit_fingers):
+        if count < 1:
+            raise DesignError("[pass] every device needs at least one finger")
+    if array.length < 0.5:
+        raise DesignError(f"[pass] length_um = {array.length} is below the 0.5 um minimum")
+    if array.units_per_row * array.unit_fingers > array.fingers_per_row:
+        raise DesignError("[pass] half of the units do not fit in fingers_per_row")
+    return array

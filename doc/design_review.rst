@@ -1,0 +1,202 @@
+Design review
+=============
+
+The plan of the regulator was read for failures before any cell was drawn, and
+each finding below comes with a case that shows it. A finding stays in this
+table after its fix, together with the test or run that covers it. Where that
+test does not exist yet, the entry says which build step writes it, and the
+item stands in ``signoff/pending`` until it does.
+
+Build steps are those of the architecture's build order: 1 pass array, 2 device
+tables, 3 equation model, 4 optimiser, 5 remaining analog netlists and the
+controller, 6 schematic benches, 7 layout and extraction, 8 hand-over views,
+9 brown-out monitor, 10 corner crossings.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1, L1
+     - With the force a combinational AND of stch, rvg and a mask, four units
+       overtake a 9 mA load at 1.8 ns at tt, stch falls and the units drop
+       before any clock edge. At each commit rvg also fell one cycle before en
+       held the units, so four units vanished for a cycle.
+     - critical
+     - A force latch in every unit. The controller absorbs the steps at one
+       edge and clears the latches at the next, with the sequencer paused.
+     - Planned, build step 5: d_cosim cases with 1.4 ns and 20 ns stch pulses,
+       and a check of every forced gate in the load bench at each corner.
+   * - O2
+     - One fixed +4 step cannot serve both extremes. At ss_hot four units give
+       6.7 mA and the charge budget is gone at 4.0 ns. Units large enough for
+       ss_hot lift VOUT by 256 mV at ff_cold.
+     - critical
+     - Units are driven to a replica-biased V_ON so that one step adds 8 to
+       16 mA at every corner and VIN. The sequencer steps every 1.2 ns while
+       stch lasts.
+     - Planned, build steps 5 and 6: the current of one +4 step on the
+       extracted array at every corner and at VIN 3.0 and 3.6 V, and the load
+       bench with the stress check. Each unit's full-drive current is recorded
+       now by the ``pass_unit_on`` row (see the pass array's datasheet).
+   * - O3
+     - At zero load MPA carries only the 1.5 uA divider current. A request
+       that cannot act (eah at count 0) keeps the oscillator running, about
+       90 uA that a d_cosim controller does not draw. The loop bench at 50 mA
+       started from count 0.
+     - major
+     - Requests that cannot act neither act nor start the oscillator. A locked
+       row holds the phase margin at zero load. The loop bench freezes the
+       array at the count that the controller settles to.
+     - Planned, build step 6: a zero-load transient that counts oscillator
+       edges after settling, the ``phase_margin_zero_load`` row, and the loop
+       bench at 50 mA from the settled count.
+   * - O4, L5
+     - After a 50 mA step some units are on. When the dropout bench takes VIN
+       through the monitor's trip, a reset turned every unit off at once and
+       VOUT fell far below 1.764 V.
+     - major
+     - vin_ok low blocks every "+" action and walks the count down one unit a
+       cycle with the compensator. Only vout_ok low resets at once.
+     - Planned, build step 6: the dropout bench after a 0.1 to 50 mA step at
+       ss_hot and tt, tracing VOUT and en across the vin_ok edge.
+   * - L2
+     - rvg needed 16 quiet cycles but the oscillator stopped after 7, so rvg
+       and enb stayed low and the next release was unguarded (VOUT more than
+       1 V high).
+     - critical
+     - run stays high while rvg or enb is low or a force is unabsorbed.
+     - Planned, build step 5: an RTL test that rvg and enb are high whenever
+       run falls.
+   * - L3, B2
+     - A step leaves four units or more on. A -4 that removes only the top
+       four, with nothing sinking current, leaves the fifth unit on for 7.5 ns
+       at ff_cold (410 mV) and six units at ss_hot (0.4 to 0.6 V).
+     - critical
+     - The down force steps every 1.2 ns while stcl lasts, so any count
+       empties in a few steps and MPA carries the rest. The load bench releases
+       only after the step has settled and the oscillator has stopped.
+     - Planned, build step 6: the load bench (step, idle, release) at tt,
+       ss_hot and ff_cold.
+   * - L4
+     - A pFET-input first stage at VREF = 1.2 V needs VIN of about 2.3 V.
+       Below that, VOUT either follows VIN at start-up (30 % overshoot) or MPA
+       turns off in dropout.
+     - critical
+     - The EA regulates from VIN 1.95 V at every corner, and a default pull-up
+       holds V_GA at VIN below that.
+     - Planned, build steps 4 and 6: the startup bench at ff_cold and ss_hot,
+       and a headroom sweep of VIN from 1.7 to 2.5 V at 0 and 50 mA.
+   * - B1
+     - At ss_hot the commit of a second +4 lands after the ramp has ended, so
+       MPA had to follow 43 mA, which needs 2 to 5 mA of EA sink current that
+       the 40 uA EA was not budgeted for.
+     - critical
+     - The sequencer's own 1.2 ns steps follow the ramp without the clock. The
+       budget requires 3 mA of EA sink current at ss_hot.
+     - Planned, build step 6: the load bench at ss_hot with V_GA frozen and
+       then free, recorded as a study.
+   * - B3
+     - The CI budget left no time for the regulator faults, three of which
+       rebuild the layout and extraction.
+     - critical
+     - Faults have their own CI line, the transistor-level run is outside the
+       sign-off configuration, and CI prints the time of each part.
+     - ``.ci/run`` and the Makefile print the time of every part from step 1.
+       A full run on two cores with every fault is planned for build step 7.
+   * - B4
+     - With +4 and -4 swapped, -4 saturates at zero and the first dip is
+       unchanged, so the fault might pass CI.
+     - major
+     - The controller's Verilog drives arm_up and arm_dn, and the planted swap
+       exchanges them with the commits.
+     - Planned, build steps 5 and 7: the swap fault through the load bench at
+       all three corners, listed as a miss if it still passes.
+   * - B5
+     - The equation model assumed Ci1 much smaller than Cm2 and Cm3, but the
+       input pair puts about 3 pF on VFB, so the model overstates the UGF
+       about threefold.
+     - major
+     - The model carries Ci1 with its Miller term, reports broken assumptions,
+       and Cm2 is at least 2 Ci1.
+     - Planned, build steps 3 and 6: an lcapy solve with Ci1 against eqs. (5)
+       and (10), and the loop bench at 0.1 mA at ss_hot.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each was checked against the plan
+and holds for it. None of the parts involved is built yet, so each case is a
+row of ``signoff/hldo.toml``, named in the last column, and stands in
+``signoff/pending`` with the rule below until its bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Test or run
+   * - S1
+     - At ff_cold a 0.1 to 5 mA step in 1 ns fires the up force. Four units
+       give up to 16 mA, so the 11 mA surplus lifts VOUT past 1.98 V about
+       2 ns later, while arm_dn stays low until the units are absorbed.
+     - critical
+     - stcl with VFB above VREF clears unabsorbed up latches and their step
+       count in the VIN domain, whatever arm_dn says.
+     - Row ``light_step_peak``. Planned, build step 6: a 0.1 to 5 mA step at
+       ff_cold in the load bench.
+   * - S2
+     - A 1.4 ns stch pulse sets force latches that a 4 ns clock can miss, so
+       the commit never starts and the units stay on with count 0.
+     - critical
+     - The sequencer sets a flag at its first step and holds it until the
+       clear. The oscillator and the commit start from this flag.
+     - Row ``short_force_absorbed``. Planned, build step 5: the 1.4 ns stch
+       case of O1 must end with the units absorbed and then removed.
+   * - S3
+     - A force latch that comes up set at power-up, or stays set when vout_ok
+       falls, holds its unit on while the controller sits at count 0.
+     - critical
+     - vout_ok low resets every force latch and the step counters directly in
+       the VIN domain.
+     - Row ``force_latch_reset``. Planned, build step 6: startup bench with
+       each latch set at the start, and vout_ok falling during a force.
+   * - S4
+     - The step count is read at the same edge that lowers pause, so a step
+       that fires just after the edge is cleared without being counted and
+       four units drop under load.
+     - major
+     - Lower pause at one edge, read and commit at the next, and clear at the
+       one after.
+     - Row ``commit_phase_drop``. Planned, build step 5: d_cosim sweep of the
+       load step's phase against a running clock.
+   * - S5
+     - A load that rises to 50 mA over 100 us leaves the array empty, because
+       V_GA never nears ground. A fast release then leaves only the EA to turn
+       MPA off. The premise was simulated on the pass array's schematic: with
+       VOUT at 1.8 V, MPA carries 50 mA with V_GA at 1.90 V (tt, VIN 3.3 V),
+       1.61 V (ss_hot, 3.0 V) and 2.21 V (ff_cold, 3.6 V).
+     - major
+     - eal trips at a set MPA current, sensed by a replica referred to VIN, so
+       that the array takes over slow load rises.
+     - Row ``release_after_slow_rise``. Planned, build step 6: a fast release
+       after a slow rise in the load bench. The gate sweep is ``test_mpa_gate_at_50ma`` in ``tests/test_pass_current.py``.
+   * - S6
+     - With the controller idle at count 10, vin_ok falling starts no clock,
+       so the count stays and a later step can still fire +4 below the VIN
+       trip.
+     - major
+     - The oscillator runs while vin_ok is low and the count is above 0, and
+       the up force is gated by vin_ok directly in the VIN domain.
+     - Row ``brownout_idle_force``. Planned, build step 6: the dropout bench
+       with the controller idle when VIN crosses the trip.

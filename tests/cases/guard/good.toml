@@ -1,0 +1,2 @@
+# Both rings closed and on their nets
+expect = "pass"

@@ -1,0 +1,3 @@
+# Rings with nothing inside
+expect = "no pass device"
+remove = ["shape.diff"]

@@ -1,0 +1,3 @@
+# n-tap ring with no label on its net
+expect = "is on unnamed, not on vin"
+remove = ["tie.ntap"]

@@ -1,0 +1,3 @@
+# No n-tap ring
+expect = "lie in no closed n-tap ring on vin"
+remove = ["ring.ntap", "tie.ntap"]

@@ -1,0 +1,5 @@
+# n-tap ring drawn as two overlapping halves, closed once merged
+expect = "pass"
+
+[ring.ntap]
+split = true

@@ -1,0 +1,5 @@
+# p-tap ring tied to the input supply
+expect = "is on vin, not on vss"
+
+[tie.ptap]
+label = "vin"

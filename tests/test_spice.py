@@ -1,0 +1,45 @@
+"""Batch ngspice runner"""
+
+import pytest
+
+from cuyrail import spice
+
+DIVIDER = "divider\nv1 a 0 3\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+
+
+def test_values(tmp_path):
+    values = spice.run(DIVIDER, tmp_path)
+    assert values["vb"] == pytest.approx(2.0)
+
+
+def test_garbled_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("garbled\nr1 a\n.control\nop\nprint v(zz)\n.endc\n.end\n", tmp_path)
+
+
+def test_missing_value_fails():
+    with pytest.raises(spice.SpiceError, match="printed no vc"):
+        spice.need({"vb": 2.0}, "vb", "vc")
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run(DIVIDER, tmp_path)
+
+
+def test_unknown_kit(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(spice.SpiceError, match="not on this machine"):
+        spice.header("tt", 27)
+
+
+def test_unknown_corner():
+    with pytest.raises(spice.SpiceError, match="unknown process"):
+        spice.header("xx", 27)
+
+
+def test_no_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.model_lib()

@@ -1,0 +1,67 @@
+# cuyrail
+
+cuyrail sizes on-chip regulators built from the SKY130 5 V devices
+(sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). You give it a
+specification, and it returns sized netlists, layouts and the benches that sign
+them off. Its proof design is a capacitorless hybrid LDO that takes 3.0 to
+3.6 V and delivers 1.8 V to a 100 pF on-chip load, with a brown-out monitor
+beside it.
+
+## Commands
+
+You need two commands from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the main job on the regulator's specification (`design/hldo.toml`): netlists, layouts, the guard-ring check and every sign-off configuration |
+| `make check` | runs the test suite and then every sign-off configuration (`signoff/hldo.toml`, `signoff/hldo_ctrl.toml`, `signoff/bod.toml`) |
+
+`.ci/run` installs what the checks use and calls `make check`. It prints the
+time of each part and the open items of `signoff/pending`.
+
+The steps can also be run one at a time, as `make netlist`, `make layout`,
+`make guard` and `make signoff`, or through the command line:
+
+```
+python3 -m cuyrail netlist            # build/netlist/hldo_pass.spice
+python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
+python3 -m cuyrail guard build/gds/hldo_pass.gds
+```
+
+After `pip install -e .` the same steps are available as `cuyrail netlist`,
+`cuyrail layout` and `cuyrail guard`.
+
+## Sign-off
+
+The project is signed off by the machine's `signoff` command, which the project
+needs and does not change. It reads a configuration in `signoff/`, runs DRC,
+LVS, extraction and the benches on the extracted netlists at every corner, and
+plants the faults listed in the configuration. Its last line decides. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
+
+The locked specification is copied from the shared lock with
+`rsync -rl --exclude pending ../shared/lock/ .` into `signoff/*.limits.toml`.
+`signoff/pending` is the one list of unmet items. It holds every row, cell and
+fault not built yet, each with its reason.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with Jinja2 and klayout | the `cuyrail` package and its tests (pytest) |
+| Magic with the sky130A kit under `$PDK_ROOT` | layout, through Magic's sky130 device generators |
+| ngspice | benches and the tests' direct runs |
+| KLayout, Magic and Netgen | DRC, LVS and extraction, run by `signoff` |
+| `signoff` | the sign-off command |
+
+## What is built
+
+| Cell | State |
+|---|---|
+| hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |
+| every other cell, the controller and the monitor | not built, listed in `signoff/pending` |
+
+The pass array is described in [doc/hldo_pass.md](doc/hldo_pass.md), and the
+findings of the design review with their tests in
+[doc/design_review.rst](doc/design_review.rst).
