@@ -47,7 +47,7 @@ def test_dropout_current_hand_calculation(tmp_path):
     )
     (simulated,) = spice.need(spice.run(deck, tmp_path / "pass"), "mpa_ma")
     print(f"hand calculation: Vth {vth:.3f} V, k {k * 1e6:.1f} uA/V2 a finger")
-    print(f"hand calculation: {hand:.1f} mA by hand, {simulated:.1f} mA simulated")
+    print(f"hand calculation: {hand:.1f} mA from the square law, {simulated:.1f} mA simulated")
     assert 0.5 < vth < 1.2
     assert 0.8 < simulated / hand < 1.25
 
