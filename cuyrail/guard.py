@@ -81,7 +81,7 @@ def _read(path: Path, cell_name: str | None) -> tuple[db.Layout, db.Cell]:
     return layout, cell
 
 
-def _tap_nets(layout: db.Layout, cell: db.Cell) -> db.LayoutToNetlist:
+def _tap_nets(layout: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, db.Region]:
     """Connectivity from tap through every metal, named by the labels."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     tap = l2n.make_layer(_layer(layout, TAP), "tap")
