@@ -82,9 +82,8 @@ def pass_array(design: dict) -> PassArray:
         units=_number(table, "units", "pass", int),
         fingers_per_row=_number(table, "fingers_per_row", "pass", int),
     )
-    for count in (array.mpa_fingers, array.unit_fingers):
-        if count < 1:
-            raise DesignError("[pass] every device needs at least one finger")
+    _fingers(array.mpa_width, array.finger, "mpa_width_um")
+    _fingers(array.unit_width, array.finger, "unit_width_um")
     if array.length < 0.5:
         raise DesignError(f"[pass] length_um = {array.length} is below the 0.5 um minimum")
     if array.units_per_row * array.unit_fingers > array.fingers_per_row:

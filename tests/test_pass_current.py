@@ -8,6 +8,18 @@ ROOT = Path(__file__).parent.parent
 VSG, VSD = 2.064, 0.3
 
 
+def harness(array: design.PassArray, vin: float, vout: float, ga: float) -> str:
+    """hldo_pass with its supplies, MPA's gate and every unit gate at VIN."""
+    units = " ".join(f"g{n}" for n in range(array.units))
+    gates = "".join(f"vg{n} g{n} vin 0\n" for n in range(array.units))
+    return (
+        netlist.render("hldo_pass", design.load(ROOT / "design/hldo.toml"))
+        + f"vvin vin 0 {vin}\nvvout vout 0 {vout}\nvga ga 0 {ga}\n"
+        + gates
+        + f"xdut vin vout 0 ga {units} hldo_pass\n"
+    )
+
+
 def square_law(workdir: Path, finger: float, length: float) -> tuple[float, float]:
     """Threshold and k = u Cox W/L of one finger from two saturation points."""
     deck = (
@@ -34,16 +46,11 @@ def test_dropout_current_hand_calculation(tmp_path):
     hand = array.mpa_fingers * k * ((VSG - vth) * VSD - VSD**2 / 2) * 1e3
 
     print("hand calculation: MPA of the schematic at the dropout point")
-    units = " ".join(f"g{n}" for n in range(array.units))
-    gates = "".join(f"vg{n} g{n} vin 0\n" for n in range(array.units))
     deck = (
         "hldo_pass MPA at the dropout point\n"
         + spice.header("tt", 27)
-        + netlist.render("hldo_pass", design.load(ROOT / "design/hldo.toml"))
-        + f"vvin vin 0 {VSG}\nvvout vout 0 {VSG - VSD}\nvga ga 0 0\n"
-        + gates
-        + f"xdut vin vout 0 ga {units} hldo_pass\n"
-        ".control\nset num_threads=1\nop\nlet mpa_ma = i(vvout) * 1e3\nprint mpa_ma\n.endc\n.end\n"
+        + harness(array, VSG, VSG - VSD, 0)
+        + ".control\nset num_threads=1\nop\nlet mpa_ma = i(vvout) * 1e3\nprint mpa_ma\n.endc\n.end\n"
     )
     (simulated,) = spice.need(spice.run(deck, tmp_path / "pass"), "mpa_ma")
     print(f"hand calculation: Vth {vth:.3f} V, k {k * 1e6:.1f} uA/V2 a finger")
@@ -54,18 +61,13 @@ def test_dropout_current_hand_calculation(tmp_path):
 
 def test_mpa_gate_at_50ma(tmp_path):
     """MPA alone reaches 50 mA at VOUT 1.8 V before its gate reaches ground."""
-    text = netlist.render("hldo_pass", design.load(ROOT / "design/hldo.toml"))
-    units = " ".join(f"g{n}" for n in range(30))
-    gates = "".join(f"vg{n} g{n} vin 0\n" for n in range(30))
+    array = design.pass_array(design.load(ROOT / "design/hldo.toml"))
     for process, temp, supply in (("tt", 27, 3.3), ("ss", 125, 3.0), ("ff", -40, 3.6)):
         deck = (
             "MPA gate sweep at VOUT 1.8 V\n"
             + spice.header(process, temp)
-            + text
-            + f"vvin vin 0 {supply}\nvvout vout 0 1.8\nvga ga 0 {supply}\n"
-            + gates
-            + f"xdut vin vout 0 ga {units} hldo_pass\n"
-            ".control\nset num_threads=1\n"
+            + harness(array, supply, 1.8, supply)
+            + ".control\nset num_threads=1\n"
             f"dc vga {supply} 0 -0.005\nlet impa = i(vvout)\n"
             "meas dc vga_50ma find v(ga) when impa=0.05 cross=1\n"
             ".endc\n.end\n"
