@@ -5,9 +5,13 @@ PYTHON ?= python3
 CUYRAIL = $(PYTHON) -m cuyrail
 DESIGN ?= design/hldo.toml
 
-.PHONY: all netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
+.PHONY: all tables netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
 
 all: signoff
+
+# Sweep the device tables by hand when the kit or the grid changes
+tables:
+	$(CUYRAIL) tables --plots doc/tables
 
 netlist:
 	$(CUYRAIL) netlist --design $(DESIGN)

@@ -1,10 +1,11 @@
 """cuyrail command line"""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
-from . import design, guard, layout, netlist
+from . import design, guard, layout, netlist, spice, tables
 
 
 def _netlist(args) -> int:
@@ -36,9 +37,34 @@ def _guard(args) -> int:
     return 0
 
 
+def _tables(args) -> int:
+    if args.plots_only and not args.plots:
+        raise tables.TableError("--plots-only needs --plots")
+    if not args.plots_only:
+        grid = dataclasses.replace(tables.GRID, length=tuple(args.lengths))
+        written = tables.sweep(args.devices, args.corners, grid, args.out, args.work, args.jobs)
+        for path in written:
+            print(f"tables: wrote {path}")
+    if args.plots:
+        for path in tables.plot(args.out, args.plots, args.devices, args.corners):
+            print(f"tables: wrote {path}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="cuyrail", description=__doc__)
     steps = top.add_subparsers(dest="step", required=True)
+
+    step = steps.add_parser("tables", help="sweep the 5 V devices into gm/ID tables")
+    step.add_argument("--devices", nargs="+", choices=list(tables.DEVICES), default=list(tables.DEVICES))
+    step.add_argument("--corners", nargs="+", choices=list(tables.CORNERS), default=list(tables.CORNERS))
+    step.add_argument("--lengths", nargs="+", type=float, default=list(tables.GRID.length), help="um")
+    step.add_argument("--out", type=Path, default=Path("tables"))
+    step.add_argument("--work", type=Path, default=Path("build/tables"), help="run folders, one for each worker")
+    step.add_argument("--jobs", type=int, help="ngspice runs at once (default: one for each core)")
+    step.add_argument("--plots", type=Path, help="also write the gm/ID plots of the tables in --out here")
+    step.add_argument("--plots-only", action="store_true", help="only plot the tables that are in --out")
+    step.set_defaults(run=_tables)
 
     step = steps.add_parser("netlist", help="render cell netlists from a design file")
     step.add_argument("cells", nargs="*", default=["hldo_pass"])
@@ -66,6 +92,6 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, layout.LayoutError, guard.GuardError) as error:
+    except (design.DesignError, layout.LayoutError, guard.GuardError, tables.TableError, spice.SpiceError) as error:
         print(f"cuyrail {args.step}: error: {error}", file=sys.stderr)
         return 2

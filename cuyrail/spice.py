@@ -44,8 +44,8 @@ def header(process: str, temp: float) -> str:
     return f".lib {model_lib()} {process}\n.temp {temp:g}\n"
 
 
-def run(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
-    """Run a deck in its own folder and return every 'name = value' it prints."""
+def execute(deck: str, workdir: Path, timeout: int = 600) -> str:
+    """Run a deck in its own folder and return what it printed."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
@@ -68,8 +68,13 @@ def run(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
     if result.returncode != 0 or errors:
         first = errors[0] if errors else f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed in {workdir}: {first.strip()}")
+    return result.stdout
+
+
+def run(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
+    """Run a deck in its own folder and return every 'name = value' it prints."""
     values = {}
-    for line in result.stdout.splitlines():
+    for line in execute(deck, workdir, timeout).splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))

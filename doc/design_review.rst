@@ -200,3 +200,59 @@ row of ``signoff/hldo.toml``, named in the last column, and stands in
        the up force is gated by vin_ok directly in the VIN domain.
      - Row ``brownout_idle_force``. Planned, build step 6: the dropout bench
        with the controller idle when VIN crosses the trip.
+
+Device tables
+-------------
+
+These cases were found while the device tables were built (build step 2), by
+comparing the tables with direct ngspice runs of one device
+(``tests/direct.py``). T2 and T3 were found at 1500 off-grid points on the
+first tables of 2026-12-21, which had VSB at 0, 0.6 and 1.2 V and 12 VDS
+points. T1 comes from a scan of L from 1 to 2 um in 0.05 um steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Between the grid's lengths the kit's binned models change
+       non-smoothly. For the pfet at sf with VGS 1.45 V and VDS 2.4 V, gds/ID
+       rises from 0.047 /V at L 1 um to 0.49 /V at 1.85 um and falls back to
+       0.045 /V at 2 um, so a sizing at an interpolated length can be off by
+       a factor of two in gain.
+     - major
+     - None in the tables, because no interpolation between bin edges can
+       follow the model. Sizes are to be taken at the grid's lengths.
+     - ``test_second_simulation_between_lengths`` in
+       ``tests/test_tables.py``, 9 of 10 device corners listed as misses in
+       ``tests/misses.md``, and ``tests/accuracy_study.py``.
+   * - T2
+     - With VSB at 0, 0.6 and 1.2 V only, a lookup at VSB 0.3 V missed ID by
+       up to 10 % in moderate inversion (nfet at ff_cold, L 4 um,
+       VGS 1.2125 V), which matters for an nFET input pair whose source sits
+       above ground.
+     - major
+     - VSB points at 0.3 and 0.9 V were added.
+     - ``test_second_simulation`` at VSB 0.45 V, and
+       ``tests/accuracy_study.py``.
+   * - T3
+     - gds interpolated as a ratio to ID across VDS missed by up to 87 % near
+       the edge of saturation (pfet at fs, L 2 um, VGS 1.4125 V, VDS 0.6 V).
+     - major
+     - gds is interpolated as a logarithm, and VDS has 14 points, dense up to
+       1.5 V.
+     - ``tests/accuracy_study.py``, which still finds 12 % at its worst
+       point on the grid's lengths.
+   * - T4
+     - The BSIM4 thermal noise model in ngspice returns NaN for the nfet in
+       deep triode, so a table could hold NaN where a figure is expected.
+     - minor
+     - Those points are kept as NaN and counted in each file's record, and a
+       lookup that reaches one fails.
+     - ``test_committed_table`` and ``test_missing_thermal_point_fails``,
+       listed in ``tests/misses.md``.

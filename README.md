@@ -23,13 +23,25 @@ The steps can also be run one at a time, as `make netlist`, `make layout`,
 `make guard` and `make signoff`, or through the command line:
 
 ```
+python3 -m cuyrail tables             # tables/DEVICE_CORNER.npz (make tables adds the plots)
 python3 -m cuyrail netlist            # build/netlist/hldo_pass.spice
 python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
 python3 -m cuyrail guard build/gds/hldo_pass.gds
 ```
 
-After `pip install -e .` the same steps are available as `cuyrail netlist`,
-`cuyrail layout` and `cuyrail guard`.
+After `pip install -e .` the same steps are available as `cuyrail tables`,
+`cuyrail netlist`, `cuyrail layout` and `cuyrail guard`.
+
+## Device tables
+
+`cuyrail tables` sweeps both 5 V devices at tt, ss_hot, ff_cold, sf and fs
+into `tables/`, which the later steps read through `cuyrail.lookup`. The
+ten committed files take 15.7 MB. A whole sweep took 3 min 11 s on this
+machine's 8 cores and 12 min 22 s on two (`taskset -c 0,1`), both runs of
+2026-12-21. It is run by hand when the kit or the grid changes, not in CI.
+CI checks the committed tables against a fresh sweep of one length at tt and
+against direct ngspice runs. The grid, the quantities, the lookup and its
+accuracy are described in [doc/tables.md](doc/tables.md).
 
 ## Sign-off
 
@@ -49,7 +61,8 @@ fault not built yet, each with its reason.
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with Jinja2 and klayout | the `cuyrail` package and its tests (pytest) |
+| Python 3.11 with Jinja2, klayout and NumPy | the `cuyrail` package and its tests (pytest) |
+| Matplotlib | the plots of the device tables (`pip install -e .[plot]`) |
 | Magic with the sky130A kit under `$PDK_ROOT` | layout, through Magic's sky130 device generators |
 | ngspice | benches and the tests' direct runs |
 | KLayout, Magic and Netgen | DRC, LVS and extraction, run by `signoff` |
@@ -59,6 +72,7 @@ fault not built yet, each with its reason.
 
 | Cell | State |
 |---|---|
+| device tables | gm/ID tables of both 5 V devices at five corners, with their lookup |
 | hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |
 | every other cell, the controller and the monitor | not built, listed in `signoff/pending` |
 

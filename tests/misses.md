@@ -7,3 +7,6 @@ that have no passing test yet. A miss here does not fail CI.
 |---|---|---|
 | Metal current density at 125 C | The straps and trunks of hldo_pass are sized with the technology LEF's DC density, which is given at Tj 90 C. No figure for 125 C is on this machine, so the ss_hot corner has no checked electromigration margin. | No 125 C rule in the kit's files here. |
 | Guard ring contact density | `cuyrail guard` proves each n-tap ring closed and on `vin`, but not how densely the ring is contacted. A ring tied to `vin` at one contact passes. | The check has no rule for tie spacing yet. |
+| Device tables between grid lengths | `test_second_simulation_between_lengths` in `tests/test_tables.py`: at the test's bias with L at 0.7 um (nfet) or 1.5 um (pfet), 9 of the 10 device corners miss the 2 % bound against a direct run. ID is off by up to 4.5 % (pfet at sf) and gds by up to 46 % (pfet at ss_hot). Only the nfet at ss_hot passes. | The binned models of the kit change non-smoothly inside a bin. A probe with the direct deck of `tests/direct.py` over L from 1 to 2 um in 0.05 um steps (pfet, sf, VGS 1.45 V, VDS 2.4 V, VSB 0.6 V) gave gds/ID rising from 0.047 /V at 1 um to 0.49 /V at 1.85 um and falling to 0.045 /V at 2 um, which no interpolation between the bin edges can follow. Sizes should use the grid's lengths. |
+| nfet thermal noise in deep triode | The nfet tables have no channel thermal noise at VDS up to 0.7 V and high VGS (280 points at ss_hot to 5168 at ff_cold of 71050), and a lookup there fails. | The BSIM4 thermal noise model in ngspice returns NaN at those points with the kit's parameters. |
+| Device tables at the grid's lengths | `tests/accuracy_study.py` (run of 2026-12-21, 341 off-grid bias points at the grid's lengths): gds misses 2 % at 41 points (largest 12.3 %), ID at 1 point (2.6 %) and thermal noise misses 1 dB at 37 points (largest 5.3 dB). | The study does not print where its worst points lie. An earlier comparison on the first tables (design review, T3) found the worst gds errors near the edge of saturation. The study is a score, run by hand, and not a CI gate. |
