@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import direct
-from cuyrail import lookup, spice, tables
+from cuyrail import cli, lookup, spice, tables
 
 # Halfway between VGS steps and away from every VDS and VSB point, at a
 # length of the grid
@@ -161,3 +161,9 @@ def test_deck_has_one_thread_and_no_multiplier():
     assert "set num_threads=1" in deck
     assert " m=" not in deck
     assert "vb b 0 0.6\n" in deck
+
+
+def test_command_line_plots(tmp_path):
+    assert cli.main(["tables", "--plots-only"]) == 2
+    assert cli.main(["tables", "--plots-only", "--plots", str(tmp_path), "--devices", "pfet", "--corners", "tt"]) == 0
+    assert (tmp_path / "pfet.png").is_file()
