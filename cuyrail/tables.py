@@ -453,6 +453,10 @@ def read(path: Path) -> Table:
         raise TableError(f"{path} has no readable record or axes: {error}") from error
     if not isinstance(info, dict) or info.get("generator") != "cuyrail tables":
         raise TableError(f"{path} was not written by cuyrail tables")
+    absent = [key for key in ("device", "corner", "width_um", "grid") if key not in info]
+    if absent or not isinstance(info["grid"], dict) or any(name not in info["grid"] for name in AXES):
+        raise TableError(f"{path}: the record lacks {', '.join(absent) or 'part of the grid'}")
+    _check_names(info["device"], info["corner"])
     _validate(path, info, axes, contents)
     for name, axis in axes.items():
         if not np.allclose(axis, info["grid"][name]):

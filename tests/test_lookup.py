@@ -199,6 +199,8 @@ def _rewrite(path, **changes):
         ({"gds": None}, "no gds"),
         ({"record": None}, "no readable record"),
         ({"record": np.array("{not json")}, "no readable record"),
+        ({"record": np.array('{"generator": "cuyrail tables", "device": "nfet", "corner": "tt", "width_um": 10}')}, "lacks grid"),
+        ({"record": np.array('{"generator": "cuyrail tables", "device": "nfet", "corner": "tt", "width_um": 10, "grid": {}}')}, "lacks part of the grid"),
         ({"cgg": np.zeros((2, 2, 2, 2), dtype=np.float32)}, "shape"),
         ({"axis_vgs": np.linspace(3.6, 0, 37)}, "not increasing"),
     ],
