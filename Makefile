@@ -5,13 +5,16 @@ PYTHON ?= python3
 CUYRAIL = $(PYTHON) -m cuyrail
 DESIGN ?= design/hldo.toml
 
-.PHONY: all tables netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
+.PHONY: all tables model netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
 
 all: signoff
 
 # Sweep the device tables by hand when the kit or the grid changes
 tables:
 	$(CUYRAIL) tables --plots doc/tables
+
+model:
+	$(CUYRAIL) model $(DESIGN) --corner tt ss_hot ff_cold --iload 0 0.1m 10m 50m
 
 netlist:
 	$(CUYRAIL) netlist --design $(DESIGN)

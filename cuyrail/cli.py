@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import design, guard, layout, netlist, spice, tables
+from . import design, guard, layout, model, netlist, spice, tables
 
 
 def _netlist(args) -> int:
@@ -51,6 +51,27 @@ def _tables(args) -> int:
     return 0
 
 
+def _model(args) -> int:
+    data = design.load(args.design)
+    names = list(tables.CORNERS) if "all" in args.corner else args.corner
+    results = []
+    for corner in names:
+        for text in args.iload:
+            point = model.operating_point(data, corner, model.current(text), limits=args.limits, work=args.work)
+            result = model.analyse(point)
+            print(model.report(result, args.design))
+            results.append(result)
+            if args.plot:
+                for path in model.plot(result, args.plot):
+                    print(f"model: wrote {path}")
+    if len(results) > 1:
+        least = model.worst(results, "phase_margin", "min")
+        most = model.worst(results, "noise_total", "max")
+        print(f"least phase margin: {least.phase_margin:.1f} deg at {model.case(least.point)}")
+        print(f"most output noise: {most.noise_total * 1e6:.1f} uVrms at {model.case(most.point)}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="cuyrail", description=__doc__)
     steps = top.add_subparsers(dest="step", required=True)
@@ -65,6 +86,15 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--plots", type=Path, help="also write the gm/ID plots of the tables in --out here")
     step.add_argument("--plots-only", action="store_true", help="only plot the tables that are in --out")
     step.set_defaults(run=_tables)
+
+    step = steps.add_parser("model", help="predict the loop's gain, poles, zeros, margin and noise")
+    step.add_argument("design", type=Path)
+    step.add_argument("--corner", nargs="+", default=["tt"], help="corners with tables, or all")
+    step.add_argument("--iload", nargs="+", default=["0.1m"], help="load currents such as 0.1m or 50m (A)")
+    step.add_argument("--limits", type=Path, default=model.LIMITS, help="the specification that gives each corner's supply")
+    step.add_argument("--work", type=Path, default=Path("build/model"), help="folder of the passives' ngspice runs")
+    step.add_argument("--plot", type=Path, help="write a Bode plot and a noise density plot of each case here")
+    step.set_defaults(run=_model)
 
     step = steps.add_parser("netlist", help="render cell netlists from a design file")
     step.add_argument("cells", nargs="*", default=["hldo_pass"])
@@ -92,6 +122,6 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, layout.LayoutError, guard.GuardError, tables.TableError, spice.SpiceError) as error:
+    except (design.DesignError, layout.LayoutError, guard.GuardError, tables.TableError, spice.SpiceError, model.ModelError) as error:
         print(f"cuyrail {args.step}: error: {error}", file=sys.stderr)
         return 2

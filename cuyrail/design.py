@@ -45,7 +45,7 @@ def _fingers(width: float, finger: float, key: str) -> int:
     return round(count)
 
 
-def _number(table: dict, key: str, section: str, kind=float, low=0.0):
+def number(table: dict, key: str, section: str, kind=float, low=0.0):
     if key not in table:
         raise DesignError(f"[{section}] has no {key}")
     value = table[key]
@@ -75,12 +75,12 @@ def pass_array(design: dict) -> PassArray:
     if not isinstance(table, dict):
         raise DesignError("design has no [pass] table")
     array = PassArray(
-        length=_number(table, "length_um", "pass"),
-        finger=_number(table, "finger_um", "pass"),
-        mpa_width=_number(table, "mpa_width_um", "pass"),
-        unit_width=_number(table, "unit_width_um", "pass"),
-        units=_number(table, "units", "pass", int),
-        fingers_per_row=_number(table, "fingers_per_row", "pass", int),
+        length=number(table, "length_um", "pass"),
+        finger=number(table, "finger_um", "pass"),
+        mpa_width=number(table, "mpa_width_um", "pass"),
+        unit_width=number(table, "unit_width_um", "pass"),
+        units=number(table, "units", "pass", int),
+        fingers_per_row=number(table, "fingers_per_row", "pass", int),
     )
     _fingers(array.mpa_width, array.finger, "mpa_width_um")
     _fingers(array.unit_width, array.finger, "unit_width_um")

@@ -126,8 +126,11 @@ First review
      - major
      - The model carries Ci1 with its Miller term, reports broken assumptions,
        and Cm2 is at least 2 Ci1.
-     - Planned, build steps 3 and 6: an lcapy solve with Ci1 against eqs. (5)
-       and (10), and the loop bench at 0.1 mA at ss_hot.
+     - ``test_ci1_moves_eq5_at_the_plans_input_pair`` in
+       ``tests/test_model_symbolic.py``: with the hand sizing's input pair at
+       tt and Cm2 = 1 pF, p3 falls from 589 kHz to 132 kHz while z2 stays at
+       394 kHz. The assumptions report checks Cm2 against 2 Ci1 at every
+       corner. Planned, build step 6: the loop bench at 0.1 mA at ss_hot.
 
 Second review
 -------------
@@ -256,3 +259,73 @@ points. T1 comes from a scan of L from 1 to 2 um in 0.05 um steps.
        lookup that reaches one fails.
      - ``test_committed_table`` and ``test_missing_thermal_point_fails``,
        listed in ``tests/misses.md``.
+
+Equation model
+--------------
+
+These cases were found while the equation model was built (build step 3), by
+solving its network in lcapy and in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Eqs. (4) and (8) of the reference as printed need Cm1 much smaller
+       than Co2, which the reference does not state. With Cm1 half of Co2
+       the printed p2 is 50 % high and the printed p6 33 % low against the
+       exact roots, and the hand sizing has Cm1 about five times Co2.
+     - major
+     - The tool codes p2 with Co2 + Cm1 in place of Co2 and p6 as
+       (Cm1 + Co2) / (Cm1 Co2 Ro3), the limits that lcapy derives.
+     - ``test_eq4_p2_needs_cm1_beside_co2``,
+       ``test_eq8_p6_needs_cm1_beside_co2`` and
+       ``test_printed_eq4_and_eq8_miss_with_a_large_cm1``.
+   * - M2
+     - MPA's gate-drain capacitance (0.85 to 0.92 pF over the corners) is
+       not in the reference's model, and it is a third or more of the
+       current buffer's Miller capacitance Cm1 Gm3 Ro3 / 2 at the hand
+       sizing, so the formulas misplace p1 and p2.
+     - major
+     - The whole network carries it, the UGF and margin come from the whole
+       network, and the assumptions report gives its ratio.
+     - ``test_loop_gain_against_ngspice`` and
+       ``test_assumptions_report_on_the_design``.
+   * - M3
+     - The first version broke the loop at the input pair's own
+       transconductance. The open network then kept a positive loop through
+       the input pair's gate-drain capacitance (v1 to V_GA to VOUT to VFB and
+       back), with poles at +61 Hz and +1.55 MHz at tt and 0.1 mA for the
+       first hand sizing, and the margin it printed (299 degrees) meant
+       nothing.
+     - major
+     - The loop is broken at the first stage's output, so the input pair stays
+       closed on VFB and its Cgd loads VFB with its Miller multiplication.
+     - ``test_signs_of_the_whole_network``, which requires every pole of the
+       open network in the left half-plane.
+   * - M4
+     - The first hand sizing, with a first-stage gain near 500, had its UGF
+       above the output pole at every load. With the gain cut to 2 the margin
+       at zero load was still 26 to 27 degrees against the 45 of the
+       specification, because MPA carries only the divider's 1.5 uA there and
+       the output pole lies between 7 and 14 kHz.
+     - major
+     - The second stage runs at 0.168 uA as a small mirror of the first
+       stage's load, and Cm1 is 13 pF. The model predicts 53 to 57 degrees at
+       zero load.
+     - ``test_hand_sizing_phase_margin``. Planned, build step 6: the loop
+       bench at zero load at every corner.
+   * - M5
+     - At 50 mA the hand sizing's loop gain stays within 3 dB of 0 dB over
+       more than a decade (21 kHz to 660 kHz at ss_hot), so a small error in
+       any element moves the UGF by a decade while the margin stays large.
+     - minor
+     - The report names the flat band around the UGF whenever it spans more
+       than a decade. The optimiser should avoid such a plateau.
+     - ``test_crossing_of_a_plateau``. The proof tests of build step 7 compare
+       the UGF with the extracted block and must allow for it.

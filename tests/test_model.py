@@ -1,0 +1,514 @@
+"""Equation model of the loop"""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cuyrail import cli, design, model, spice, tables
+
+DESIGN = model.ROOT / "design/hldo.toml"
+
+# Round numbers for the hand calculation
+ROUND = model.Elements(
+    gm1=1e-4, ro1=1e6, co1=1e-14, ci1=1e-13, cgd1=0.0, gm2=1e-4, ro2=1e6, co2=2e-12, gmp=1e-2, ro=1e3, co=1e-10,
+    cgdp=0.0, gm3=5e-5, ro3=1e4, co3=0.0, cm1=1e-12, cm2=1e-12, cm3=2e-14, gm4=1e-4, ro4=8e3, r1=4e5, r2=8e5,
+)
+
+
+@pytest.fixture(scope="module")
+def data():
+    return design.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def light(data):
+    print("model: design at ss_hot, 0.1 mA")
+    return model.analyse(model.operating_point(data, "ss_hot", 1e-4))
+
+
+@pytest.fixture(scope="module")
+def heavy(data):
+    print("model: design at tt, 50 mA")
+    return model.analyse(model.operating_point(data, "tt", 50e-3))
+
+
+# Hand calculation
+
+def test_hand_calculation_of_a_dc_and_p1():
+    # Ro at VOUT: 1 kohm parallel 1.2 Mohm = 999.17 ohm
+    # A_DC = -(1e-4 * 1e6) * (1e-4 * 1e6) * (1e-2 * 999.17) * 800k / 1.2M = -66 611
+    # Miller capacitance: 1 pF + 2 pF + 1 pF * 5e-5 * 1e-2 * 1e4 * 999.17 / 2 = 5.498 pF
+    # p1 = -1 / (5.498 pF * 1 Mohm) = -181 880 rad/s
+    values = model.formulas(ROUND)
+    assert float(f"{values['a_dc']:.3g}") == -66600
+    assert float(f"{values['p1']:.3g}") == -182000
+    assert float(f"{values['p1'] / (2 * math.pi):.3g}") == -28900
+
+
+def test_hand_calculation_of_the_dc_loop_gain():
+    assert model.dc_gain(ROUND) == pytest.approx(66611, rel=1e-4)
+
+
+# Signs
+
+def test_signs_of_the_formulas():
+    values = model.formulas(ROUND)
+    assert values["a_dc"] < 0
+    for name in (*model.POLES, *model.ZEROS):
+        assert values[name] < 0, name
+
+
+def test_signs_of_the_whole_network(light):
+    assert light.dc_gain > 0
+    assert light.dc_gain == pytest.approx(-light.formulas["a_dc"], rel=1e-9)
+    assert np.all(np.real(light.poles) < 0)
+
+
+def test_a_swapped_sense_in_the_network_fails(monkeypatch, data):
+    point = model.operating_point(data, "tt", 1e-4)
+    original = model.branches
+
+    def swapped(e, closed=False):
+        return [dataclasses.replace(item, value=-item.value) if item.name == "gm2" else item
+                for item in original(e, closed)]
+
+    monkeypatch.setattr(model, "branches", swapped)
+    with pytest.raises(model.ModelError, match="disagrees with eq. \\(2\\)"):
+        model.analyse(point)
+
+
+# The formulas' T(s) against the whole network
+
+def test_formula_gain_matches_the_network_where_the_assumptions_hold():
+    # Separated poles, Cm1 small beside Co2, no gate-drain capacitances
+    e = dataclasses.replace(ROUND, ro2=1e7, co1=1e-15, ci1=1e-15, cm2=2e-13, gm3=1e-3, ro3=500.0, gm4=1e-3, ro4=800.0)
+    assert all(item.holds for item in model.assumptions(e) if "MPA" not in item.name)
+    frequency = np.logspace(0, 7, 71)
+    whole = model.loop_gain(e, frequency)
+    reference = model.formula_gain(e, frequency)
+    assert np.allclose(np.abs(whole / reference), 1, atol=0.03)
+    assert np.allclose(np.angle(whole / reference, deg=True), 0, atol=2)
+
+
+# Second simulation in ngspice
+
+def spice_loop(e: model.Elements, work: Path) -> dict[str, float]:
+    deck = model.spice_netlist(e) + "\n".join([
+        ".control",
+        "set num_threads=1",
+        "tf v(v1) vin",
+        "let adc = -transfer_function",
+        'echo "adc = $&adc"',
+        "ac dec 2000 1e-3 1e11",
+        "meas ac ugf when vdb(v1)=0 fall=last",
+        "let phase = 180 / pi * cph(-v(v1))",
+        "meas ac phase_at_ugf find phase at=ugf",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return spice.run(deck, work)
+
+
+@pytest.mark.parametrize("which", ["light", "heavy", "round"])
+def test_loop_gain_against_ngspice(which, request, tmp_path):
+    if which == "round":
+        e = ROUND
+        found = model.crossing(e)
+        result = dict(dc=model.dc_gain(e), ugf=found.ugf, margin=found.phase_margin)
+    else:
+        analysed = request.getfixturevalue(which)
+        e = analysed.point.elements
+        result = dict(dc=analysed.dc_gain, ugf=analysed.ugf, margin=analysed.phase_margin)
+    values = spice_loop(e, tmp_path)
+    adc, ugf, phase = spice.need(values, "adc", "ugf", "phase_at_ugf")
+    margin = 180 + phase
+    print(f"model: {which}: A_DC {20 * math.log10(result['dc']):.3f} dB against {20 * math.log10(adc):.3f} dB, "
+          f"UGF {result['ugf']:.5g} Hz against {ugf:.5g} Hz, margin {result['margin']:.2f} against {margin:.2f} deg")
+    assert adc > 0
+    assert abs(20 * math.log10(result["dc"] / adc)) < 0.1
+    assert result["ugf"] == pytest.approx(ugf, rel=0.01)
+    assert math.remainder(result["margin"] - margin, 360) == pytest.approx(0, abs=1)
+
+
+def test_divider_noise_against_ngspice(heavy, tmp_path):
+    e = heavy.point.elements
+    deck = model.spice_netlist(e, closed=True) + "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"noise v(out) vin dec 200 {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}",
+        "setplot noise2",
+        'echo "total = $&onoise_total"',
+        ".endc",
+        ".end",
+        "",
+    ])
+    (total,) = spice.need(spice.run(deck, tmp_path), "total")
+
+    # The model's divider sources at ngspice's temperature
+    sources = [model.Source("divider", "out", "fb", 4 * model.BOLTZMANN * 300.15 / e.r1),
+               model.Source("divider", "fb", "0", 4 * model.BOLTZMANN * 300.15 / e.r2)]
+    frequency = model.noise_frequencies()
+    predicted = model.integrated(frequency, model.output_noise(e, sources, frequency)["divider"])
+    print(f"model: divider noise {predicted * 1e6:.3f} uVrms, ngspice {total * 1e6:.3f} uVrms")
+    assert predicted == pytest.approx(total, rel=0.01)
+
+
+# Noise by hand
+
+def test_divider_noise_density_by_hand():
+    # Inside the loop's bandwidth VOUT carries the divider's noise times 1 + R1/R2
+    kt4 = 4 * model.BOLTZMANN * 300.0
+    sources = [model.Source("divider", "out", "fb", kt4 / ROUND.r1), model.Source("divider", "fb", "0", kt4 / ROUND.r2)]
+    density = model.output_noise(ROUND, sources, 1e3)["divider"][0]
+    parallel = ROUND.r1 * ROUND.r2 / (ROUND.r1 + ROUND.r2)
+    assert math.sqrt(density) == pytest.approx(math.sqrt(kt4 * parallel) * 1.5, rel=0.01)
+
+
+def test_input_noise_density_by_hand():
+    # A current noise on the first stage's output refers to the input through Gm1
+    source = model.Source("input pair", "v1", "0", 1e-24)
+    density = model.output_noise(ROUND, [source], 1e3)["input pair"][0]
+    assert math.sqrt(density) == pytest.approx(1e-12 / ROUND.gm1 * 1.5, rel=0.01)
+
+
+def test_integral_of_flicker_noise():
+    frequency = model.noise_frequencies()
+    assert model.integrated(frequency, 1e-12 / frequency) ** 2 == pytest.approx(1e-12 * math.log(1e4), rel=1e-4)
+    assert model.integrated(frequency, 1e-18 + 0 * frequency) ** 2 == pytest.approx(1e-18 * (1e5 - 10), rel=1e-9)
+
+
+def test_flicker_source_density():
+    source = model.Source("input pair", "v1", "0", 1e-24, 1e-21, 0.9)
+    assert source.density(100.0) == pytest.approx(1e-24 + 1e-21 / 100**0.9)
+
+
+# Operating points
+
+def test_vgs_for_current_round_trip():
+    nfet = tables.load("nfet", "tt")
+    vgs = model.vgs_for_current(nfet, 2e-6, 1.0, 1.0, 0.0)
+    assert model.bias(nfet, 10.0, 1.0, 2e-6, 1.0)["gm"] > 0
+    from cuyrail import lookup
+
+    assert lookup.value(nfet, "id", 1.0, vgs, 1.0, 0.0) == pytest.approx(2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("current", [1e-16, 1.0])
+def test_vgs_for_current_outside_the_table(current):
+    nfet = tables.load("nfet", "tt")
+    with pytest.raises(tables.TableError, match="leakage|largest"):
+        model.vgs_for_current(nfet, current, 1.0, 1.0, 0.0)
+
+
+def test_bias_scales_with_width():
+    nfet = tables.load("nfet", "tt")
+    narrow = model.bias(nfet, 10.0, 2.0, 1e-6, 1.0)
+    wide = model.bias(nfet, 40.0, 2.0, 4e-6, 1.0)
+    assert wide.vgs == pytest.approx(narrow.vgs, abs=1e-6)
+    for name in ("gm", "gds", "cgg", "cdd"):
+        assert wide[name] == pytest.approx(4 * narrow[name], rel=1e-6)
+    assert wide["thermal"] == pytest.approx(2 * narrow["thermal"], rel=1e-6)
+
+
+def test_share_of_the_load(data):
+    sizing = model.loop(data)
+    assert model.share(sizing, 0.0, 1.5e-6) == (pytest.approx(1.5e-6), 0)
+    assert model.share(sizing, sizing.i_hi, 0.0)[1] == 0
+    assert model.share(sizing, sizing.i_hi * 1.001, 0.0)[1] == 1
+    current, units = model.share(sizing, 50e-3, 0.0)
+    assert sizing.i_hi - sizing.unit_current < current <= sizing.i_hi
+    assert units == math.ceil((50e-3 - sizing.i_hi) / sizing.unit_current)
+    with pytest.raises(model.ModelError, match="negative"):
+        model.share(sizing, -1e-3, 0.0)
+
+
+def test_load_beyond_the_array(data):
+    with pytest.raises(model.ModelError, match="units on"):
+        model.operating_point(data, "tt", 0.2)
+
+
+# Assumptions, just either side of each limit
+
+@pytest.mark.parametrize("name, field, base", [
+    ("Cm2 much smaller than Co", "cm2", "co"),
+    ("Ro4 much smaller than R1", "ro4", "r1"),
+])
+def test_much_smaller_just_past_the_limit(name, field, base):
+    for factor, holds in ((0.099, True), (0.101, False)):
+        e = dataclasses.replace(ROUND, **{field: factor * getattr(ROUND, base)})
+        row = next(item for item in model.assumptions(e) if item.name == name)
+        assert row.holds is holds, (name, factor)
+
+
+def test_cm3_just_past_30_ff():
+    for value, holds in ((29.9e-15, True), (30.1e-15, False)):
+        row = next(item for item in model.assumptions(dataclasses.replace(ROUND, cm3=value))
+                   if item.name == "Cm3 below 30 fF")
+        assert row.holds is holds
+
+
+def test_ci1_counts_its_miller_term():
+    e = dataclasses.replace(ROUND, ci1=1e-13, cgd1=1e-14)
+    assert model.ci1_miller(e) == pytest.approx(1e-13 + 1e-14 * (1 + 100))
+    row = next(item for item in model.assumptions(e) if item.name == "Ci1 much smaller than Cm2")
+    assert row.ratio == pytest.approx(1.11e-12 / 1e-12)
+
+
+def test_assumptions_report_on_the_design(light):
+    text = model.report(light, DESIGN)
+    assert "| A_DC |" in text and "| phase margin |" in text
+    for name in (*model.POLES, *model.ZEROS):
+        assert f"| {name} |" in text
+    broken = [item.name for item in light.assumptions if not item.holds]
+    assert broken, "the hand sizing breaks at least the Ci1 assumption against Cm3"
+    for name in broken:
+        assert name in text
+
+
+def point_with(mirror_error: float, least_vds: float) -> model.Point:
+    from types import SimpleNamespace
+
+    biases = {name: SimpleNamespace(vds=1.0) for name in model.AMPLIFIER}
+    biases["cmfb"] = SimpleNamespace(vds=least_vds)
+    return model.Point("tt", 0.0, 3.3, ROUND, (), biases, 0.0, 0, mirror_error)
+
+
+@pytest.mark.parametrize("error, holds", [(0.0249, True), (0.0251, False)])
+def test_mirror_check_just_past_its_tolerance(error, holds):
+    row = model.bias_checks(point_with(error, 1.0))[0]
+    assert row.holds is holds
+
+
+@pytest.mark.parametrize("vds, holds", [(0.201, True), (0.199, False)])
+def test_headroom_check_just_past_its_limit(vds, holds):
+    row = model.bias_checks(point_with(0.0, vds))[1]
+    assert row.holds is holds
+    assert "least: cmfb" in row.name
+
+
+def test_mirror_mismatch_in_the_design(data):
+    # Twice the second stage's current at the same size cannot sit at the load's VSG
+    point = model.operating_point(edited(data, "ea.second.current_ua", 0.336), "tt", 1e-4)
+    row = model.bias_checks(point)[0]
+    print(f"model: mirror error {point.mirror_error * 1e3:.1f} mV")
+    assert not row.holds
+
+
+# Worst case, unequal values in both orders
+
+def fake(margin, noise):
+    return model.Result(None, {}, 1.0, 1.0, margin, 1, (1.0, 1.0), np.array([]), np.array([]), {}, noise, [])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_in_both_orders(order):
+    results = [fake(40.0, 2e-5), fake(60.0, 1e-5)]
+    results = [results[index] for index in order]
+    assert model.worst(results, "phase_margin", "min").phase_margin == 40.0
+    assert model.worst(results, "phase_margin", "max").phase_margin == 60.0
+    assert model.worst(results, "noise_total", "max").noise_total == 2e-5
+
+
+def test_worst_refuses_bad_input():
+    with pytest.raises(model.ModelError):
+        model.worst([], "phase_margin", "min")
+    with pytest.raises(model.ModelError):
+        model.worst([fake(40.0, 1e-5)], "phase_margin", "least")
+    with pytest.raises(model.ModelError):
+        model.worst([fake(float("nan"), 1e-5), fake(40.0, 1e-5)], "phase_margin", "min")
+
+
+# Crossing
+
+def test_no_crossing_fails():
+    e = dataclasses.replace(ROUND, gm1=1e-9)
+    with pytest.raises(model.ModelError, match="below 1"):
+        model.crossing(e)
+
+
+def test_crossing_of_a_single_pole():
+    # T = 1000 / (1 + s / 2 pi 1 kHz) crosses at 1 MHz with 90 degrees of margin
+    def gain(_, frequency):
+        return 1000 / (1 + 1j * np.asarray(frequency) / 1e3)
+
+    found = model.crossing(None, gain)
+    assert found.ugf == pytest.approx(1e3 * math.sqrt(1000**2 - 1), rel=1e-6)
+    assert found.phase_margin == pytest.approx(90.06, abs=0.01)
+    # Within 3 dB of 0 dB from 0.71 MHz to 1.41 MHz, on the sweep's points
+    assert found.flat[0] == pytest.approx(1e6 / math.sqrt(2), rel=0.03)
+    assert found.flat[1] == pytest.approx(1e6 * math.sqrt(2), rel=0.03)
+
+
+def test_crossing_of_a_plateau():
+    # Two poles and a zero that hold the gain at 0.9 between 10 kHz and 10 MHz
+    def gain(_, frequency):
+        s = 1j * np.asarray(frequency)
+        return 1e4 * (1 + s / 1.1e4) / ((1 + s / 1) * (1 + s / 1e7))
+
+    found = model.crossing(None, gain)
+    assert found.flat[1] / found.flat[0] > 100
+
+
+# Input errors
+
+def test_currents_from_text():
+    assert model.current("0.1m") == pytest.approx(1e-4)
+    assert model.current("50mA") == pytest.approx(0.05)
+    assert model.current("1e-4") == pytest.approx(1e-4)
+    assert model.current("2u") == pytest.approx(2e-6)
+    for text in ("", "m", "1x", "0.1 m", "fast"):
+        with pytest.raises(model.ModelError):
+            model.current(text)
+
+
+def test_elements_refuse_zero_negative_and_nan():
+    for value in (0.0, -1.0, float("nan")):
+        with pytest.raises(model.ModelError):
+            dataclasses.replace(ROUND, gm1=value)
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(ROUND, cgd1=-1e-15)
+    assert dataclasses.replace(ROUND, cgd1=0.0).cgd1 == 0.0
+
+
+def edited(data, path, value):
+    import copy
+
+    result = copy.deepcopy(data)
+    where = result
+    keys = path.split(".")
+    for key in keys[:-1]:
+        where = where[key]
+    if value is None:
+        del where[keys[-1]]
+    else:
+        where[keys[-1]] = value
+    return result
+
+
+@pytest.mark.parametrize("path, value, message", [
+    ("ea.input.width_um", 0.0, "must be above"),
+    ("ea.input.width_um", -10.0, "must be above"),
+    ("ea.second.current_ua", 0.0, "must be above"),
+    ("ea.load.length_um", 0.35, "below the 0.5 um minimum"),
+    ("ea.input.device", "nokit_nfet", "device must be"),
+    ("ea.load.diode", "yes", "true or false"),
+    ("ea.input.device", "pfet", "device must be nfet"),
+    ("ea.load.device", "nfet", "device must be pfet"),
+    ("ea.second_load.device", "pfet", "opposite types"),
+    ("divider.r1_segments", 1.5, "whole number"),
+    ("compensation.cm1_side_um", -1.0, "must be above"),
+    ("window.i_hi_ma", 1.0, "i_hi_ma must be above"),
+    ("ea.follower", None, "no \\[ea.follower\\]"),
+    ("divider", None, "no \\[divider\\]"),
+])
+def test_design_errors(data, path, value, message):
+    with pytest.raises(design.DesignError, match=message):
+        model.loop(edited(data, path, value))
+
+
+def test_corner_without_tables(data):
+    with pytest.raises(tables.TableError, match="no device tables"):
+        model.operating_point(data, "ss_cold", 1e-4)
+
+
+def test_missing_table_file(data, tmp_path):
+    with pytest.raises(tables.TableError, match="not found"):
+        model.operating_point(data, "tt", 1e-4, folder=tmp_path)
+
+
+def test_unreadable_specification(data, tmp_path):
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.operating_point(data, "tt", 1e-4, limits=garbled)
+
+
+def test_corner_that_disagrees_with_the_tables(data, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 3.0\ntemp = 100\n')
+    with pytest.raises(model.ModelError, match="the tables have ss at 125 C"):
+        model.operating_point(data, "ss_hot", 1e-4, limits=limits)
+
+
+# Command line
+
+def run_cli(capsys, *arguments):
+    status = cli.main(["model", *map(str, arguments)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def test_cli_table(capsys):
+    status, out, _ = run_cli(capsys, DESIGN, "--corner", "ss_hot", "--iload", "0.1m")
+    print(out)
+    assert status == 0
+    assert "at ss_hot, VIN 3 V, load 100 uA" in out
+    assert re.search(r"\| UGF \| \| [\d.]+ [kM]?Hz \|", out)
+    assert "Assumptions that do not hold:" in out or "Every assumption holds." in out
+
+
+def test_cli_worst_and_plots(capsys, tmp_path):
+    status, out, _ = run_cli(capsys, DESIGN, "--corner", "tt", "ff_cold", "--iload", "0.1m", "--plot", tmp_path)
+    assert status == 0
+    assert "least phase margin:" in out and "most output noise:" in out
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "bode_ff_cold_100uA.png", "bode_tt_100uA.png", "noise_ff_cold_100uA.png", "noise_tt_100uA.png"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["nodesign.toml"], "cannot read design file"),
+    ([DESIGN, "--corner", "nokit"], "has no device tables"),
+    ([DESIGN, "--iload", "lots"], "not a current"),
+])
+def test_cli_errors(capsys, arguments, message):
+    status, _, err = run_cli(capsys, *arguments)
+    assert status == 2
+    assert message in err
+
+
+def test_cli_garbled_design(capsys, tmp_path):
+    garbled = tmp_path / "hldo.toml"
+    garbled.write_text("[ea\nvref_v = ")
+    status, _, err = run_cli(capsys, garbled)
+    assert status == 2
+    assert "not valid TOML" in err
+
+
+# The hand sizing against the specification's rows, as the model predicts them
+
+def rows():
+    import tomllib
+
+    spec = tomllib.loads((model.ROOT / "signoff/hldo.limits.toml").read_text())
+    found = {row["name"]: row for row in spec["spec"]}
+    corners = [corner["name"] for corner in spec["corner"]]
+    cases = []
+    for name in ("phase_margin", "phase_margin_zero_load"):
+        loads = found[name]["at"]["iload"]
+        for load in loads if isinstance(loads, list) else [loads]:
+            for corner in corners:
+                cases.append(pytest.param(corner, float(load), found[name]["min"], id=f"{name}-{corner}-{load:g}"))
+    return cases, found["noise"]["max"], corners
+
+
+CASES, NOISE_LIMIT, CORNERS = rows()
+
+
+@pytest.mark.parametrize("corner, load, least", CASES)
+def test_hand_sizing_phase_margin(data, corner, load, least):
+    result = model.analyse(model.operating_point(data, corner, load))
+    print(f"model: {corner}, {load:g} A: margin {result.phase_margin:.1f} deg, UGF {result.ugf:.4g} Hz")
+    assert result.phase_margin >= least
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_sizing_noise(data, corner):
+    # The noise row's bench runs at 10 mA
+    result = model.analyse(model.operating_point(data, corner, 10e-3))
+    print(f"model: {corner}, 10 mA: {result.noise_total * 1e6:.1f} uVrms")
+    assert result.noise_total * 1e6 <= NOISE_LIMIT

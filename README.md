@@ -24,13 +24,15 @@ The steps can also be run one at a time, as `make netlist`, `make layout`,
 
 ```
 python3 -m cuyrail tables             # tables/DEVICE_CORNER.npz (make tables adds the plots)
+python3 -m cuyrail model design/hldo.toml --corner ss_hot --iload 0.1m
 python3 -m cuyrail netlist            # build/netlist/hldo_pass.spice
 python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
 python3 -m cuyrail guard build/gds/hldo_pass.gds
 ```
 
 After `pip install -e .` the same steps are available as `cuyrail tables`,
-`cuyrail netlist`, `cuyrail layout` and `cuyrail guard`.
+`cuyrail model`, `cuyrail netlist`, `cuyrail layout` and `cuyrail guard`.
+`make model` prints the model at the three locked corners and four loads.
 
 ## Device tables
 
@@ -42,6 +44,19 @@ machine's 8 cores and 12 min 22 s on two (`taskset -c 0,1`), both runs of
 CI checks the committed tables against a fresh sweep of one length at tt and
 against direct ngspice runs. The grid, the quantities, the lookup and its
 accuracy are described in [doc/tables.md](doc/tables.md).
+
+## Equation model
+
+`cuyrail model` predicts A_DC, the poles and zeros of the reference's
+eqs. (2) to (11), the UGF and phase margin of the whole loop gain, and the
+output noise from 10 Hz to 100 kHz of the proportional loop in
+`design/hldo.toml`, at any corner that has tables and at any load. It lists
+every assumption of the reference that the sizing breaks. Each formula is
+checked in the tests by a symbolic solve in lcapy, and the whole network by
+ngspice. The design file holds a first hand sizing of the error amplifier,
+divider and compensation until the optimiser exists. The model, its checks
+and what it predicts for the hand sizing are described in
+[doc/model.md](doc/model.md).
 
 ## Sign-off
 
@@ -61,8 +76,9 @@ fault not built yet, each with its reason.
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with Jinja2, klayout and NumPy | the `cuyrail` package and its tests (pytest) |
-| Matplotlib | the plots of the device tables (`pip install -e .[plot]`) |
+| Python 3.11 with Jinja2, klayout, NumPy and SciPy | the `cuyrail` package and its tests (pytest) |
+| lcapy with SymPy | the symbolic checks of the model's formulas (`pip install -e .[test]`) |
+| Matplotlib | the plots of the device tables and of the model (`pip install -e .[plot]`) |
 | Magic with the sky130A kit under `$PDK_ROOT` | layout, through Magic's sky130 device generators |
 | ngspice | benches and the tests' direct runs |
 | KLayout, Magic and Netgen | DRC, LVS and extraction, run by `signoff` |
@@ -73,6 +89,7 @@ fault not built yet, each with its reason.
 | Cell | State |
 |---|---|
 | device tables | gm/ID tables of both 5 V devices at five corners, with their lookup |
+| equation model | the proportional loop's small-signal model and noise, checked in lcapy and ngspice, with a hand sizing of the error amplifier, divider and compensation |
 | hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |
 | every other cell, the controller and the monitor | not built, listed in `signoff/pending` |
 
