@@ -50,7 +50,7 @@ def test_hand_calculation_of_a_dc_and_p1():
 
 
 def test_hand_calculation_of_the_dc_loop_gain():
-    assert model.dc_gain(ROUND) == pytest.approx(66611, rel=1e-4)
+    assert model.dc_gain(ROUND) == pytest.approx(66611, rel=1e-4, abs=0)
 
 
 # Signs
@@ -64,7 +64,7 @@ def test_signs_of_the_formulas():
 
 def test_signs_of_the_whole_network(light):
     assert light.dc_gain > 0
-    assert light.dc_gain == pytest.approx(-light.formulas["a_dc"], rel=1e-9)
+    assert light.dc_gain == pytest.approx(-light.formulas["a_dc"], rel=1e-9, abs=0)
     assert np.all(np.real(light.poles) < 0)
 
 
@@ -131,7 +131,7 @@ def test_loop_gain_against_ngspice(which, request, tmp_path):
           f"UGF {result['ugf']:.5g} Hz against {ugf:.5g} Hz, margin {result['margin']:.2f} against {margin:.2f} deg")
     assert adc > 0
     assert abs(20 * math.log10(result["dc"] / adc)) < 0.1
-    assert result["ugf"] == pytest.approx(ugf, rel=0.01)
+    assert result["ugf"] == pytest.approx(ugf, rel=0.01, abs=0)
     assert math.remainder(result["margin"] - margin, 360) == pytest.approx(0, abs=1)
 
 
@@ -155,7 +155,7 @@ def test_divider_noise_against_ngspice(heavy, tmp_path):
     frequency = model.noise_frequencies()
     predicted = model.integrated(frequency, model.output_noise(e, sources, frequency)["divider"])
     print(f"model: divider noise {predicted * 1e6:.3f} uVrms, ngspice {total * 1e6:.3f} uVrms")
-    assert predicted == pytest.approx(total, rel=0.01)
+    assert predicted == pytest.approx(total, rel=0.01, abs=0)
 
 
 # Noise by hand
@@ -166,25 +166,25 @@ def test_divider_noise_density_by_hand():
     sources = [model.Source("divider", "out", "fb", kt4 / ROUND.r1), model.Source("divider", "fb", "0", kt4 / ROUND.r2)]
     density = model.output_noise(ROUND, sources, 1e3)["divider"][0]
     parallel = ROUND.r1 * ROUND.r2 / (ROUND.r1 + ROUND.r2)
-    assert math.sqrt(density) == pytest.approx(math.sqrt(kt4 * parallel) * 1.5, rel=0.01)
+    assert math.sqrt(density) == pytest.approx(math.sqrt(kt4 * parallel) * 1.5, rel=0.01, abs=0)
 
 
 def test_input_noise_density_by_hand():
     # A current noise on the first stage's output refers to the input through Gm1
     source = model.Source("input pair", "v1", "0", 1e-24)
     density = model.output_noise(ROUND, [source], 1e3)["input pair"][0]
-    assert math.sqrt(density) == pytest.approx(1e-12 / ROUND.gm1 * 1.5, rel=0.01)
+    assert math.sqrt(density) == pytest.approx(1e-12 / ROUND.gm1 * 1.5, rel=0.01, abs=0)
 
 
 def test_integral_of_flicker_noise():
     frequency = model.noise_frequencies()
-    assert model.integrated(frequency, 1e-12 / frequency) ** 2 == pytest.approx(1e-12 * math.log(1e4), rel=1e-4)
-    assert model.integrated(frequency, 1e-18 + 0 * frequency) ** 2 == pytest.approx(1e-18 * (1e5 - 10), rel=1e-9)
+    assert model.integrated(frequency, 1e-12 / frequency) ** 2 == pytest.approx(1e-12 * math.log(1e4), rel=1e-4, abs=0)
+    assert model.integrated(frequency, 1e-18 + 0 * frequency) ** 2 == pytest.approx(1e-18 * (1e5 - 10), rel=1e-9, abs=0)
 
 
 def test_flicker_source_density():
     source = model.Source("input pair", "v1", "0", 1e-24, 1e-21, 0.9)
-    assert source.density(100.0) == pytest.approx(1e-24 + 1e-21 / 100**0.9)
+    assert source.density(100.0) == pytest.approx(1e-24 + 1e-21 / 100**0.9, abs=0)
 
 
 # Operating points
@@ -195,7 +195,7 @@ def test_vgs_for_current_round_trip():
     assert model.bias(nfet, 10.0, 1.0, 2e-6, 1.0)["gm"] > 0
     from cuyrail import lookup
 
-    assert lookup.value(nfet, "id", 1.0, vgs, 1.0, 0.0) == pytest.approx(2e-6, rel=1e-6)
+    assert lookup.value(nfet, "id", 1.0, vgs, 1.0, 0.0) == pytest.approx(2e-6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("current", [1e-16, 1.0])
@@ -211,13 +211,29 @@ def test_bias_scales_with_width():
     wide = model.bias(nfet, 40.0, 2.0, 4e-6, 1.0)
     assert wide.vgs == pytest.approx(narrow.vgs, abs=1e-6)
     for name in ("gm", "gds", "cgg", "cdd"):
-        assert wide[name] == pytest.approx(4 * narrow[name], rel=1e-6)
-    assert wide["thermal"] == pytest.approx(2 * narrow["thermal"], rel=1e-6)
+        assert wide[name] == pytest.approx(4 * narrow[name], rel=1e-6, abs=0)
+    assert wide["thermal"] == pytest.approx(2 * narrow["thermal"], rel=1e-6, abs=0)
+
+
+def test_passives_at_tt_by_hand(data):
+    # MIM at tt: 2.00 fF/um2 of area and 0.19 fF/um of perimeter in the kit's
+    # typical section, on a side drawn 0.025 um short
+    sizing = model.loop(data)
+    measured = model.passives(sizing, model.corners()["tt"], model.ROOT / "build/model")
+    for name, side in sizing.capacitors.items():
+        drawn = side - 0.025
+        hand = 2.00e-15 * drawn**2 + 0.19e-15 * 4 * drawn
+        print(f"model: {name} {measured[name] * 1e12:.4g} pF, by hand {hand * 1e12:.4g} pF")
+        assert measured[name] == pytest.approx(hand, rel=0.01, abs=0)
+
+    # Equal segments divide exactly
+    assert measured["r2"] / measured["r1"] == pytest.approx(sizing.r2_segments / sizing.r1_segments, rel=0.005, abs=0)
+    assert sizing.vout == pytest.approx(1.8, rel=1e-12, abs=0)
 
 
 def test_share_of_the_load(data):
     sizing = model.loop(data)
-    assert model.share(sizing, 0.0, 1.5e-6) == (pytest.approx(1.5e-6), 0)
+    assert model.share(sizing, 0.0, 1.5e-6) == (pytest.approx(1.5e-6, abs=0), 0)
     assert model.share(sizing, sizing.i_hi, 0.0)[1] == 0
     assert model.share(sizing, sizing.i_hi * 1.001, 0.0)[1] == 1
     current, units = model.share(sizing, 50e-3, 0.0)
@@ -254,9 +270,9 @@ def test_cm3_just_past_30_ff():
 
 def test_ci1_counts_its_miller_term():
     e = dataclasses.replace(ROUND, ci1=1e-13, cgd1=1e-14)
-    assert model.ci1_miller(e) == pytest.approx(1e-13 + 1e-14 * (1 + 100))
+    assert model.ci1_miller(e) == pytest.approx(1e-13 + 1e-14 * (1 + 100), abs=0)
     row = next(item for item in model.assumptions(e) if item.name == "Ci1 much smaller than Cm2")
-    assert row.ratio == pytest.approx(1.11e-12 / 1e-12)
+    assert row.ratio == pytest.approx(1.11e-12 / 1e-12, abs=0)
 
 
 def test_assumptions_report_on_the_design(light):
@@ -337,11 +353,11 @@ def test_crossing_of_a_single_pole():
         return 1000 / (1 + 1j * np.asarray(frequency) / 1e3)
 
     found = model.crossing(None, gain)
-    assert found.ugf == pytest.approx(1e3 * math.sqrt(1000**2 - 1), rel=1e-6)
+    assert found.ugf == pytest.approx(1e3 * math.sqrt(1000**2 - 1), rel=1e-6, abs=0)
     assert found.phase_margin == pytest.approx(90.06, abs=0.01)
     # Within 3 dB of 0 dB from 0.71 MHz to 1.41 MHz, on the sweep's points
-    assert found.flat[0] == pytest.approx(1e6 / math.sqrt(2), rel=0.03)
-    assert found.flat[1] == pytest.approx(1e6 * math.sqrt(2), rel=0.03)
+    assert found.flat[0] == pytest.approx(1e6 / math.sqrt(2), rel=0.03, abs=0)
+    assert found.flat[1] == pytest.approx(1e6 * math.sqrt(2), rel=0.03, abs=0)
 
 
 def test_crossing_of_a_plateau():
@@ -357,10 +373,10 @@ def test_crossing_of_a_plateau():
 # Input errors
 
 def test_currents_from_text():
-    assert model.current("0.1m") == pytest.approx(1e-4)
-    assert model.current("50mA") == pytest.approx(0.05)
-    assert model.current("1e-4") == pytest.approx(1e-4)
-    assert model.current("2u") == pytest.approx(2e-6)
+    assert model.current("0.1m") == pytest.approx(1e-4, abs=0)
+    assert model.current("50mA") == pytest.approx(0.05, abs=0)
+    assert model.current("1e-4") == pytest.approx(1e-4, abs=0)
+    assert model.current("2u") == pytest.approx(2e-6, abs=0)
     for text in ("", "m", "1x", "0.1 m", "fast"):
         with pytest.raises(model.ModelError):
             model.current(text)

@@ -237,7 +237,7 @@ def against_roots(name: str, part, values: dict, checks, **elements) -> None:
         exact = nearest(found["pole" if label.startswith("p") else "zero"], value).real
         print(f"lcapy: {name}: {label} formula {value:.4g} exact {exact:.4g} rad/s")
         assert value < 0 and exact < 0
-        assert value == pytest.approx(exact, rel=0.01)
+        assert value == pytest.approx(exact, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("name", FORWARD_SETS)
@@ -248,7 +248,7 @@ def test_forward_formulas_against_exact_roots(forward, name):
     checks = (("p1", model.p1), ("p2", model.p2), ("p6", model.p6), ("z1", model.z1))
     against_roots(name, forward, values, checks, **FORWARD_ELEMENTS)
     p5 = numeric(model.p5, values, **FORWARD_ELEMENTS)
-    assert p5 == pytest.approx(-1 / (values["Co1"] * values["Ro1"]))
+    assert p5 == pytest.approx(-1 / (values["Co1"] * values["Ro1"]), abs=0)
 
 
 def test_printed_eq4_and_eq8_miss_with_a_large_cm1(forward):
@@ -299,5 +299,5 @@ def test_ci1_moves_eq5_at_the_plans_input_pair(plan_point, cm2):
           f"exact {exact_p3 / hertz:.4g} Hz, moved by {printed_p3 / exact_p3:.2f}")
     print(f"lcapy: z2 as printed {printed_z2 / hertz:.4g} Hz, exact {exact_z2 / hertz:.4g} Hz")
     assert printed_p3 / exact_p3 > 1.3
-    assert with_ci1 == pytest.approx(exact_p3, rel=0.05)
-    assert printed_z2 == pytest.approx(exact_z2, rel=0.05)
+    assert with_ci1 == pytest.approx(exact_p3, rel=0.05, abs=0)
+    assert printed_z2 == pytest.approx(exact_z2, rel=0.05, abs=0)
