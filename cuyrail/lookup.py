@@ -144,6 +144,26 @@ def vgs_for_gm_id(table: Table, gm_id: float, length: float, vds: float, vsb: fl
     return 0.5 * (lower + upper)
 
 
+def vgs_for_id(table: Table, current: float, length: float, vds: float, vsb: float = 0.0) -> float:
+    """VGS at which a device of the table's width carries the current."""
+    grid = table.axes["vgs"]
+    currents = value(table, "id", length, grid, vds, vsb)
+    where = f"{table.device} at L {length:g} um, VDS {vds:.3g} V, VSB {vsb:.3g} V, {table.corner}"
+    if current <= currents[0]:
+        raise OutsideGrid(f"{current:.3g} A is below the leakage of the {where}")
+    if current >= currents[-1]:
+        raise OutsideGrid(f"{current:.3g} A is above the table's largest current for the {where}")
+    step = int(np.nonzero(currents >= current)[0][0])
+    lower, upper = float(grid[step - 1]), float(grid[step])
+    for _ in range(50):
+        middle = 0.5 * (lower + upper)
+        if value(table, "id", length, middle, vds, vsb) < current:
+            lower = middle
+        else:
+            upper = middle
+    return 0.5 * (lower + upper)
+
+
 def at_gm_id(table: Table, name: str, gm_id: float, length: float, vds: float, vsb: float = 0.0) -> float:
     vgs = vgs_for_gm_id(table, gm_id, length, vds, vsb)
     return value(table, name, length, vgs, vds, vsb)

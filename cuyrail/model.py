@@ -440,26 +440,6 @@ class Bias:
         )
 
 
-def vgs_for_current(table, current: float, length: float, vds: float, vsb: float) -> float:
-    """VGS at which a device of the table's width carries the current."""
-    grid = table.axes["vgs"]
-    currents = lookup.value(table, "id", length, grid, vds, vsb)
-    where = f"{table.device} at L {length:g} um, VDS {vds:.3g} V, VSB {vsb:.3g} V, {table.corner}"
-    if current <= currents[0]:
-        raise lookup.OutsideGrid(f"{current:.3g} A is below the leakage of the {where}")
-    if current >= currents[-1]:
-        raise lookup.OutsideGrid(f"{current:.3g} A is above the table's largest current for the {where}")
-    step = int(np.nonzero(currents >= current)[0][0])
-    lower, upper = float(grid[step - 1]), float(grid[step])
-    for _ in range(50):
-        middle = 0.5 * (lower + upper)
-        if lookup.value(table, "id", length, middle, vds, vsb) < current:
-            lower = middle
-        else:
-            upper = middle
-    return 0.5 * (lower + upper)
-
-
 FIGURES = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
 
 
@@ -467,7 +447,7 @@ def bias(table, width: float, length: float, current: float, vds: float, vsb: fl
     """Small-signal figures of a device of width W um at a drain current, or at a given VGS."""
     scale = width / table.width
     if vgs is None:
-        vgs = vgs_for_current(table, current / scale, length, vds, vsb)
+        vgs = lookup.vgs_for_id(table, current / scale, length, vds, vsb)
     figures = {name: lookup.value(table, name, length, vgs, vds, vsb) * scale for name in FIGURES}
     figures["thermal"] = lookup.value(table, "thermal", length, vgs, vds, vsb) * math.sqrt(scale)
     figures["flicker"] = lookup.value(table, "flicker", length, vgs, vds, vsb) * math.sqrt(scale)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cuyrail import cli, design, model, spice, tables
+from cuyrail import cli, design, lookup, model, spice, tables
 
 DESIGN = model.ROOT / "design/hldo.toml"
 
@@ -191,10 +191,8 @@ def test_flicker_source_density():
 
 def test_vgs_for_current_round_trip():
     nfet = tables.load("nfet", "tt")
-    vgs = model.vgs_for_current(nfet, 2e-6, 1.0, 1.0, 0.0)
+    vgs = lookup.vgs_for_id(nfet, 2e-6, 1.0, 1.0, 0.0)
     assert model.bias(nfet, 10.0, 1.0, 2e-6, 1.0)["gm"] > 0
-    from cuyrail import lookup
-
     assert lookup.value(nfet, "id", 1.0, vgs, 1.0, 0.0) == pytest.approx(2e-6, rel=1e-6, abs=0)
 
 
@@ -202,7 +200,7 @@ def test_vgs_for_current_round_trip():
 def test_vgs_for_current_outside_the_table(current):
     nfet = tables.load("nfet", "tt")
     with pytest.raises(tables.TableError, match="leakage|largest"):
-        model.vgs_for_current(nfet, current, 1.0, 1.0, 0.0)
+        lookup.vgs_for_id(nfet, current, 1.0, 1.0, 0.0)
 
 
 def test_bias_scales_with_width():

@@ -66,6 +66,7 @@ from cuyrail import lookup, tables
 nfet = tables.load("nfet", "ss_hot")
 gm = lookup.value(nfet, "gm", length=1.0, vgs=1.2, vds=1.5, vsb=0.3)
 vgs = lookup.vgs_for_gm_id(nfet, 12, length=1.0, vds=1.5, vsb=0.3)
+vgs = lookup.vgs_for_id(nfet, 2e-6, length=1.0, vds=1.5, vsb=0.3)
 density = lookup.at_gm_id(nfet, "id_w", 12, length=1.0, vds=1.5, vsb=0.3)
 flicker = lookup.flicker_input(nfet, 12, length=1.0, area=200, vds=1.5)
 corner, gain = lookup.worst(
@@ -77,6 +78,8 @@ corner, gain = lookup.worst(
 `lookup.value` takes any stored quantity or one of the figures below, at
 L in um and VGS, VDS and VSB in V. `at_gm_id` finds the VGS at which gm/ID has
 the given value, on the branch above its peak, and evaluates the figure there.
+`vgs_for_id` finds the VGS at which the table's 10 um device carries a drain
+current, and fails below the leakage at VGS = 0 or above the top of the grid.
 `worst` returns the corner with the least (`min`) or greatest (`max`) figure
 among the tables you give it.
 
