@@ -186,6 +186,7 @@ why the UGF and margin come from the whole network.
 | `tests/test_model_symbolic.py` | each formula with lcapy's solve of its part of the network, symbolically in the limit and at two sets of numbers against the exact roots; the printed eqs. (4) and (8) against the same limit; p3 and z2 with the plan's input pair |
 | `test_hand_calculation_of_a_dc_and_p1` | A_DC and p1 of a sizing with round numbers, to three figures |
 | `test_loop_gain_against_ngspice` | the tool's netlist of the network solved by ngspice: A_DC within 0.1 dB, UGF within 1 % and margin within 1 degree, at ss_hot 0.1 mA, tt 50 mA and the round sizing |
+| `test_passives_at_tt_by_hand` | the MIM capacitors from the kit's area and perimeter figures within 1 %, and R2/R1 against the segment count |
 | `test_divider_noise_against_ngspice` | the divider's output noise against ngspice .noise on the closed network, within 1 % |
 | `test_formula_gain_matches_the_network_where_the_assumptions_hold` | eq. (1) from the formulas against the whole network |
 | `test_hand_sizing_phase_margin`, `test_hand_sizing_noise` | the hand sizing against the specification's margin and noise rows |
