@@ -16,7 +16,7 @@ def test_grid_points_return_stored_values():
     for name in tables.QUANTITIES:
         stored = table.data[name][2, 12, 3, 1]
         found = lookup.value(table, name, 2.0, 1.2, 2.0, 0.6)
-        assert found == pytest.approx(stored, rel=1e-9), name
+        assert found == pytest.approx(stored, rel=1e-9, abs=0), name
 
 
 def test_cubics_are_exact():
@@ -31,8 +31,8 @@ def test_cubics_are_exact():
     table.data["id"] = np.exp(curve(*grids))
     table.data["cgg"] = curve(*grids)
     exact = curve(*(POINT[axis] for axis in tables.AXES))
-    assert lookup.value(table, "id", **POINT) == pytest.approx(math.exp(exact), rel=1e-9)
-    assert lookup.value(table, "cgg", **POINT) == pytest.approx(exact, rel=1e-9)
+    assert lookup.value(table, "id", **POINT) == pytest.approx(math.exp(exact), rel=1e-9, abs=0)
+    assert lookup.value(table, "cgg", **POINT) == pytest.approx(exact, rel=1e-9, abs=0)
 
 
 def test_off_grid_point_against_known_device():
@@ -41,26 +41,26 @@ def test_off_grid_point_against_known_device():
     for name in ("id", "gm", "gds", "cgg", "cgd", "flicker", "thermal"):
         found = lookup.value(table, name, **POINT)
         print(f"lookup {name}: {found:.5e} against {exact[name]:.5e}")
-        assert found == pytest.approx(exact[name], rel=0.02), name
+        assert found == pytest.approx(exact[name], rel=0.02, abs=0), name
 
 
 def test_derived_figures():
     table = tablecase.table()
     exact = tablecase.known(*(np.float64(POINT[axis]) for axis in tables.AXES))
     gm, current = exact["gm"], exact["id"]
-    assert lookup.value(table, "id_w", **POINT) == pytest.approx(current / 10.0, rel=0.02)
-    assert lookup.value(table, "gm_id", **POINT) == pytest.approx(gm / current, rel=0.02)
-    assert lookup.value(table, "gm_gds", **POINT) == pytest.approx(gm / exact["gds"], rel=0.02)
-    assert lookup.value(table, "ft", **POINT) == pytest.approx(gm / (2 * math.pi * exact["cgg"]), rel=0.02)
+    assert lookup.value(table, "id_w", **POINT) == pytest.approx(current / 10.0, rel=0.02, abs=0)
+    assert lookup.value(table, "gm_id", **POINT) == pytest.approx(gm / current, rel=0.02, abs=0)
+    assert lookup.value(table, "gm_gds", **POINT) == pytest.approx(gm / exact["gds"], rel=0.02, abs=0)
+    assert lookup.value(table, "ft", **POINT) == pytest.approx(gm / (2 * math.pi * exact["cgg"]), rel=0.02, abs=0)
     coefficient = exact["flicker"] ** 2 / gm**2 * 10.0 * POINT["length"]
-    assert lookup.value(table, "flicker_coefficient", **POINT) == pytest.approx(coefficient, rel=0.04)
+    assert lookup.value(table, "flicker_coefficient", **POINT) == pytest.approx(coefficient, rel=0.04, abs=0)
 
 
 def test_flicker_scales_with_area():
     table = tablecase.table()
     small = lookup.flicker_input(table, 10.0, 1.0, 20.0, 1.7)
     large = lookup.flicker_input(table, 10.0, 1.0, 80.0, 1.7)
-    assert small == pytest.approx(4 * large)
+    assert small == pytest.approx(4 * large, abs=0)
 
 
 def test_gm_id_inversion():
@@ -69,10 +69,10 @@ def test_gm_id_inversion():
         vgs = lookup.vgs_for_gm_id(table, target, 1.3, 1.7, 0.45)
         found = lookup.value(table, "gm_id", 1.3, vgs, 1.7, 0.45)
         print(f"gm/ID {target:g} /V at VGS {vgs:.4f} V")
-        assert found == pytest.approx(target, rel=1e-6)
+        assert found == pytest.approx(target, rel=1e-6, abs=0)
     assert lookup.at_gm_id(table, "id", 12.0, 1.3, 1.7, 0.45) == pytest.approx(
         lookup.value(table, "id", 1.3, lookup.vgs_for_gm_id(table, 12.0, 1.3, 1.7, 0.45), 1.7, 0.45)
-    )
+    , abs=0)
 
 
 def test_gm_id_hump_below_threshold():
@@ -131,7 +131,7 @@ def test_worst_corner_in_both_orders(order):
     candidates = [tablecase.table(corner=corner, scale=scales[corner]) for corner in order]
     corner, figure = lookup.worst(candidates, "gm", "min", 1.3, 1.7, vgs=1.5)
     assert corner == "ss_hot"
-    assert figure == pytest.approx(lookup.value(tablecase.table(scale=0.7), "gm", 1.3, 1.5, 1.7))
+    assert figure == pytest.approx(lookup.value(tablecase.table(scale=0.7), "gm", 1.3, 1.5, 1.7), abs=0)
     corner, _ = lookup.worst(candidates, "gm", "max", 1.3, 1.7, vgs=1.5)
     assert corner == "tt"
     corner, _ = lookup.worst(candidates, "id_w", "min", 1.3, 1.7, gm_id=10.0)
@@ -155,7 +155,7 @@ def test_written_file_reads_back(tmp_path):
     tablecase.write(tmp_path)
     table = tables.load("nfet", "tt", tmp_path)
     assert table.width == 10.0
-    assert np.allclose(table.data["gm"], tablecase.arrays()["gm"], rtol=2e-4)
+    assert np.allclose(table.data["gm"], tablecase.arrays()["gm"], rtol=2e-4, atol=0)
 
 
 def test_missing_file(tmp_path):
@@ -258,8 +258,8 @@ SMALL = tables.Grid(length=(1.0,), vgs=(0.0, 1.0), vds=(0.5, 1.5), vsb=(0.0,))
 def test_parse_sweep():
     arrays = tables.parse_sweep(_output(SMALL), "nfet", SMALL)
     assert arrays["gm"][0, 1, 1] == 1e-5
-    assert arrays["cgs"][0, 0, 0] == pytest.approx(1e-14 - 2e-15 - 3e-15)
-    assert arrays["flicker_exponent"][0, 0, 0] == pytest.approx(2 * math.log10(1e-9 / 3e-10))
+    assert arrays["cgs"][0, 0, 0] == pytest.approx(1e-14 - 2e-15 - 3e-15, abs=0)
+    assert arrays["flicker_exponent"][0, 0, 0] == pytest.approx(2 * math.log10(1e-9 / 3e-10), abs=0)
 
 
 def test_parse_sweep_pfet_signs():

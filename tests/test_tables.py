@@ -32,7 +32,7 @@ def test_committed_grid():
     steps = np.diff(grid.vgs)
     print(f"grid: {len(grid.length)} lengths, {len(grid.vgs)} VGS, {len(grid.vds)} VDS, {len(grid.vsb)} VSB")
     assert grid.length == (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0)
-    assert grid.vgs[0] == 0 and grid.vgs[-1] == pytest.approx(3.6) and steps.max() <= 0.025 + 1e-9
+    assert grid.vgs[0] == 0 and grid.vgs[-1] == pytest.approx(3.6, abs=0) and steps.max() <= 0.025 + 1e-9
     assert len(grid.vds) >= 8 and grid.vds[0] == 0.05 and grid.vds[-1] == 3.6
     assert {0.0, 0.6, 1.2} <= set(grid.vsb) and min(grid.vsb) == 0 and max(grid.vsb) == 1.2
 
