@@ -729,13 +729,12 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
             vds = load.vgs
         v1 = vin - load.vgs
         second = biased("second", across("second", vga))
-        expected = across("second", v1)
-        sizing_checks = {"mirror": abs(second.vgs - expected)}
+        mirror_error = abs(second.vgs - across("second", v1))
     else:
         second = biased("second", across("second", vga))
         v1 = second.vgs if device["second"].device == "nfet" else vin - second.vgs
         load = biased("load", vin - v1)
-        sizing_checks = {"mirror": 0.0}
+        mirror_error = 0.0
     second_load = biased("second_load", across("second_load", vga))
     load_conductance = load["gds"] + (load["gm"] if sizing.diode_load else 0.0)
 
@@ -749,17 +748,14 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     cmfb = biased("cmfb", across("cmfb", v1))
 
     # Current buffer and follower
-    buffer = bias(table[device["buffer"].device], device["buffer"].width, device["buffer"].length,
-                  device["buffer"].current, sizing.buffer_vds)
+    buffer = biased("buffer", sizing.buffer_vds)
     follower_source = 0.5 * vout
     for _ in range(8):
-        follower = bias(table[device["follower"].device], device["follower"].width, device["follower"].length,
-                        device["follower"].current, vin - follower_source, follower_source)
+        follower = biased("follower", vin - follower_source, follower_source)
         follower_source = vout - follower.vgs
     if follower_source <= 0:
         raise ModelError(f"the follower needs VGS {follower.vgs:.3f} V, above VOUT, at {corner.name}")
-    follower_bias = bias(table[device["follower_bias"].device], device["follower_bias"].width,
-                         device["follower_bias"].length, device["follower_bias"].current, follower_source)
+    follower_bias = biased("follower_bias", follower_source)
 
     pass_gds = mpa["gds"] + off["gds"] + sum(unit["gds"] for unit in on)
     pass_cdd = mpa["cdd"] - mpa["cgd"] + off["cdd"] + sum(unit["cdd"] for unit in on)
@@ -807,7 +803,7 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     biases = {"mpa": mpa, "input": pair, "load": load, "second": second, "second_load": second_load,
               "cmfb": cmfb, "buffer": buffer, "follower": follower, "follower_bias": follower_bias}
     return Point(corner.name, iload, vin, elements, tuple(sources), biases, mpa_current, units,
-                 sizing_checks["mirror"])
+                 mirror_error)
 
 
 # Results
