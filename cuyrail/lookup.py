@@ -70,10 +70,14 @@ def _transformed(table: Table, name: str) -> np.ndarray:
     return table.transformed[name]
 
 
-def _interpolate(table: Table, name: str, point: dict[str, np.ndarray]) -> np.ndarray:
-    (length, length_weight), (gate, gate_weight), (drain, drain_weight), (bulk, bulk_weight) = (
-        _stencil(table, axis, point[axis]) for axis in AXES
-    )
+def _stencils(table: Table, point: dict[str, np.ndarray]) -> tuple:
+    return tuple(_stencil(table, axis, point[axis]) for axis in AXES)
+
+
+def _interpolate(table: Table, name: str, point: dict[str, np.ndarray], stencils=None) -> np.ndarray:
+    if stencils is None:
+        stencils = _stencils(table, point)
+    (length, length_weight), (gate, gate_weight), (drain, drain_weight), (bulk, bulk_weight) = stencils
     values = _transformed(table, name)[
         length[:, :, None, None, None], gate[:, None, :, None, None], drain[:, None, None, :, None], bulk[:, None, None, None, :]
     ]
@@ -81,7 +85,7 @@ def _interpolate(table: Table, name: str, point: dict[str, np.ndarray]) -> np.nd
     if name in POSITIVE:
         return np.exp(result)
     if name in RATIO:
-        return result * _interpolate(table, "id", point)
+        return result * _interpolate(table, "id", point, stencils)
     return result
 
 
@@ -114,6 +118,21 @@ def value(table: Table, name: str, length, vgs, vds, vsb=0.0):
         raise TableError(f"the model gives no {name} near this point of the {table.device} table at {table.corner}")
     result = result.reshape(shape)
     return float(result) if result.ndim == 0 else result
+
+
+def stored(table: Table, names, length: float, vgs: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
+    """Several stored quantities at one point, sharing the interpolation weights."""
+    point, _ = _point(length, vgs, vds, vsb)
+    stencils = _stencils(table, point)
+    result = {}
+    for name in names:
+        if name not in QUANTITIES:
+            raise TableError(f"{name!r} is not a stored quantity; stored are {', '.join(QUANTITIES)}")
+        figure = _interpolate(table, name, point, stencils)
+        if np.isnan(figure[0]):
+            raise TableError(f"the model gives no {name} near this point of the {table.device} table at {table.corner}")
+        result[name] = float(figure[0])
+    return result
 
 
 def vgs_for_gm_id(table: Table, gm_id: float, length: float, vds: float, vsb: float = 0.0) -> float:
@@ -155,13 +174,23 @@ def vgs_for_id(table: Table, current: float, length: float, vds: float, vsb: flo
         raise OutsideGrid(f"{current:.3g} A is above the table's largest current for the {where}")
     step = int(np.nonzero(currents >= current)[0][0])
     lower, upper = float(grid[step - 1]), float(grid[step])
-    for _ in range(50):
-        middle = 0.5 * (lower + upper)
-        if value(table, "id", length, middle, vds, vsb) < current:
-            lower = middle
-        else:
-            upper = middle
-    return 0.5 * (lower + upper)
+
+    # Narrow the step twice on a fine vector, then interpolate log(ID) linearly
+    for _ in range(2):
+        fine = np.linspace(lower, upper, SUBSTEPS + 1)
+        found = value(table, "id", length, fine, vds, vsb)
+        above = np.nonzero(found >= current)[0]
+        index = int(above[0]) if len(above) else SUBSTEPS
+        index = min(max(index, 1), SUBSTEPS)
+        lower, upper = float(fine[index - 1]), float(fine[index])
+        low_current, high_current = float(found[index - 1]), float(found[index])
+    if not 0 < low_current < high_current:
+        return 0.5 * (lower + upper)
+    share = (math.log(current) - math.log(low_current)) / (math.log(high_current) - math.log(low_current))
+    return lower + min(max(share, 0.0), 1.0) * (upper - lower)
+
+
+SUBSTEPS = 64
 
 
 def at_gm_id(table: Table, name: str, gm_id: float, length: float, vds: float, vsb: float = 0.0) -> float:
