@@ -37,7 +37,9 @@ class Elements:
     separate element, so the resistance at VOUT in eq. (2) is ro in
     parallel with r1 + r2. ci1 is the input pair's capacitance without
     its gate-drain part, which is cgd1 from VFB to the first stage's
-    output. cgdp is MPA's gate-drain capacitance.
+    output. cgdp is MPA's gate-drain capacitance. gm3_out is the
+    transconductance from VOUT into the current buffer's node, Gm3/2 in
+    the reference, and stands at that value when left at 0.
     """
 
     gm1: float
@@ -62,6 +64,7 @@ class Elements:
     ro4: float
     r1: float
     r2: float
+    gm3_out: float = 0.0
 
     def __post_init__(self):
         for item in fields(self):
@@ -75,7 +78,12 @@ class Elements:
                 raise ModelError(f"element {item.name} must be positive: {value!r}")
 
 
-MAY_BE_ZERO = ("cgd1", "cgdp", "co3")
+MAY_BE_ZERO = ("cgd1", "cgdp", "co3", "gm3_out")
+
+
+def feedback_gm(e: Elements) -> float:
+    """Transconductance from VOUT into the current buffer's node."""
+    return e.gm3_out if e.gm3_out > 0 else e.gm3 / 2
 
 
 # Formulas of the reference, as checked in tests/test_model_symbolic.py
@@ -193,6 +201,7 @@ def assumptions(e: Elements) -> list[Assumption]:
         ("p2 far below p6", values["p2"] / values["p6"], MUCH_SMALLER),
         ("p3 far below p4", values["p3"] / values["p4"], MUCH_SMALLER),
         ("MPA's Cgd much smaller than Cm1 Gm3 Ro3 / 2", e.cgdp / (0.5 * e.cm1 * e.gm3 * e.ro3), MUCH_SMALLER),
+        ("transconductance from VOUT into the buffer near Gm3/2", max(feedback_gm(e) / (e.gm3 / 2), e.gm3 / 2 / feedback_gm(e)), 1.25),
     ]
     return [Assumption(name, ratio, limit) for name, ratio, limit in rows]
 
@@ -236,7 +245,7 @@ def branches(e: Elements, closed: bool = False) -> list[Branch]:
         Branch("C", "co", "out", "0", e.co),
         Branch("C", "cgdp", "ga", "out", e.cgdp),
         Branch("G", "gm3", "x", sense, -e.gm3),
-        Branch("G", "gm3_2", "x", "out", e.gm3 / 2),
+        Branch("G", "gm3_2", "x", "out", feedback_gm(e)),
         Branch("R", "ro3", "x", "0", e.ro3),
         Branch("C", "co3", "x", "0", e.co3),
         Branch("C", "cm1", "x", "ga", e.cm1),
@@ -250,6 +259,16 @@ def branches(e: Elements, closed: bool = False) -> list[Branch]:
     return [item for item in items if item.value != 0]
 
 
+def _stamp(matrix: np.ndarray, index: dict, a: str, b: str, value: float) -> None:
+    """Add a two-terminal element between nodes a and b, ground being "0"."""
+    for node, sign in ((a, 1), (b, -1)):
+        if node == "0":
+            continue
+        for other, other_sign in ((a, 1), (b, -1)):
+            if other != "0":
+                matrix[index[node], index[other]] += sign * other_sign * value
+
+
 def matrices(e: Elements, closed: bool = False) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Conductance and capacitance matrices, and the input vector for v(in) = 1."""
     index = {node: number for number, node in enumerate(NODES)}
@@ -257,12 +276,7 @@ def matrices(e: Elements, closed: bool = False) -> tuple[np.ndarray, np.ndarray,
     conductance, capacitance, source = np.zeros((size, size)), np.zeros((size, size)), np.zeros(size)
 
     def stamp(matrix, a, b, value):
-        for node, sign in ((a, 1), (b, -1)):
-            if node == "0":
-                continue
-            for other, other_sign in ((a, 1), (b, -1)):
-                if other != "0":
-                    matrix[index[node], index[other]] += sign * other_sign * value
+        _stamp(matrix, index, a, b, value)
 
     for item in branches(e, closed):
         if item.kind == "R":
@@ -283,6 +297,58 @@ def loop_gain(e: Elements, frequency) -> np.ndarray:
     systems = conductance[None, :, :] + s[:, None, None] * capacitance[None, :, :]
     voltages = np.linalg.solve(systems, np.broadcast_to(source, (len(s), len(source)))[..., None])[..., 0]
     gain = -voltages[:, NODES.index("v1")]
+    return gain if np.ndim(frequency) else gain[0]
+
+
+# Sense side of VOUT: the divider and the amplifier's followers
+SENSING = ("r1", "cm2", "gm3_2", "gm4")
+
+
+def probe_gain(e: Elements, frequency) -> np.ndarray:
+    """Loop gain at VOUT by double injection, as a probe in the feedback path measures it.
+
+    The probe sits between VOUT, which carries the pass devices and the
+    load, and the sense node, which feeds the divider, Cm2 and both
+    followers. Every loop runs through it, the buffer's local loop
+    included, so its margin is the one that the loop bench reports.
+    """
+    nodes = (*NODES, "s")
+    index = {node: number for number, node in enumerate(nodes)}
+    size = len(nodes) + 1
+    current = size - 1
+    conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+
+    def stamp(matrix, a, b, value):
+        _stamp(matrix, index, a, b, value)
+
+    for item in branches(e, closed=True):
+        node, other = item.node, item.other
+        if item.name in SENSING:
+            node, other = ("s" if node == "out" else node), ("s" if other == "out" else other)
+        if item.kind == "R":
+            stamp(conductance, node, other, 1 / item.value)
+        elif item.kind == "C":
+            stamp(capacitance, node, other, item.value)
+        else:
+            conductance[index[node], index[other]] -= item.value
+
+    # Series source v(out) - v(s), its current flowing from out to s
+    conductance[index["out"], current] += 1
+    conductance[index["s"], current] -= 1
+    conductance[current, index["out"]] += 1
+    conductance[current, index["s"]] -= 1
+
+    s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    systems = conductance[None, :, :] + s[:, None, None] * capacitance[None, :, :]
+    voltage, injected = np.zeros(size), np.zeros(size)
+    voltage[current] = 1.0
+    injected[index["s"]] = 1.0
+    by_voltage = np.linalg.solve(systems, np.broadcast_to(voltage, (len(s), size))[..., None])[..., 0]
+    by_current = np.linalg.solve(systems, np.broadcast_to(injected, (len(s), size))[..., None])[..., 0]
+    ratio_voltage = -by_voltage[:, index["out"]] / by_voltage[:, index["s"]]
+    through = by_current[:, current]
+    ratio_current = -through / (1 + through)
+    gain = (ratio_voltage * ratio_current - 1) / (ratio_voltage + ratio_current + 2)
     return gain if np.ndim(frequency) else gain[0]
 
 
@@ -448,11 +514,12 @@ def bias(table, width: float, length: float, current: float, vds: float, vsb: fl
     scale = width / table.width
     if vgs is None:
         vgs = lookup.vgs_for_id(table, current / scale, length, vds, vsb)
-    figures = {name: lookup.value(table, name, length, vgs, vds, vsb) * scale for name in FIGURES}
-    figures["thermal"] = lookup.value(table, "thermal", length, vgs, vds, vsb) * math.sqrt(scale)
-    figures["flicker"] = lookup.value(table, "flicker", length, vgs, vds, vsb) * math.sqrt(scale)
-    figures["flicker_exponent"] = lookup.value(table, "flicker_exponent", length, vgs, vds, vsb)
-    return Bias(table.device, width, length, lookup.value(table, "id", length, vgs, vds, vsb) * scale, vgs, vds, vsb, figures)
+    found = lookup.stored(table, ("id", *FIGURES, "thermal", "flicker", "flicker_exponent"), length, vgs, vds, vsb)
+    figures = {name: found[name] * scale for name in FIGURES}
+    figures["thermal"] = found["thermal"] * math.sqrt(scale)
+    figures["flicker"] = found["flicker"] * math.sqrt(scale)
+    figures["flicker_exponent"] = found["flicker_exponent"]
+    return Bias(table.device, width, length, found["id"] * scale, vgs, vds, vsb, figures)
 
 
 # Design file
@@ -460,44 +527,59 @@ def bias(table, width: float, length: float, current: float, vds: float, vsb: fl
 @dataclass(frozen=True)
 class Transistor:
     device: str
-    width: float
+    fingers: int
     length: float
-    current: float
+    finger: float
+    narrow: float = 0.0
+
+    @property
+    def width(self) -> float:
+        return self.narrow if self.narrow else self.fingers * self.finger
 
 
-def _transistor(section: dict, where: str) -> Transistor:
+def _transistor(section, where: str, device: str, finger: float, length: float | None = None) -> Transistor:
     if not isinstance(section, dict):
         raise designs.DesignError(f"design has no [{where}] table")
-    device = section.get("device")
-    if device not in tables.DEVICES:
-        raise designs.DesignError(f"[{where}] device must be one of {', '.join(tables.DEVICES)}, got {device!r}")
-    length = designs.number(section, "length_um", where)
-    if length < 0.5:
-        raise designs.DesignError(f"[{where}] length_um = {length} is below the 0.5 um minimum")
-    return Transistor(
-        device,
-        designs.number(section, "width_um", where),
-        length,
-        designs.number(section, "current_ua", where) * 1e-6,
-    )
+    if where == "ea.pullup":
+        narrow = designs.number(section, "width_um", where)
+        if narrow >= finger:
+            raise designs.DesignError(f"[{where}] width_um must be below one {finger:g} um finger")
+        length = designs.number(section, "length_um", where)
+        if length < 0.5:
+            raise designs.DesignError(f"[{where}] length_um = {length} is below the 0.5 um minimum")
+        return Transistor(device, 1, length, finger, narrow)
+    fingers = designs.number(section, "fingers", where, int)
+    if length is None:
+        length = designs.number(section, "length_um", where)
+        if length < 0.5:
+            raise designs.DesignError(f"[{where}] length_um = {length} is below the 0.5 um minimum")
+    elif "length_um" in section:
+        raise designs.DesignError(f"[{where}] takes its reference's length; remove its length_um")
+    return Transistor(device, fingers, length, finger)
 
 
-def _flag(section: dict, key: str, where: str) -> bool:
-    value = section.get(key, False)
-    if not isinstance(value, bool):
-        raise designs.DesignError(f"[{where}] {key} must be true or false, got {value!r}")
-    return value
-
-
-EA_DEVICES = ("input", "load", "second", "second_load", "buffer", "follower", "follower_bias", "cmfb")
+# Every device of the amplifier, its type and the device whose length it shares
+EA_DEVICES = {
+    "bias": ("nfet", None),
+    "tail": ("nfet", "bias"),
+    "input": ("nfet", None),
+    "load": ("pfet", None),
+    "second": ("pfet", "load"),
+    "second_load": ("nfet", None),
+    "pullup": ("pfet", None),
+    "buffer": ("pfet", "load"),
+    "buffer_sink": ("nfet", "bias"),
+    "buffer_follower": ("nfet", None),
+    "follower": ("nfet", None),
+    "follower_bias": ("nfet", "bias"),
+}
 
 
 @dataclass(frozen=True)
 class Loop:
     vref: float
     devices: dict
-    diode_load: bool
-    buffer_vds: float
+    bias_current: float
     divider_width: float
     segment_length: float
     r1_segments: int
@@ -523,12 +605,13 @@ def _section(data: dict, name: str) -> dict:
 def loop(data: dict) -> Loop:
     """The proportional loop's sizing from a design file's tables."""
     ea = _section(data, "ea")
-    devices = {name: _transistor(ea.get(name), f"ea.{name}") for name in EA_DEVICES}
-    for name, kind in (("input", "nfet"), ("load", "pfet")):
-        if devices[name].device != kind:
-            raise designs.DesignError(f"[ea.{name}] device must be {kind}: the model has an nFET input pair with pFET loads")
-    if devices["second"].device == devices["second_load"].device:
-        raise designs.DesignError("[ea.second] and [ea.second_load] must be of opposite types")
+    finger = designs.number(ea, "finger_um", "ea")
+    devices = {}
+    for name, (kind, reference) in EA_DEVICES.items():
+        length = devices[reference].length if reference else None
+        devices[name] = _transistor(ea.get(name), f"ea.{name}", kind, finger, length)
+    if devices["input"].fingers % 2:
+        raise designs.DesignError("[ea.input] fingers must be even, because each input device is drawn in two halves")
     divider = _section(data, "divider")
     compensation = _section(data, "compensation")
     capacitors = {name: designs.number(compensation, f"{name}_side_um", "compensation") for name in ("cm1", "cm2", "cm3")}
@@ -537,8 +620,7 @@ def loop(data: dict) -> Loop:
     result = Loop(
         vref=designs.number(ea, "vref_v", "ea"),
         devices=devices,
-        diode_load=_flag(ea.get("load", {}), "diode", "ea.load"),
-        buffer_vds=designs.number(ea, "buffer_vds_v", "ea"),
+        bias_current=designs.number(ea["bias"], "current_ua", "ea.bias") * 1e-6,
         divider_width=designs.number(divider, "width_um", "divider"),
         segment_length=designs.number(divider, "segment_length_um", "divider"),
         r1_segments=designs.number(divider, "r1_segments", "divider", int),
@@ -599,11 +681,26 @@ def corners(limits: Path = LIMITS) -> dict[str, Corner]:
     return result
 
 
+_tables: dict = {}
+
+
+def _table(device: str, corner: str, folder: Path):
+    """Device tables, loaded once for each process."""
+    key = (device, corner, str(Path(folder).resolve()))
+    if key not in _tables:
+        _tables[key] = tables.load(device, corner, folder)
+    return _tables[key]
+
+
 # Passives measured through the kit's models
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 _passives_cache: dict = {}
+
+
+# Sides of the two square MIM capacitors from which the capacitance law is fitted, um
+LAW_SIDES = (10.0, 40.0)
 
 
 def passives_deck(sizing: Loop, corner: Corner) -> str:
@@ -623,10 +720,10 @@ def passives_deck(sizing: Loop, corner: Corner) -> str:
             f"xr{index} {nodes[index]} {nodes[index + 1]} 0 {RESISTOR} w={sizing.divider_width:g} l={sizing.segment_length:g}"
         )
 
-    # Each capacitor on its own AC source
-    for name, side in sizing.capacitors.items():
-        lines.append(f"v{name} {name} 0 dc 0 ac 1")
-        lines.append(f"x{name} {name} 0 {CAPACITOR} w={side:g} l={side:g}")
+    # Two square capacitors, each on its own AC source
+    for number, side in enumerate(LAW_SIDES):
+        lines.append(f"vc{number} c{number} 0 dc 0 ac 1")
+        lines.append(f"xc{number} c{number} 0 {CAPACITOR} w={side:g} l={side:g}")
     omega = 2 * math.pi * 1e6
     lines += [
         ".control",
@@ -638,26 +735,43 @@ def passives_deck(sizing: Loop, corner: Corner) -> str:
         'echo "r2 = $&r2"',
         "ac lin 1 1e6 1e6",
     ]
-    for name in sizing.capacitors:
-        lines.append(f"let {name} = -imag(i(v{name})) / {omega:.10g}")
-        lines.append(f'echo "{name} = $&{name}"')
+    for number in range(len(LAW_SIDES)):
+        lines.append(f"let c{number} = -imag(i(vc{number})) / {omega:.10g}")
+        lines.append(f'echo "c{number} = $&c{number}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def capacitance(law: tuple[float, float], side: float) -> float:
+    """A square MIM capacitor of the given side, from the root of C linear in the side."""
+    slope, offset = law
+    root = slope * side + offset
+    if side <= 0 or root <= 0:
+        raise ModelError(f"a MIM capacitor of side {side:g} um has no positive capacitance")
+    return root**2
+
+
 def passives(sizing: Loop, corner: Corner, work: Path) -> dict[str, float]:
-    """R1, R2 and Cm1 to Cm3 at a corner, from one ngspice run."""
-    key = (sizing.divider_width, sizing.segment_length, sizing.r1_segments, sizing.r2_segments,
-           tuple(sizing.capacitors.items()), sizing.vout, corner)
+    """R1, R2 and Cm1 to Cm3 at a corner, from one ngspice run for each divider and corner.
+
+    The kit's MIM capacitor is an area capacitance of the drawn sides
+    plus a fixed bias, so the root of C is linear in the side of a
+    square, and two sizes fix it.
+    """
+    key = (sizing.divider_width, sizing.segment_length, sizing.r1_segments, sizing.r2_segments, sizing.vout, corner)
     if key not in _passives_cache:
         values = spice.run(passives_deck(sizing, corner), Path(work) / f"passives_{corner.name}")
-        names = ("r1", "r2", *sizing.capacitors)
-        figures = dict(zip(names, spice.need(values, *names)))
+        figures = dict(zip(("r1", "r2", "c0", "c1"), spice.need(values, "r1", "r2", "c0", "c1")))
         bad = [name for name, value in figures.items() if not value > 0]
         if bad:
             raise spice.SpiceError(f"the passives deck gave non-positive {', '.join(bad)}")
-        _passives_cache[key] = figures
-    return dict(_passives_cache[key])
+        small, large = LAW_SIDES
+        slope = (math.sqrt(figures["c1"]) - math.sqrt(figures["c0"])) / (large - small)
+        _passives_cache[key] = (figures["r1"], figures["r2"], (slope, math.sqrt(figures["c0"]) - slope * small))
+    r1, r2, law = _passives_cache[key]
+    result = {"r1": r1, "r2": r2}
+    result.update({name: capacitance(law, side) for name, side in sizing.capacitors.items()})
+    return result
 
 
 # The loop at one corner and load
@@ -675,20 +789,23 @@ class Point:
     mirror_error: float = 0.0
 
 
-def share(sizing: Loop, iload: float, divider_current: float) -> tuple[float, int]:
+def share(sizing: Loop, iload: float, divider_current: float, array: bool = True) -> tuple[float, int]:
     """MPA's current and the units on after a slow rise to the load.
 
     The controller adds one unit while MPA carries more than I_hi, so MPA
-    ends between I_hi less one unit and I_hi.
+    ends between I_hi less one unit and I_hi. With the array off MPA
+    carries the whole load.
     """
     if iload < 0:
         raise ModelError(f"load current must not be negative, got {iload!r} A")
+    if not array:
+        return iload + divider_current, 0
     units = max(0, math.ceil((iload - sizing.i_hi) / sizing.unit_current - 1e-12))
     return iload - units * sizing.unit_current + divider_current, units
 
 
 def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path = tables.TABLES,
-                    limits: Path = LIMITS, work: Path = ROOT / "build/model") -> Point:
+                    limits: Path = LIMITS, work: Path = ROOT / "build/model", units: bool = True) -> Point:
     """Small-signal elements and noise sources of the loop at a corner and load."""
     known = corners(limits)
     if corner_name not in known:
@@ -696,8 +813,8 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     corner = known[corner_name]
     sizing = loop(data)
     array = designs.pass_array(data)
-    nfet = tables.load("nfet", corner.name, folder)
-    pfet = tables.load("pfet", corner.name, folder)
+    nfet = _table("nfet", corner.name, folder)
+    pfet = _table("pfet", corner.name, folder)
     table = {"nfet": nfet, "pfet": pfet}
     device = sizing.devices
     vin, vout = corner.vdd, sizing.vout
@@ -705,76 +822,103 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     r1, r2 = measured["r1"], measured["r2"]
 
     # Pass devices: MPA takes the rest of the load, and each unit on its share
-    mpa_current, units = share(sizing, iload, vout / (r1 + r2))
-    if units > array.units:
-        raise ModelError(f"a load of {iload:g} A needs {units} units on, the array has {array.units}")
+    mpa_current, units_on = share(sizing, iload, vout / (r1 + r2), units)
+    if units_on > array.units:
+        raise ModelError(f"a load of {iload:g} A needs {units_on} units on, the array has {array.units}")
     mpa = bias(pfet, array.mpa_width, array.length, mpa_current, vin - vout)
-    off = bias(pfet, array.unit_width * (array.units - units), array.length, 0.0, vin - vout, vgs=0.0)
-    on = [bias(pfet, array.unit_width, array.length, sizing.unit_current, vin - vout) for _ in range(units)]
+    off = bias(pfet, array.unit_width * (array.units - units_on), array.length, 0.0, vin - vout, vgs=0.0)
+    on = [bias(pfet, array.unit_width, array.length, sizing.unit_current, vin - vout) for _ in range(units_on)]
     vga = vin - mpa.vgs
 
-    def across(name: str, node: float) -> float:
-        """VDS of a device whose source sits on its own rail and whose drain is on node."""
-        return node if device[name].device == "nfet" else vin - node
+    for name, kind in (("nfet", nfet), ("pfet", pfet)):
+        if not math.isclose(kind.width, device["bias"].finger):
+            raise ModelError(f"the {name} tables are swept at W = {kind.width:g} um, the design's fingers are {device['bias'].finger:g} um")
 
-    def biased(name: str, vds: float, vsb: float = 0.0) -> Bias:
+    def at_current(name: str, current: float, vds: float, vsb: float = 0.0) -> Bias:
         part = device[name]
-        return bias(table[part.device], part.width, part.length, part.current, vds, vsb)
+        return bias(table[part.device], part.width, part.length, current, vds, vsb)
 
-    # First stage's output level, from its diode loads or from the second stage's driver
-    if sizing.diode_load:
+    def at_vgs(name: str, vgs: float, vds: float, vsb: float = 0.0) -> Bias:
+        part = device[name]
+        return bias(table[part.device], part.width, part.length, 0.0, vds, vsb, vgs=vgs)
+
+    def diode(name: str, current: float) -> Bias:
         vds = 1.0
-        for _ in range(8):
-            load = biased("load", vds)
-            vds = load.vgs
-        v1 = vin - load.vgs
-        second = biased("second", across("second", vga))
-        mirror_error = abs(second.vgs - across("second", v1))
-    else:
-        second = biased("second", across("second", vga))
-        v1 = second.vgs if device["second"].device == "nfet" else vin - second.vgs
-        load = biased("load", vin - v1)
-        mirror_error = 0.0
-    second_load = biased("second_load", across("second_load", vga))
-    load_conductance = load["gds"] + (load["gm"] if sizing.diode_load else 0.0)
+        for _ in range(4):
+            found = at_current(name, current, vds)
+            vds = found.vgs
+        return found
 
-    # Input pair, with the tail found by a few passes over the body effect
+
+    # Bias diode MB and the tail, with the tail's VDS found from the pair's VGS
+    reference = diode("bias", sizing.bias_current)
     tail = 0.3
-    for _ in range(8):
-        pair = biased("input", max(v1 - tail, 0.05), tail)
+    for _ in range(5):
+        tail_device = at_vgs("tail", reference.vgs, max(tail, 0.05))
+        half = tail_device.current / 2
+        load = diode("load", half)
+        v1 = vin - load.vgs
+        pair = at_current("input", half, max(v1 - tail, 0.05), tail)
         tail = sizing.vref - pair.vgs
     if tail <= 0:
         raise ModelError(f"the input pair needs VGS {pair.vgs:.3f} V, above VREF, at {corner.name}")
-    cmfb = biased("cmfb", across("cmfb", v1))
 
-    # Current buffer and follower
-    buffer = biased("buffer", sizing.buffer_vds)
-    follower_source = 0.5 * vout
+    # Second stage M09 and the pull-up mirror the loads onto V_GA, and M11 sinks both
+    second = at_vgs("second", load.vgs, vin - vga)
+    pullup = at_vgs("pullup", load.vgs, vin - vga)
+    second_load = at_current("second_load", second.current + pullup.current, vga)
+
+    # The loop offsets the two sides until M10 feeds M12 what makes M11 sink both
+    m12 = at_vgs("second_load", second_load.vgs, second_load.vgs)
+    m10 = at_current("second", m12.current, vin - second_load.vgs)
+    mirror_error = m10.vgs - second.vgs
+
+    # Current buffer: MCB sinks MC1's mirrored current and what is left runs in follower MC2
+    node = 0.5 * vout
     for _ in range(8):
-        follower = biased("follower", vin - follower_source, follower_source)
-        follower_source = vout - follower.vgs
-    if follower_source <= 0:
-        raise ModelError(f"the follower needs VGS {follower.vgs:.3f} V, above VOUT, at {corner.name}")
-    follower_bias = biased("follower_bias", follower_source)
+        buffer = at_vgs("buffer", load.vgs, vin - node)
+        buffer_sink = at_vgs("buffer_sink", reference.vgs, node)
+        rest = buffer_sink.current - buffer.current
+        if rest <= 0:
+            raise ModelError(f"MC2 gets no current at {corner.name}: MCB sinks {buffer_sink.current * 1e6:.3g} uA, "
+                             f"MC1 sources {buffer.current * 1e6:.3g} uA")
+        buffer_follower = at_current("buffer_follower", rest, vin - node, node)
+        node = 0.5 * node + 0.5 * (vout - buffer_follower.vgs)
+    if node <= 0:
+        raise ModelError(f"the buffer's follower needs VGS {buffer_follower.vgs:.3f} V, above VOUT, at {corner.name}")
 
+    # Follower MC3 into Cm3, biased by MC4
+    follower_node = 0.5 * vout
+    for _ in range(6):
+        follower_bias = at_vgs("follower_bias", reference.vgs, follower_node)
+        follower = at_current("follower", follower_bias.current, vin - follower_node, follower_node)
+        follower_node = vout - follower.vgs
+    if follower_node <= 0:
+        raise ModelError(f"the follower needs VGS {follower.vgs:.3f} V, above VOUT, at {corner.name}")
+
+    # The first stage's output is the difference of its two sides, and M01's
+    # Cgd sees half of it, so half of Cgd goes with the Miller term. VFB
+    # drives the pair from one side, and the tail follows at half its swing,
+    # so only half of Cgs loads VFB.
     pass_gds = mpa["gds"] + off["gds"] + sum(unit["gds"] for unit in on)
     pass_cdd = mpa["cdd"] - mpa["cgd"] + off["cdd"] + sum(unit["cdd"] for unit in on)
     elements = Elements(
         gm1=pair["gm"],
-        ro1=1 / (pair["gds"] + load_conductance + cmfb["gds"]),
-        co1=pair["cdd"] - pair["cgd"] + load["cdd"] + cmfb["cdd"] + second["cgg"],
-        ci1=pair["cgg"] - pair["cgd"],
-        cgd1=pair["cgd"],
-        gm2=second["gm"],
-        ro2=1 / (second["gds"] + second_load["gds"]),
-        co2=mpa["cgg"] - mpa["cgd"] + second["cdd"] + second_load["cdd"],
+        ro1=1 / (pair["gds"] + load["gds"] + load["gm"]),
+        co1=pair["cdd"] - pair["cgd"] + load["cgg"] + load["cdd"] - 2 * load["cgd"] + second["cgg"]
+        + buffer["cgg"] / 2 + pullup["cgg"] / 2,
+        ci1=pair["cgg"] - pair["cgs"] / 2 - pair["cgd"] / 2,
+        cgd1=pair["cgd"] / 2,
+        gm2=(second["gm"] + m10["gm"] - pullup["gm"]) / 2,
+        ro2=1 / (second["gds"] + second_load["gds"] + pullup["gds"]),
+        co2=mpa["cgg"] - mpa["cgd"] + second["cdd"] + second_load["cdd"] + pullup["cdd"],
         gmp=mpa["gm"],
         ro=1 / pass_gds,
-        co=sizing.load_capacitance + pass_cdd + follower["cgg"],
+        co=sizing.load_capacitance + pass_cdd + follower["cgg"] + buffer_follower["cgg"],
         cgdp=mpa["cgd"],
-        gm3=buffer["gm"],
-        ro3=1 / (2 * (buffer["gm"] + buffer["gmb"] + buffer["gds"])),
-        co3=2 * buffer["cgs"],
+        gm3=buffer["gm"] / 2,
+        ro3=1 / (buffer_follower["gm"] + buffer_follower["gmb"] + buffer_follower["gds"] + buffer["gds"] + buffer_sink["gds"]),
+        co3=buffer_follower["cgs"] + buffer["cdd"] + buffer_sink["cdd"],
         cm1=measured["cm1"],
         cm2=measured["cm2"],
         cm3=measured["cm3"],
@@ -782,17 +926,20 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
         ro4=1 / (follower["gm"] + follower["gmb"] + follower["gds"] + follower_bias["gds"]),
         r1=r1,
         r2=r2,
+        gm3_out=buffer_follower["gm"],
     )
 
-    # Noise currents, both halves of each differential pair
+    # Noise currents, both halves of each differential pair and of the second stage's mirror
     temperature = corner.temp + 273.15
     sources = [
         pair.noise("input pair", "v1", count=2),
         load.noise("first-stage load", "v1", count=2),
-        cmfb.noise("second stage and CMFB", "v1", count=2),
-        second.noise("second stage and CMFB", "ga"),
-        second_load.noise("second stage and CMFB", "ga"),
-        buffer.noise("compensation", "x", count=2),
+        second.noise("second stage", "ga", count=2),
+        second_load.noise("second stage", "ga", count=2),
+        pullup.noise("second stage", "ga"),
+        buffer.noise("compensation", "x"),
+        buffer_follower.noise("compensation", "x"),
+        buffer_sink.noise("compensation", "x"),
         follower.noise("compensation", "y"),
         follower_bias.noise("compensation", "y"),
         mpa.noise("pass devices", "out"),
@@ -800,9 +947,11 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
         Source("divider", "out", "fb", 4 * BOLTZMANN * temperature / r1),
         Source("divider", "fb", "0", 4 * BOLTZMANN * temperature / r2),
     ]
-    biases = {"mpa": mpa, "input": pair, "load": load, "second": second, "second_load": second_load,
-              "cmfb": cmfb, "buffer": buffer, "follower": follower, "follower_bias": follower_bias}
-    return Point(corner.name, iload, vin, elements, tuple(sources), biases, mpa_current, units,
+    biases = {"mpa": mpa, "bias": reference, "tail": tail_device, "input": pair, "load": load,
+              "second": second, "second_load": second_load,
+              "pullup": pullup, "buffer": buffer, "buffer_follower": buffer_follower, "buffer_sink": buffer_sink,
+              "follower": follower, "follower_bias": follower_bias}
+    return Point(corner.name, iload, vin, elements, tuple(sources), biases, mpa_current, units_on,
                  mirror_error)
 
 
@@ -824,16 +973,23 @@ class Result:
     assumptions: list
 
 
-MIRROR_TOLERANCE = 0.025
+OFFSET_LIMIT = 0.010
 HEADROOM = 0.2
-AMPLIFIER = ("input", "load", "second", "second_load", "cmfb", "follower", "follower_bias")
+AMPLIFIER = ("tail", "input", "load", "second", "second_load", "pullup", "buffer", "buffer_sink", "buffer_follower",
+             "follower", "follower_bias")
+
+
+def systematic_offset(point: Point) -> float:
+    """VOUT's error from the pull-up's share, which the first stage must make up."""
+    e = point.elements
+    return abs(point.mirror_error) / (e.gm1 * e.ro1) * (e.r1 + e.r2) / e.r2
 
 
 def bias_checks(point: Point) -> list[Assumption]:
     """Checks of the operating point that the formulas take for granted."""
     name, least = min(((name, point.biases[name].vds) for name in AMPLIFIER), key=lambda item: item[1])
     return [
-        Assumption("second stage's VGS matches the first stage's output level", point.mirror_error / MIRROR_TOLERANCE, 1.0),
+        Assumption(f"systematic offset at VOUT within {OFFSET_LIMIT * 1e3:g} mV", systematic_offset(point) / OFFSET_LIMIT, 1.0),
         Assumption(f"VDS of every amplifier device at least {HEADROOM:g} V (least: {name})", HEADROOM / least, 1.0),
     ]
 

@@ -14,12 +14,13 @@ pytestmark = pytest.mark.filterwarnings("ignore:Removing voltage source")
 
 s = sp.Symbol("s")
 eps = sp.Symbol("epsilon", positive=True)
-NAMES = "Gm1 Ro1 Co1 Gm2 Ro2 Co2 Gmp Ro Co Gm3 Ro3 Cm1 R1 R2 Cm2 Cm3 Gm4 Ro4 Ci1 Cgd1"
+NAMES = "Gm1 Ro1 Co1 Gm2 Ro2 Co2 Gmp Ro Co Gm3 Gm3o Ro3 Cm1 R1 R2 Cm2 Cm3 Gm4 Ro4 Ci1 Cgd1"
 SYMBOL = dict(zip(NAMES.split(), sp.symbols(NAMES, positive=True)))
 globals().update(SYMBOL)
 
-# The error amplifier and pass device, with the divider taken off VOUT.
-# An lcapy transconductance drives its current into its first node.
+# The error amplifier and pass device, with the divider taken off VOUT and
+# the reference's Gm3/2 from VOUT into the buffer's node. An lcapy
+# transconductance drives its current into its first node.
 FORWARD = """
 Vi in 0 1
 G1 v1 0 in 0 -Gm1
@@ -36,6 +37,9 @@ G3b x 0 out 0 Gm3/2
 Ro3 x 0 Ro3
 Cm1 x ga Cm1
 """
+
+# The same with the amplifier's own transconductance from VOUT, follower MC2
+FORWARD_OUT = FORWARD.replace("G3b x 0 out 0 Gm3/2", "G3b x 0 out 0 Gm3o")
 
 # The feedback network driven from VOUT, with the input pair's capacitance
 FEEDBACK = """
@@ -76,7 +80,7 @@ def coded(**values):
     """The tool's formulas over symbols, with every element it needs."""
     elements = dict(
         gm1=Gm1, ro1=Ro1, co1=Co1, ci1=0, cgd1=0, gm2=Gm2, ro2=Ro2, co2=Co2, gmp=Gmp, ro=Ro, co=Co, cgdp=0,
-        gm3=Gm3, ro3=Ro3, co3=0, cm1=Cm1, cm2=Cm2, cm3=Cm3, gm4=Gm4, ro4=Ro4, r1=R1, r2=R2,
+        gm3=Gm3, ro3=Ro3, co3=0, cm1=Cm1, cm2=Cm2, cm3=Cm3, gm4=Gm4, ro4=Ro4, r1=R1, r2=R2, gm3_out=0,
     )
     elements.update(values)
     return SimpleNamespace(**elements)
@@ -97,14 +101,18 @@ def limit_ratio(formula, estimate, scaling) -> sp.Expr:
     return sp.simplify(sp.limit(ratio, eps, 0))
 
 
-@pytest.fixture(scope="module")
-def forward():
-    print("lcapy: solving the forward part")
-    numerator, denominator = transfer(FORWARD, "in", "out")
+def forward_part(netlist: str) -> tuple[sp.Poly, sp.Poly]:
+    numerator, denominator = transfer(netlist, "in", "out")
     # The first stage's pole is an exact factor
     quotient, remainder = sp.div(denominator, sp.Poly(Co1 * Ro1 * s + 1, s))
     assert remainder.is_zero
     return numerator, quotient
+
+
+@pytest.fixture(scope="module")
+def forward():
+    print("lcapy: solving the forward part")
+    return forward_part(FORWARD)
 
 
 @pytest.fixture(scope="module")
@@ -164,6 +172,28 @@ def test_eq8_p6_needs_cm1_beside_co2(forward):
     ratio = limit_ratio(printed, estimate, FORWARD_LIMIT)
     print(f"lcapy: eq. (8) as printed over the limit: {ratio}")
     assert sp.simplify(ratio - Co2 / (Co2 + Cm1)) == 0
+
+
+def test_miller_term_follows_the_transconductance_from_vout():
+    print("lcapy: solving the forward part with MC2's own transconductance")
+    numerator, denominator = forward_part(FORWARD_OUT)
+    a = coefficients(denominator)
+    estimate = -a[0] / a[1]
+    scaling = {**FORWARD_LIMIT, Gm3o: Gm3o / eps}
+
+    # Eq. (3) holds with Gm3/2 replaced by the transconductance from VOUT
+    assert limit_ratio(model.p1(coded(gm3=2 * Gm3o, **FORWARD_ELEMENTS)), estimate, scaling) == 1
+
+    # With Gm3 itself the Miller capacitance misses by what the assumptions report compares
+    ratio = limit_ratio(model.p1(coded(**FORWARD_ELEMENTS)), estimate, scaling)
+    exact = Cm1 + Co2 + Cm1 * Gm3o * Gmp * Ro3 * Ro
+    coded_miller = Cm1 + Co2 + Cm1 * Gm3 * Gmp * Ro3 * Ro / 2
+    print(f"lcapy: eq. (3) with Gm3 over the limit with Gm3o: {ratio}")
+    assert sp.simplify(ratio - exact / coded_miller) == 0
+
+    # The zero does not see the path from VOUT
+    assert not numerator.has(Gm3o)
+    assert sp.simplify(numerator.as_expr().subs(s, model.z1(coded(**FORWARD_ELEMENTS)))) == 0
 
 
 def test_eq9_z1_is_exact(forward):
@@ -270,20 +300,21 @@ def test_feedback_formulas_against_exact_roots(feedback, name):
     against_roots(name, feedback, FEEDBACK_SETS[name], checks, ci1=Ci1)
 
 
-# Design review B5: the plan's input pair on VFB
+# Design review B5: the design's input pair on VFB
 
 @pytest.fixture(scope="module")
-def plan_point():
-    data = design.load(model.ROOT / "design/hldo.toml")
+def design_point():
+    data = design.load(model.ROOT / "tests/cases/model/hand_sizing.toml")
     return model.operating_point(data, "tt", 10e-3)
 
 
-@pytest.mark.parametrize("cm2", [1e-12, None], ids=["Cm2 1 pF", "design's Cm2"])
-def test_ci1_moves_eq5_at_the_plans_input_pair(plan_point, cm2):
-    e = plan_point.elements
+# Shift of p3 by Ci1 in the model of this design, lower and upper bounds
+@pytest.mark.parametrize("cm2, shift", [(1e-12, (2.5, 4.0)), (None, (1.15, 1.35))], ids=["Cm2 1 pF", "design's Cm2"])
+def test_ci1_moves_eq5_at_the_designs_input_pair(design_point, cm2, shift):
+    e = design_point.elements
     values = dict(R1=e.r1, R2=e.r2, Cm2=cm2 or e.cm2, Cm3=e.cm3, Gm4=e.gm4, Ro4=e.ro4,
                   Ci1=e.ci1, Cgd1=e.cgd1, Gm1=e.gm1, Ro1=e.ro1, Co1=e.co1)
-    print(f"lcapy: input pair at tt: Cgs+Cgb {e.ci1 * 1e12:.2f} pF, Cgd {e.cgd1 * 1e15:.0f} fF, "
+    print(f"lcapy: input pair at tt: Ci1 {e.ci1 * 1e12:.2f} pF, Cgd1 {e.cgd1 * 1e15:.0f} fF, "
           f"first-stage gain {e.gm1 * e.ro1:.2f}, Cm2 {values['Cm2'] * 1e12:.2f} pF")
     numerator, denominator = transfer(MILLER, "out", "fb")
     poles = roots(denominator, values)
@@ -298,6 +329,6 @@ def test_ci1_moves_eq5_at_the_plans_input_pair(plan_point, cm2):
     print(f"lcapy: p3 as printed {printed_p3 / hertz:.4g} Hz, with Ci1 {with_ci1 / hertz:.4g} Hz, "
           f"exact {exact_p3 / hertz:.4g} Hz, moved by {printed_p3 / exact_p3:.2f}")
     print(f"lcapy: z2 as printed {printed_z2 / hertz:.4g} Hz, exact {exact_z2 / hertz:.4g} Hz")
-    assert printed_p3 / exact_p3 > 1.3
+    assert shift[0] < printed_p3 / exact_p3 < shift[1]
     assert with_ci1 == pytest.approx(exact_p3, rel=0.05, abs=0)
     assert printed_z2 == pytest.approx(exact_z2, rel=0.05, abs=0)
