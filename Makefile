@@ -5,7 +5,7 @@ PYTHON ?= python3
 CUYRAIL = $(PYTHON) -m cuyrail
 DESIGN ?= design/hldo.toml
 
-.PHONY: all tables model netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
+.PHONY: all tables model size netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
 
 all: signoff
 
@@ -16,8 +16,12 @@ tables:
 model:
 	$(CUYRAIL) model $(DESIGN) --corner tt ss_hot ff_cold --iload 0 0.1m 10m 50m
 
+# Search a sizing and re-simulate it; this rewrites design/hldo.toml
+size:
+	$(CUYRAIL) size specs/hldo.toml --jobs 3
+
 netlist:
-	$(CUYRAIL) netlist --design $(DESIGN)
+	$(CUYRAIL) netlist hldo_pass hldo_ea hldo_fb --design $(DESIGN)
 
 layout:
 	$(CUYRAIL) layout --design $(DESIGN)

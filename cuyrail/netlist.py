@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 
 from . import design as designs
+from . import model
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -21,7 +22,61 @@ def hldo_pass_values(array: designs.PassArray) -> dict:
     }
 
 
-CELLS = {"hldo_pass": (designs.pass_array, hldo_pass_values)}
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIN_WIDTH = 0.42
+
+
+def _size(device, fingers: int | None = None) -> str:
+    """Instance parameters of a device drawn in fingers, or of the one narrow device."""
+    if device.narrow:
+        if device.narrow < MIN_WIDTH - 1e-9:
+            raise designs.DesignError(f"a device of {device.narrow:g} um is below the {MIN_WIDTH:g} um minimum width")
+        return f"w={device.narrow:g} l={device.length:g}"
+    count = device.fingers if fingers is None else fingers
+    return f"w={count * device.finger:g} l={device.length:g} nf={count}"
+
+
+def hldo_ea_values(design: dict) -> dict:
+    sizing = model.loop(design)
+    device = sizing.devices
+    values = {
+        "n": NFET,
+        "p": PFET,
+        "mim": model.CAPACITOR,
+        "bias_current": f"{sizing.bias_current * 1e6:g}",
+        "input_half": _size(device["input"], device["input"].fingers // 2),
+    }
+    values.update({name: _size(part) for name, part in device.items()})
+    values.update({f"{name}_side": f"{side:g}" for name, side in sizing.capacitors.items()})
+    return values
+
+
+def hldo_fb_values(design: dict) -> dict:
+    sizing = model.loop(design)
+    segments = sizing.r1_segments + sizing.r2_segments
+    nodes = ["vout"] + [f"n{k}" for k in range(1, segments)] + ["vss"]
+    nodes[sizing.r1_segments] = "vfb"
+    return {
+        "segments": segments,
+        "nodes": nodes,
+        "resistor": model.RESISTOR,
+        "mim": model.CAPACITOR,
+        "width": f"{sizing.divider_width:g}",
+        "length": f"{sizing.segment_length:g}",
+        "cm2_side": f"{sizing.capacitors['cm2']:g}",
+    }
+
+
+def _whole(design: dict) -> dict:
+    return design
+
+
+CELLS = {
+    "hldo_pass": (designs.pass_array, hldo_pass_values),
+    "hldo_ea": (_whole, hldo_ea_values),
+    "hldo_fb": (_whole, hldo_fb_values),
+}
 
 
 def render(cell: str, design: dict, templates: Path = TEMPLATES) -> str:

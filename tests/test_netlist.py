@@ -37,3 +37,82 @@ def test_unknown_cell():
 def test_write(tmp_path):
     path = netlist.write("hldo_pass", "design/hldo.toml", tmp_path)
     assert path.read_text() == rendered()
+
+
+# Error amplifier and feedback network
+
+HAND = "tests/cases/model/hand_sizing.toml"
+
+
+def amplifier(path=HAND):
+    return netlist.render("hldo_ea", design.load(path))
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            found[words[0]] = words[1:]
+    return found
+
+
+def test_amplifier_ports():
+    header = next(line for line in amplifier().splitlines() if line.startswith(".subckt"))
+    assert header.split()[1:] == ["hldo_ea", "vin", "vss", "vref", "vfb", "vout", "ga", "ibias"]
+
+
+def test_amplifier_input_pair_in_halves():
+    text = amplifier()
+    order = [line.split()[0] for line in text.splitlines() if re.match(r"X(M0[12][AB]|MD[12]) ", line)]
+    print(f"netlist: input row {order}")
+
+    # Common centroid along the row: dummy, A B B A, dummy
+    assert order == ["XMD1", "XM01A", "XM02A", "XM02B", "XM01B", "XMD2"]
+    found = devices(text)
+    for name in ("XM01A", "XM01B"):
+        assert found[name][:4] == ["v1a", "vfb", "tail", "vss"]
+    for name in ("XM02A", "XM02B"):
+        assert found[name][:4] == ["v1b", "vref", "tail", "vss"]
+    assert "w=100 l=8 nf=10" in " ".join(found["XM01A"])
+
+
+def test_amplifier_mirrors_share_their_gates():
+    found = devices(amplifier())
+    assert found["XM03"][:2] == ["v1a", "v1a"] and found["XM04"][:2] == ["v1b", "v1b"]
+    assert found["XM09"][:3] == ["ga", "v1a", "vin"] and found["XM10"][:3] == ["n12", "v1b", "vin"]
+    assert found["XM12"][:2] == ["n12", "n12"] and found["XM11"][:3] == ["ga", "n12", "vss"]
+    assert found["XMPU"][:3] == ["ga", "v1b", "vin"]
+    for name in ("XMT", "XMCB", "XMC4"):
+        assert found[name][1] == "ibias"
+
+
+def test_amplifier_fingers_of_the_tables_width():
+    for name, words in devices(amplifier()).items():
+        if "nf=" not in " ".join(words):
+            continue
+        width = float(re.search(r"w=([\d.]+)", " ".join(words)).group(1))
+        fingers = int(re.search(r"nf=(\d+)", " ".join(words)).group(1))
+        assert width == 10 * fingers, name
+
+
+def test_amplifier_has_no_ideal_element_and_no_multiplier():
+    text = amplifier()
+    assert not re.search(r"\bm\s*=", text)
+    assert not re.search(r"^[ivrcegfhbl]", text, re.M | re.I)
+
+
+def test_amplifier_refuses_a_narrow_pullup(tmp_path):
+    text = open(HAND).read().replace("[ea.pullup]\nwidth_um = 0.42", "[ea.pullup]\nwidth_um = 0.3")
+    path = tmp_path / "narrow.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match="below the 0.42 um minimum"):
+        amplifier(path)
+
+
+def test_divider_segments_and_cm2():
+    text = netlist.render("hldo_fb", design.load(HAND))
+    resistors = re.findall(r"^XR\d+ (\S+) (\S+) vss sky130_fd_pr__res_xhigh_po w=0.35 l=27$", text, re.M)
+    print(f"netlist: divider {resistors}")
+    assert resistors == [("vout", "n1"), ("n1", "vfb"), ("vfb", "n3"), ("n3", "n4"), ("n4", "n5"), ("n5", "vss")]
+    assert re.search(r"^XCM2 vout vfb sky130_fd_pr__cap_mim_m3_1 w=66 l=66$", text, re.M)

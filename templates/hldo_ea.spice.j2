@@ -1,0 +1,40 @@
+* hldo_ea: error amplifier of the proportional loop
+* ibias takes a reference current of {{ bias_current }} uA, which the bench supplies until hldo_bias exists
+.subckt hldo_ea vin vss vref vfb vout ga ibias
+
+* bias diode and the tail
+XMB ibias ibias vss vss {{ n }} {{ bias }}
+XMT tail ibias vss vss {{ n }} {{ tail }}
+
+* input pair in halves, ABBA with a dummy at each end
+XMD1 vss vss vss vss {{ n }} {{ input_half }}
+XM01A v1a vfb tail vss {{ n }} {{ input_half }}
+XM02A v1b vref tail vss {{ n }} {{ input_half }}
+XM02B v1b vref tail vss {{ n }} {{ input_half }}
+XM01B v1a vfb tail vss {{ n }} {{ input_half }}
+XMD2 vss vss vss vss {{ n }} {{ input_half }}
+
+* diode loads
+XM03 v1a v1a vin vin {{ p }} {{ load }}
+XM04 v1b v1b vin vin {{ p }} {{ load }}
+
+* second stage, M09 from the feedback side and M11 mirroring M10 from the reference side
+XM09 ga v1a vin vin {{ p }} {{ second }}
+XM10 n12 v1b vin vin {{ p }} {{ second }}
+XM12 n12 n12 vss vss {{ n }} {{ second_load }}
+XM11 ga n12 vss vss {{ n }} {{ second_load }}
+
+* default pull-up of V_GA from the reference side, which wins only while the pair cannot steer
+XMPU ga v1b vin vin {{ p }} {{ pullup }}
+
+* current buffer behind Cm1, MC1 from the first stage and follower MC2 from VOUT
+XMC1 x v1a vin vin {{ p }} {{ buffer }}
+XMC2 vin vout x vss {{ n }} {{ buffer_follower }}
+XMCB x ibias vss vss {{ n }} {{ buffer_sink }}
+XCM1 x ga {{ mim }} w={{ cm1_side }} l={{ cm1_side }}
+
+* follower MC3 and its bias MC4 into Cm3
+XMC3 vin vout y vss {{ n }} {{ follower }}
+XMC4 y ibias vss vss {{ n }} {{ follower_bias }}
+XCM3 y vfb {{ mim }} w={{ cm3_side }} l={{ cm3_side }}
+.ends hldo_ea
