@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import design, guard, layout, model, netlist, spice, tables
+from . import design, guard, layout, model, netlist, resim, size, spice, tables
 
 
 def _netlist(args) -> int:
@@ -72,6 +72,21 @@ def _model(args) -> int:
     return 0
 
 
+def _size(args) -> int:
+    spec = size.load_spec(args.spec)
+    changes = {"jobs": args.jobs}
+    if args.trials is not None:
+        changes["trials"] = args.trials
+    if args.seed is not None:
+        changes["seed"] = args.seed
+    spec = dataclasses.replace(spec, **changes)
+    outcome = size.size(spec, args.work)
+    target = size.write(spec, outcome, args.out)
+    print(f"size: wrote {target}")
+    print(f"size: {outcome.evaluations} model evaluations, {outcome.spice_runs} ngspice runs, {outcome.seconds:.0f} s")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="cuyrail", description=__doc__)
     steps = top.add_subparsers(dest="step", required=True)
@@ -95,6 +110,15 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--work", type=Path, default=Path("build/model"), help="folder of the passives' ngspice runs")
     step.add_argument("--plot", type=Path, help="write a Bode plot and a noise density plot of each case here")
     step.set_defaults(run=_model)
+
+    step = steps.add_parser("size", help="search a sizing of the proportional loop and re-simulate it in ngspice")
+    step.add_argument("spec", type=Path)
+    step.add_argument("--out", type=Path, default=Path("design/hldo.toml"), help="design file to write")
+    step.add_argument("--work", type=Path, default=Path("build/size"), help="folder of the model's and ngspice's runs")
+    step.add_argument("--trials", type=int, help="number of trials (default: the specification's)")
+    step.add_argument("--seed", type=int, help="seed of the search (default: the specification's)")
+    step.add_argument("--jobs", type=int, default=1, help="corners re-simulated at once")
+    step.set_defaults(run=_size)
 
     step = steps.add_parser("netlist", help="render cell netlists from a design file")
     step.add_argument("cells", nargs="*", default=["hldo_pass"])
@@ -122,6 +146,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, layout.LayoutError, guard.GuardError, tables.TableError, spice.SpiceError, model.ModelError) as error:
+    except (design.DesignError, layout.LayoutError, guard.GuardError, tables.TableError, spice.SpiceError, model.ModelError,
+            resim.ResimError, size.SizeError) as error:
         print(f"cuyrail {args.step}: error: {error}", file=sys.stderr)
         return 2

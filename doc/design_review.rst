@@ -92,8 +92,12 @@ First review
      - critical
      - The EA regulates from VIN 1.95 V at every corner, and a default pull-up
        holds V_GA at VIN below that.
-     - Planned, build steps 4 and 6: the startup bench at ff_cold and ss_hot,
-       and a headroom sweep of VIN from 1.7 to 2.5 V at 0 and 50 mA.
+     - The headroom ramp of ``cuyrail size``'s re-simulation (VIN from the
+       corner's supply to 1.7 V at 0 and 50 mA, at tt, ss_hot and ff_cold),
+       judged by ``test_judge_vout_max_in_the_headroom`` and
+       ``test_judge_regulating_vin`` in
+       ``tests/test_size.py``. Planned, build step 6: the startup bench at
+       ff_cold and ss_hot.
    * - B1
      - At ss_hot the commit of a second +4 lands after the ramp has ended, so
        MPA had to follow 43 mA, which needs 2 to 5 mA of EA sink current that
@@ -315,11 +319,12 @@ solving its network in lcapy and in ngspice.
        specification, because MPA carries only the divider's 1.5 uA there and
        the output pole lies between 7 and 14 kHz.
      - major
-     - The second stage runs at 0.168 uA as a small mirror of the first
-       stage's load, and Cm1 is 13 pF. The model predicts 53 to 57 degrees at
-       zero load.
-     - ``test_hand_sizing_phase_margin``. Planned, build step 6: the loop
-       bench at zero load at every corner.
+     - The second stage runs as a small mirror of the first stage's load, and
+       Cm1 is large. Once the amplifier was drawn at transistor level (P1 to
+       P6 below), the hand sizing gave 31 to 33 degrees at zero load in
+       ngspice, and ``cuyrail size`` searches the sizes that meet the row.
+     - ``test_hand_sizing_phase_margin``, and the re-simulation of every
+       sizing that ``cuyrail size`` writes at zero load at every corner.
    * - M5
      - At 50 mA the hand sizing's loop gain stays within 3 dB of 0 dB over
        more than a decade (21 kHz to 660 kHz at ss_hot), so a small error in
@@ -329,3 +334,80 @@ solving its network in lcapy and in ngspice.
        than a decade. The optimiser should avoid such a plateau.
      - ``test_crossing_of_a_plateau``. The proof tests of build step 7 compare
        the UGF with the extracted block and must allow for it.
+
+Sizing and re-simulation
+------------------------
+
+These cases were found while the amplifier was drawn at transistor level and
+the sizing search was built (build step 4), by comparing the equation model
+with ngspice on the amplifier's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The device tables are swept at W = 10 um and scaled with width, but
+       the kit's models are binned in width. A 2.5/2 um pFET mirror carried
+       2.7 uA where the scaled table gave 1.07 uA, which starved the current
+       buffer's follower and removed the Miller compensation (11 degrees of
+       margin against the model's 68).
+     - critical
+     - Every amplifier device is drawn in fingers of 10 um, the tables'
+       width, except the pull-up, whose current is a small offset term.
+     - ``test_design_errors`` in ``tests/test_model.py`` (the finger cases);
+       ``test_resimulation_agrees_with_the_model`` in
+       ``tests/test_size_run.py``.
+   * - P2
+     - Mirrors set by their nominal ratio ignored VDS: MC1 at 2.4 V carried
+       more than its load at 1.2 V, and the follower MC2, fed by the
+       difference, could get no current at all.
+     - major
+     - The model finds every mirrored current from the tables at the
+       reference's VGS and the device's own VDS, and refuses a sizing in
+       which MC2 gets no current.
+     - The "MC2 gets no current" case and the mirror-current tests in
+       ``tests/test_model.py``.
+   * - P3
+     - The kit's xhigh_po resistor turns negative with hundreds of volts
+       across a segment, and the DC solver found solutions with VFB at -300 V
+       to -9e8 V at 50 mA and in VIN sweeps, which gave loop gains of zero
+       and VOUT above VIN.
+     - critical
+     - The re-simulation deck starts from the regulated levels, puts
+       reverse-biased clamp diodes from each divider node to ground and to
+       VIN, ramps VIN in a transient in place of a DC sweep, and fails when
+       VOUT is out of regulation or VFB is outside ground to VOUT.
+     - ``tests/test_resim.py`` (the deck and headroom refusals).
+   * - P4
+     - The model's loop gain at VOUT is optimistic against ngspice where the
+       UGF is high: at tt on the hand sizing by 2 degrees at zero load, 9 at
+       0.1 mA and 30 at 50 mA, with A_DC and UGF within 1 dB and 20 %.
+     - major
+     - The search asks the model for 5 degrees above each row, and only a
+       re-simulated sizing is written. The missing high-frequency pole is
+       listed in ``tests/misses.md``.
+     - ``test_resimulation_agrees_with_the_model`` (zero load) and
+       ``test_planted_model_error_is_caught_by_ngspice`` in
+       ``tests/test_size_run.py``.
+   * - P5
+     - A headroom ramp of VIN over 200 us let VOUT droop 35 mV below its DC
+       level at ss_hot and 50 mA, so the first candidates failed the headroom
+       check up to VIN 2.9 V for a dynamic reason.
+     - major
+     - The ramp takes 20 ms, slow against every pole of the loop.
+     - The re-simulation of the written sizing (``design/hldo.toml``,
+       figures ``regulating_from_vin``).
+   * - P6
+     - The model's output noise at 10 mA is 38 % above ngspice's at tt on the
+       hand sizing (31.4 against 22.7 uVrms), so the search is conservative
+       on the noise row.
+     - minor
+     - None yet, because the error is on the safe side and the noise row has
+       a wide margin. Listed in ``tests/misses.md``.
+     - ``test_resimulation_agrees_with_the_model`` holds the ratio within 1.5.

@@ -1,0 +1,122 @@
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cuyrail import design, model, resim, size
+
+ROOT = model.ROOT
+SPEC = ROOT / "specs/hldo.toml"
+HAND = ROOT / "tests/cases/model/hand_sizing.toml"
+FAULT = ROOT / "tests/faults/model_margin.patch"
+
+
+def small(spec, **changes):
+    return dataclasses.replace(spec, **{"trials": 3, "candidates": 1, "refine_evaluations": 0, **changes})
+
+
+# Search
+
+def test_seeded_search_is_reproducible(tmp_path):
+    spec = small(size.load_spec(SPEC), trials=4)
+    base = design.load(spec.base)
+    runs = []
+    for number in range(2):
+        evaluations = size.search(spec, base, size.Counter(), tmp_path / f"run{number}")
+        runs.append([(item.values, round(item.cost, 6), sorted(item.misses)) for item in evaluations])
+    print(f"size: {len(runs[0])} trials, the same in both runs: {runs[0] == runs[1]}")
+    assert runs[0] == runs[1]
+    assert len({str(values) for values, _, _ in runs[0]}) == len(runs[0])
+
+
+def test_a_noise_row_that_cannot_be_met(tmp_path):
+    # Copy the locked limits with the noise row at 1 uVrms
+    text = (ROOT / "signoff/hldo.limits.toml").read_text()
+    changed, count = re.subn(r'(name = "noise"\nfigure = "noise.vn_uvrms"\nmax = )\d+', r"\g<1>1", text)
+    assert count == 1
+    (tmp_path / "limits.toml").write_text(changed)
+    spec_text = SPEC.read_text().replace('limits = "../signoff/hldo.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
+    spec_text = spec_text.replace('base = "../design/hldo.toml"', f'base = "{ROOT / "design/hldo.toml"}"')
+    (tmp_path / "spec.toml").write_text(spec_text)
+    spec = small(size.load_spec(tmp_path / "spec.toml"))
+    assert spec.noise.limit == pytest.approx(1e-6, rel=1e-12, abs=0)
+    with pytest.raises(size.SizeError, match="no candidate met the specification on the model; rows that no candidate met: .*noise") as caught:
+        size.size(spec, tmp_path / "work")
+    print(f"size: {caught.value}")
+
+
+# Model against ngspice at one point
+
+@pytest.fixture(scope="module")
+def hand_resim(tmp_path_factory):
+    data = design.load(HAND)
+    bench = resim.Bench((0.0,), 10e-3, (0.0,))
+    return data, resim.run(data, ["tt"], bench, tmp_path_factory.mktemp("resim"))["tt"]
+
+
+def test_resimulation_agrees_with_the_model(hand_resim):
+    data, found = hand_resim
+    point = model.operating_point(data, "tt", 0.0, units=False)
+    crossing = model.crossing(point.elements, model.probe_gain)
+    a_dc = 20 * math.log10(model.dc_gain(point.elements))
+    simulated = found.loop[0.0]
+    print(f"size: zero load at tt: A_DC {a_dc:.2f} against {simulated.a_dc_db:.2f} dB, UGF {crossing.ugf:.4g} against "
+          f"{simulated.ugf:.4g} Hz, margin {crossing.phase_margin:.1f} against {simulated.phase_margin:.1f} deg")
+
+    # At zero load the loop's poles sit low, where the model's elements hold
+    assert abs(a_dc - simulated.a_dc_db) < 1.0
+    assert crossing.ugf == pytest.approx(simulated.ugf, rel=0.1, abs=0)
+    assert abs(crossing.phase_margin - simulated.phase_margin) < 5.0
+
+    # The model's noise runs high, so the tolerance is a ratio of 1.5 either way
+    noisy = model.operating_point(data, "tt", 10e-3, units=False)
+    frequency = model.noise_frequencies(50)
+    predicted = model.integrated(frequency, sum(model.output_noise(noisy.elements, list(noisy.sources), frequency).values()))
+    print(f"size: noise at tt and 10 mA: {predicted * 1e6:.1f} against {found.noise * 1e6:.1f} uVrms")
+    assert 1 / 1.5 < predicted / found.noise < 1.5
+
+
+def test_resimulated_amplifier_current_by_hand(hand_resim):
+    data, found = hand_resim
+    point = model.operating_point(data, "tt", 0.0, units=False)
+
+    # Tail, second stage, buffer and follower sinks from the mirrors; the bench's reference is not in it
+    expected = size.supply(point) - point.biases["bias"].current
+    print(f"size: amplifier current at tt {found.ea_current * 1e6:.2f} uA, the model's mirrors {expected * 1e6:.2f} uA")
+    assert found.ea_current == pytest.approx(expected, rel=0.1, abs=0)
+
+
+# A planted model error never passes
+
+def copy_project(target: Path) -> Path:
+    for folder in ("cuyrail", "templates", "specs", "design"):
+        shutil.copytree(ROOT / folder, target / folder)
+    (target / "signoff").mkdir()
+    for path in (ROOT / "signoff").glob("*.toml"):
+        shutil.copy(path, target / "signoff")
+    (target / "tables").symlink_to(ROOT / "tables")
+    return target
+
+
+def test_planted_model_error_is_caught_by_ngspice(tmp_path):
+    project = copy_project(tmp_path / "copy")
+    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=project, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    before = (project / "design/hldo.toml").read_text()
+    environment = {**os.environ, "PYTHONPATH": str(project)}
+    result = subprocess.run(
+        [sys.executable, "-m", "cuyrail", "size", "specs/hldo.toml", "--trials", "6", "--seed", "3", "--jobs", "2"],
+        cwd=project, capture_output=True, text=True, env=environment, timeout=900,
+    )
+    print(result.stdout[-1500:])
+    print(result.stderr[-1500:])
+    assert result.returncode == 2
+    assert "no candidate passed the re-simulation in ngspice" in result.stderr
+    assert "passes the re-simulation" not in result.stdout
+    assert (project / "design/hldo.toml").read_text() == before

@@ -25,14 +25,16 @@ The steps can also be run one at a time, as `make netlist`, `make layout`,
 ```
 python3 -m cuyrail tables             # tables/DEVICE_CORNER.npz (make tables adds the plots)
 python3 -m cuyrail model design/hldo.toml --corner ss_hot --iload 0.1m
-python3 -m cuyrail netlist            # build/netlist/hldo_pass.spice
+python3 -m cuyrail size specs/hldo.toml   # design/hldo.toml, after ngspice has re-simulated it
+python3 -m cuyrail netlist hldo_pass hldo_ea hldo_fb   # build/netlist/CELL.spice
 python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
 python3 -m cuyrail guard build/gds/hldo_pass.gds
 ```
 
 After `pip install -e .` the same steps are available as `cuyrail tables`,
-`cuyrail model`, `cuyrail netlist`, `cuyrail layout` and `cuyrail guard`.
-`make model` prints the model at the three locked corners and four loads.
+`cuyrail model`, `cuyrail size`, `cuyrail netlist`, `cuyrail layout` and
+`cuyrail guard`. `make model` prints the model at the three locked corners and
+four loads, and `make size` runs the sizing search.
 
 ## Device tables
 
@@ -53,10 +55,31 @@ output noise from 10 Hz to 100 kHz of the proportional loop in
 `design/hldo.toml`, at any corner that has tables and at any load. It lists
 every assumption of the reference that the sizing breaks. Each formula is
 checked in the tests by a symbolic solve in lcapy, and the whole network by
-ngspice. The design file holds a first hand sizing of the error amplifier,
-divider and compensation until the optimiser exists. The model, its checks
-and what it predicts for the hand sizing are described in
+ngspice. The model, its checks and what it predicts for the hand sizing in
+`tests/cases/model/hand_sizing.toml` are described in
 [doc/model.md](doc/model.md).
+
+## Sizing
+
+`cuyrail size specs/hldo.toml` sizes the error amplifier (hldo_ea) and the
+compensation capacitors of the feedback network (hldo_fb) on the equation
+model, and reports a sizing as passing only after ngspice has re-simulated its
+schematic at tt, ss_hot and ff_cold. It writes `design/hldo.toml` with the
+model's and ngspice's figures side by side. How the search works and what it
+checks is described in [doc/size.md](doc/size.md).
+
+The benchmark `scripts/benchmark_size.py [--cores 0,1]` runs the command into
+a scratch file and reports its model evaluations, ngspice runs and wall time.
+
+| Command | Model evaluations | ngspice runs | Wall time |
+|---|---|---|---|
+| `python3 scripts/benchmark_size.py` (8 cores) | 912 | 3 | 182 s |
+| `python3 scripts/benchmark_size.py --cores 2,3` (2 cores) | 912 | 3 | 201 s |
+
+Both rows are runs of 2026-12-22 on this machine with `specs/hldo.toml` as
+committed (seed 1, 60 trials), while other jobs shared the machine. An ngspice
+run is one corner's deck of the re-simulation. The search itself is serial, so
+two cores cost little.
 
 ## Sign-off
 
@@ -77,6 +100,7 @@ fault not built yet, each with its reason.
 | Tool | Used for |
 |---|---|
 | Python 3.11 with Jinja2, klayout, NumPy and SciPy | the `cuyrail` package and its tests (pytest) |
+| Optuna | the seeded search of `cuyrail size` |
 | lcapy with SymPy | the symbolic checks of the model's formulas (`pip install -e .[test]`) |
 | Matplotlib | the plots of the device tables and of the model (`pip install -e .[plot]`) |
 | Magic with the sky130A kit under `$PDK_ROOT` | layout, through Magic's sky130 device generators |
@@ -89,7 +113,9 @@ fault not built yet, each with its reason.
 | Cell | State |
 |---|---|
 | device tables | gm/ID tables of both 5 V devices at five corners, with their lookup |
-| equation model | the proportional loop's small-signal model and noise, checked in lcapy and ngspice, with a hand sizing of the error amplifier, divider and compensation |
+| equation model | the proportional loop's small-signal model and noise, checked in lcapy and ngspice |
+| sizing search | `cuyrail size`, with its re-simulation of the proportional loop in ngspice |
+| hldo_ea, hldo_fb | netlist templates, sized by `cuyrail size`; no layout, benches or rows of their own yet |
 | hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |
 | every other cell, the controller and the monitor | not built, listed in `signoff/pending` |
 

@@ -1,0 +1,101 @@
+# Sizing the proportional loop
+
+`cuyrail size specs/hldo.toml` chooses the devices of the error amplifier and
+the three compensation capacitors, and writes the result to `design/hldo.toml`.
+A sizing is written only after ngspice has re-simulated its schematic at every
+corner of the specification and found every row met.
+
+## The amplifier
+
+The netlist templates `templates/hldo_ea.spice.j2` and
+`templates/hldo_fb.spice.j2` are rendered into `build/netlist/` by
+`cuyrail netlist hldo_ea hldo_fb`. Every device is a 5 V device drawn in
+fingers of 10 um, the width of the device tables, so that the tables hold the
+model's devices exactly.
+
+| Devices | Role |
+|---|---|
+| MB, MT | bias diode fed at `ibias`, and the tail |
+| M01, M02 | nFET input pair, each in two halves placed ABBA between the dummies MD1 and MD2 |
+| M03, M04 | diode-connected pFET loads |
+| M09 to M12 | second stage: M09 mirrors the feedback side's load onto V_GA, and M11 sinks what M10 mirrors from the reference side |
+| MPU | default pull-up of V_GA, a narrow long mirror of the reference side's load |
+| MC1, MC2, MCB | current buffer behind Cm1: MC1 mirrors a load into node x, MC2 follows VOUT into x, MCB sinks both |
+| MC3, MC4 | follower from VOUT into Cm3, and its bias |
+| Cm1, Cm3 | MIM capacitors from x to V_GA and from the follower to VFB |
+| R1, R2, Cm2 (hldo_fb) | divider of equal xhigh_po segments, and the MIM capacitor across R1 |
+
+The nFET input pair works at VREF = 1.2 V from VIN well below 1.95 V, as
+sizing rule 3 asks. While the pair cannot steer, both sides of the first stage
+sit at the same level and MPU outweighs the second stage's balance, so V_GA is
+pulled to VIN and MPA stays off. In regulation MPU costs a systematic offset
+that the model reports and the search holds within 10 mV at VOUT.
+
+The amplifier takes its bias as a reference current at `ibias`. Until
+hldo_bias exists, every bench feeds it from an ideal current source, which is
+a bench element and never part of a cell.
+
+## Specification
+
+`specs/hldo.toml` names the locked limits file, and the search reads every
+limit from it: the phase-margin rows with their loads, the noise row, the
+VOUT rows and the dropout row. The file adds what the limits do not hold:
+
+| Entry | Meaning |
+|---|---|
+| `base` | the design file whose fixed parts (pass array, divider, window, load, pull-up, bias reference) the search keeps |
+| `noise_load_ma` | load of the noise row |
+| `ea_current_ua` | the amplifier's share of the quiescent current at every corner |
+| `cm2_over_ci1` | sizing rule 6 |
+| `headroom_vin_v`, `headroom_loads_ma` | sizing rule 3, and the loads of the headroom check |
+| `seed`, `trials`, `candidates`, `refine_evaluations` | the search |
+| `model_margin_deg` | margin that the model must show above each phase-margin row |
+| `current_weight_um2_per_ua` | how the cost weighs current against area |
+| `[ranges]` | the range of each searched variable |
+
+## Search
+
+Optuna's TPE sampler, with the seed and the number of trials of the
+specification, proposes finger counts, lengths and capacitor sides. Each trial
+is evaluated on the equation model at every corner with the array off: the
+loop gain at VOUT (the probe gain of [the model](model.md)) at each load of the
+phase-margin rows, the output noise at 10 mA, the amplifier's current, Cm2
+against Ci1 with its Miller term, and the systematic offset. Its cost is the
+gate and plate area plus the weighted current, and any miss scores above every
+sizing that meets all rows. The cheapest trials that meet every row are then
+refined by SciPy's Nelder-Mead over the three capacitor sides, with the finger
+counts held.
+
+If no trial meets every row, the command stops and names the rows that no
+trial met. The progress of each trial is printed as it runs.
+
+## Re-simulation
+
+Each refined candidate is re-simulated on its schematic (hldo_ea, hldo_fb and
+hldo_pass with every unit off) in one ngspice deck for each corner, with
+100 pF on VOUT and the bench's bias source:
+
+| Figure | Method | Passes when |
+|---|---|---|
+| loop gain | double injection at a probe between VOUT and the divider with both followers, at each load of the phase-margin rows | the least margin of its 0 dB crossings meets the row |
+| noise | .noise of VOUT at 10 mA from 10 Hz to 100 kHz | within the noise row |
+| amplifier current | the current into the amplifier's supply pin at zero load, the bench's reference not included | within `ea_current_ua` |
+| headroom | VIN ramped from the corner's supply to 1.7 V over 20 ms at 0 and 50 mA | VOUT never above the vout_high row, and at or above the vout_low row from VIN 1.95 V at 0 mA and from VOUT's low limit plus the dropout row at 50 mA |
+
+The first candidate that passes is written. If none passes, the command fails
+and lists every miss of each candidate, so a sizing that the model passes and
+ngspice fails is never reported as passing.
+
+The kit's xhigh_po resistor has a body term that turns negative with hundreds
+of volts across it, which gives the DC solver false solutions with VFB far
+below ground. The deck starts the solver from the regulated levels and puts
+clamp diodes, reverse-biased in every real state, from each divider node to
+ground and to VIN. Each operating point of the loop and noise figures must
+have VOUT within 100 mV of 1.8 V, and every point of the headroom ramp must
+have VFB between ground and VOUT, or the re-simulation fails.
+
+## The written design
+
+`design/hldo.toml` starts with a line that says that it is generated. Its
+`[figures.CORNER]` tables give each row's model figure beside the
+re-simulated one, and the headroom and current figures of the re-simulation.
