@@ -644,6 +644,9 @@ class Corner:
     vdd: float
     temp: float
     passives: str
+    process: str = "tt"
+    res: str = "typical"
+    cap: str = "typical"
 
 
 PASSIVE_SECTIONS = {
@@ -669,15 +672,15 @@ def corners(limits: Path = LIMITS) -> dict[str, Corner]:
     for entry in spec.get("corner", []):
         try:
             key = (entry.get("res", "typical"), entry.get("cap", "typical"))
-            named[entry["name"]] = (float(entry["vdd"]), float(entry["temp"]), PASSIVE_SECTIONS[key], entry["process"])
+            named[entry["name"]] = (float(entry["vdd"]), float(entry["temp"]), PASSIVE_SECTIONS[key], entry["process"], key)
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"{limits}: corner {entry!r} is not readable") from error
     result = {}
     for name, (process, temp) in tables.CORNERS.items():
-        vdd, spec_temp, passives, spec_process = named.get(name, (3.3, temp, "tt", process))
+        vdd, spec_temp, passives, spec_process, (res, cap) = named.get(name, (3.3, temp, "tt", process, ("typical", "typical")))
         if (spec_process, spec_temp) != (process, temp):
             raise ModelError(f"corner {name} is {spec_process} at {spec_temp:g} C in {limits}, the tables have {process} at {temp:g} C")
-        result[name] = Corner(name, vdd, temp, passives)
+        result[name] = Corner(name, vdd, temp, passives, process, res, cap)
     return result
 
 
@@ -848,7 +851,6 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
             found = at_current(name, current, vds)
             vds = found.vgs
         return found
-
 
     # Bias diode MB and the tail, with the tail's VDS found from the pair's VGS
     reference = diode("bias", sizing.bias_current)

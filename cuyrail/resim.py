@@ -98,20 +98,15 @@ def header(process: str, res: str, cap: str, temp: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def corner_sections(limits: Path = model.LIMITS) -> dict:
-    """Process, supply, temperature and passive sections of each corner of the specification."""
+def corner_of(name: str, limits: Path = model.LIMITS) -> model.Corner:
+    """A corner of the specification with its process and passive sections."""
     try:
-        spec = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ResimError(f"cannot read the corners of {limits}: {error}") from error
-    result = {}
-    for entry in spec.get("corner", []):
-        try:
-            result[entry["name"]] = (entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                     entry.get("res", "typical"), entry.get("cap", "typical"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise ResimError(f"{limits}: corner {entry!r} is not readable") from error
-    return result
+        known = model.corners(limits)
+    except model.ModelError as error:
+        raise ResimError(str(error)) from error
+    if name not in known:
+        raise ResimError(f"corner {name!r} is not in {limits} and has no device tables")
+    return known[name]
 
 
 # Deck
@@ -149,16 +144,14 @@ def clamps(sizing: model.Loop) -> list[str]:
 
 def deck(data: dict, corner: str, bench: Bench, folder: Path, limits: Path = model.LIMITS) -> str:
     """One deck that runs every figure of the re-simulation at a corner."""
-    sections = corner_sections(limits)
-    if corner not in sections:
-        raise ResimError(f"corner {corner!r} is not in {limits}")
-    process, vdd, temp, res, cap = sections[corner]
+    found = corner_of(corner, limits)
+    vdd = found.vdd
     sizing = model.loop(data)
     array = designs.pass_array(data)
     gates = " ".join(["vin"] * array.units)
     lines = [
         f"re-simulation of the proportional loop at {corner}",
-        header(process, res, cap, temp),
+        header(found.process, found.res, found.cap, found.temp),
     ]
     for cell in CELLS:
         lines.append(f".include {folder / 'netlist' / (cell + '.spice')}")
@@ -295,7 +288,7 @@ def loop_figures(frequency: np.ndarray, gain: np.ndarray) -> Loop:
         log_f = math.log(frequency[edge]) + share * (math.log(frequency[edge + 1]) - math.log(frequency[edge]))
         frequencies.append(math.exp(log_f))
         margins.append(180.0 + phase[edge] + share * (phase[edge + 1] - phase[edge]))
-    return Loop(20 * math.log10(magnitude[0]), frequencies[-1], min(margins), len(edges))
+    return Loop(20 * math.log10(magnitude[0]), frequencies[-1], float(min(margins)), len(edges))
 
 
 @dataclass(frozen=True)
@@ -344,8 +337,7 @@ def run_corner(data: dict, corner: str, bench: Bench, folder: Path, limits: Path
     for name, level in zip(names, spice.need(values, *names)):
         if abs(level - target) > REGULATION:
             raise ResimError(f"{name} = {level:.4g} V at {corner}: the loop is not in regulation at {target:g} V")
-    sections = corner_sections(limits)
-    figures = Figures(corner, sections[corner][1], ea_current, vout, noise=noise)
+    figures = Figures(corner, corner_of(corner, limits).vdd, ea_current, vout, noise=noise)
     for number, load in enumerate(bench.loop_loads):
         voltage = read_columns(work / f"voltage_{number}.txt", 4)
         current = read_columns(work / f"current_{number}.txt", 4)

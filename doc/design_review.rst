@@ -390,8 +390,12 @@ with ngspice on the amplifier's schematic.
        0.1 mA and 30 at 50 mA, with A_DC and UGF within 1 dB and 20 %.
      - major
      - The search asks the model for 5 degrees above each row, and only a
-       re-simulated sizing is written. The missing high-frequency pole is
-       listed in ``tests/misses.md``.
+       re-simulated sizing is written. The cause is the input pair's
+       gate-to-drain transcapacitance (Cdg about 0.4 Cgs with the kit's 40/60
+       charge partition, 1.1 pF for the hand sizing's 200/8 um device), which
+       puts a right-half-plane zero near gm/Cdg (10 MHz) into the first
+       stage. The device tables do not store Cdg, so the model leaves it out;
+       this is listed in ``tests/misses.md``.
      - ``test_resimulation_agrees_with_the_model`` (zero load) and
        ``test_planted_model_error_is_caught_by_ngspice`` in
        ``tests/test_size_run.py``.
