@@ -99,3 +99,24 @@ have VFB between ground and VOUT, or the re-simulation fails.
 `design/hldo.toml` starts with a line that says that it is generated. Its
 `[figures.CORNER]` tables give each row's model figure beside the
 re-simulated one, and the headroom and current figures of the re-simulation.
+
+## The committed sizing
+
+The run `cuyrail size specs/hldo.toml` of 2026-12-22 (seed 1, 60 trials, 912
+model evaluations) wrote the committed `design/hldo.toml`; a second run gave
+the same file. Its first candidate passed the re-simulation:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| margin at 0 mA, model and ngspice | 50.9 and 49.3 deg | 50.6 and 49.4 deg | 51.6 and 49.8 deg |
+| margin at 0.1 mA | 82.2 and 83.0 deg | 81.5 and 82.2 deg | 83.4 and 84.3 deg |
+| margin at 50 mA | 87.8 and 90.6 deg | 90.8 and 93.4 deg | 87.0 and 90.2 deg |
+| noise at 10 mA | 46.5 and 45.2 uVrms | 53.6 and 53.4 uVrms | 40.8 and 38.8 uVrms |
+| amplifier current (ngspice) | 18.4 uA | 18.6 uA | 18.2 uA |
+| VIN from which VOUT is at 1.764 V or more, 50 mA | 1.944 V | 1.989 V | 1.909 V |
+
+The input pair is four fingers a side of 2 um, the loads four fingers of
+8 um, and the tail two fingers, so the pair runs at about 1 uA a side. Cm1
+is 11.8 pF (76.8 um square), Cm2 4.2 pF and Cm3 24 fF at tt. The margin at zero
+load, 49 to 50 degrees in ngspice, is the row that the sizing meets with the
+least room.
