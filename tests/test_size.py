@@ -242,6 +242,15 @@ def judged(spec, corner, change):
 STEP = 1e-6
 
 
+def assert_one_miss(misses, past, start):
+    """Exactly one miss that begins with start when past, and none inside."""
+    if past:
+        assert len(misses) == 1
+        assert misses[0].startswith(start)
+    else:
+        assert misses == []
+
+
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
 def test_judge_phase_margin_at_each_row_and_load(spec, past):
     for corner in spec.corners:
@@ -252,12 +261,7 @@ def test_judge_phase_margin_at_each_row_and_load(spec, past):
                 def change(found):
                     found.loop[load] = dataclasses.replace(found.loop[load], phase_margin=margin)
 
-                misses = judged(spec, corner, change)
-                if past:
-                    assert len(misses) == 1
-                    assert misses[0].startswith(f"{row.name} at {corner}, {load * 1e3:g} mA")
-                else:
-                    assert misses == []
+                assert_one_miss(judged(spec, corner, change), past, f"{row.name} at {corner}, {load * 1e3:g} mA")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -279,12 +283,7 @@ def test_judge_vout_max_in_the_headroom(spec, past):
             def change(found):
                 found.headroom[load] = dataclasses.replace(found.headroom[load], vout_max=level)
 
-            misses = judged(spec, corner, change)
-            if past:
-                assert len(misses) == 1
-                assert misses[0].startswith(f"headroom at {corner}, {load * 1e3:g} mA: VOUT reaches")
-            else:
-                assert misses == []
+            assert_one_miss(judged(spec, corner, change), past, f"headroom at {corner}, {load * 1e3:g} mA: VOUT reaches")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -301,12 +300,8 @@ def test_judge_regulating_vin(spec, past):
                 found.headroom[load] = dataclasses.replace(found.headroom[load], vin_regulating=vin)
 
             misses = judged(spec, corner, change)
-            if past:
-                assert len(misses) == 1
-                assert misses[0].startswith(f"headroom at {corner}, {load * 1e3:g} mA: VOUT below")
-                assert f"limit {needed:.3f} V" in misses[0]
-            else:
-                assert misses == []
+            assert_one_miss(misses, past, f"headroom at {corner}, {load * 1e3:g} mA: VOUT below")
+            assert not past or f"limit {needed:.3f} V" in misses[0]
 
 
 def test_judge_never_regulating(spec):
