@@ -96,7 +96,7 @@ GRID = Grid(
     length=(0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0),
     vgs=tuple(round(0.025 * step, 4) for step in range(145)),
     vds=(0.05, 0.1, 0.2, 0.3, 0.4, 0.55, 0.7, 0.9, 1.2, 1.5, 1.9, 2.4, 3.0, 3.6),
-    vsb=(0.0, 0.3, 0.6, 0.9, 1.2),
+    vsb=tuple(round(0.1 * step, 4) for step in range(13)),
 )
 
 

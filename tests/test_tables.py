@@ -18,6 +18,12 @@ OFF_GRID = {
 
 # The same bias between two lengths of the grid
 BETWEEN_LENGTHS = {"nfet": 0.7, "pfet": 1.5}
+
+# Moderate inversion with body bias, where gm was 2.3 % low at VSB 1.03 V
+# on the grid with 0.3 V steps of VSB
+BODY_BIAS = {"length": 2.0, "vgs": 0.987, "vds": 0.613}
+BODY_VSB = (0.15, 0.45, 1.03, 1.05, 1.10)
+
 SLICE_LENGTH = 1.0
 RELATIVE = 0.02
 DECIBELS = 1.0
@@ -35,6 +41,7 @@ def test_committed_grid():
     assert grid.vgs[0] == 0 and grid.vgs[-1] == pytest.approx(3.6, abs=0) and steps.max() <= 0.025 + 1e-9
     assert len(grid.vds) >= 8 and grid.vds[0] == 0.05 and grid.vds[-1] == 3.6
     assert {0.0, 0.6, 1.2} <= set(grid.vsb) and min(grid.vsb) == 0 and max(grid.vsb) == 1.2
+    assert np.diff(grid.vsb).max() <= 0.1 + 1e-9
 
 
 @pytest.mark.parametrize("device", tables.DEVICES)
@@ -59,20 +66,21 @@ def test_committed_table(device, corner):
         assert table.axes["vgs"][missing[:, 1]].min() >= 1.8
 
 
-def compare(device: str, corner: str, point: dict, workdir) -> list[str]:
+def compare(device: str, corner: str, point: dict, workdir, noise=("flicker", "thermal")) -> list[str]:
     """Table against a direct run at one point; returns the figures that miss."""
     table = tables.load(device, corner)
     simulated = direct.run(device, corner, workdir=workdir, **point)
+    where = f"{device} {corner} L {point['length']:g} VSB {point['vsb']:g}"
     misses = []
     for name in ("id", "gm", "gds"):
         looked_up = lookup.value(table, name, **point)
         error = looked_up / simulated[name] - 1
-        print(f"second simulation {device} {corner} L {point['length']:g} {name}: table {looked_up:.4e}, direct {simulated[name]:.4e} ({100 * error:+.2f} %)")
+        print(f"second simulation {where} {name}: table {looked_up:.4e}, direct {simulated[name]:.4e} ({100 * error:+.2f} %)")
         if abs(error) > RELATIVE:
             misses.append(name)
-    for name in ("flicker", "thermal"):
+    for name in noise:
         error = decibels(lookup.value(table, name, **point) / simulated[name])
-        print(f"second simulation {device} {corner} L {point['length']:g} {name}: {error:+.3f} dB")
+        print(f"second simulation {where} {name}: {error:+.3f} dB")
         if abs(error) > DECIBELS:
             misses.append(name)
     return misses
@@ -104,6 +112,12 @@ BETWEEN_MISSES = {(device, corner) for device in tables.DEVICES for corner in ta
 def test_second_simulation_between_lengths(device, corner, tmp_path):
     point = dict(OFF_GRID[device], length=BETWEEN_LENGTHS[device])
     assert compare(device, corner, point, tmp_path) == []
+
+
+@pytest.mark.parametrize("vsb", BODY_VSB)
+def test_second_simulation_body_bias(vsb, tmp_path):
+    point = dict(BODY_BIAS, vsb=vsb)
+    assert compare("nfet", "tt", point, tmp_path, noise=()) == []
 
 
 def test_plots(tmp_path):
