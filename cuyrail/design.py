@@ -38,6 +38,19 @@ class PassArray:
         return math.ceil(self.units / 2)
 
 
+@dataclass(frozen=True)
+class OutputCapacitor:
+    tiles: int
+    finger: float
+    mos_fingers: int
+    mos_length: float
+    mim_side: float
+
+    @property
+    def mos_width(self) -> float:
+        return self.finger * self.mos_fingers
+
+
 def _fingers(width: float, finger: float, key: str) -> int:
     count = width / finger
     if count < 1 or abs(count - round(count)) > 1e-6:
@@ -89,3 +102,25 @@ def pass_array(design: dict) -> PassArray:
     if array.units_per_row * array.unit_fingers > array.fingers_per_row:
         raise DesignError("[pass] half of the units do not fit in fingers_per_row")
     return array
+
+
+# The largest side of the kit's MIM capacitor that Magic's generator draws, um
+MIM_SIDE_MAX = 30.0
+
+
+def output_capacitor(design: dict) -> OutputCapacitor:
+    table = design.get("cout")
+    if not isinstance(table, dict):
+        raise DesignError("design has no [cout] table")
+    cout = OutputCapacitor(
+        tiles=number(table, "tiles", "cout", int),
+        finger=number(table, "finger_um", "cout"),
+        mos_fingers=number(table, "mos_fingers", "cout", int),
+        mos_length=number(table, "mos_length_um", "cout"),
+        mim_side=number(table, "mim_side_um", "cout"),
+    )
+    if cout.mos_length < 0.5:
+        raise DesignError(f"[cout] mos_length_um = {cout.mos_length} is below the 0.5 um minimum")
+    if cout.mim_side > MIM_SIDE_MAX:
+        raise DesignError(f"[cout] mim_side_um = {cout.mim_side} is above the MIM capacitor's {MIM_SIDE_MAX:g} um")
+    return cout

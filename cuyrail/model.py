@@ -589,6 +589,7 @@ class Loop:
     i_lo: float
     i_hi: float
     unit_current: float
+    cout: designs.OutputCapacitor | None = None
 
     @property
     def vout(self) -> float:
@@ -630,6 +631,7 @@ def loop(data: dict) -> Loop:
         i_lo=designs.number(window, "i_lo_ma", "window") * 1e-3,
         i_hi=designs.number(window, "i_hi_ma", "window") * 1e-3,
         unit_current=designs.number(window, "unit_ma", "window") * 1e-3,
+        cout=designs.output_capacitor(data) if "cout" in data else None,
     )
     if result.i_hi <= result.i_lo:
         raise designs.DesignError("[window] i_hi_ma must be above i_lo_ma")
@@ -698,6 +700,7 @@ def _table(device: str, corner: str, folder: Path):
 # Passives measured through the kit's models
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 _passives_cache: dict = {}
 
@@ -727,6 +730,12 @@ def passives_deck(sizing: Loop, corner: Corner) -> str:
     for number, side in enumerate(LAW_SIDES):
         lines.append(f"vc{number} c{number} 0 dc 0 ac 1")
         lines.append(f"xc{number} c{number} 0 {CAPACITOR} w={side:g} l={side:g}")
+
+    # One gate tile of the block's output capacitance at VOUT
+    cout = sizing.cout
+    if cout:
+        lines.append(f"vm m 0 dc {sizing.vout:.6g} ac 1")
+        lines.append(f"xm 0 m 0 0 {NFET} w={cout.mos_width:g} l={cout.mos_length:g} nf={cout.mos_fingers}")
     omega = 2 * math.pi * 1e6
     lines += [
         ".control",
@@ -741,6 +750,9 @@ def passives_deck(sizing: Loop, corner: Corner) -> str:
     for number in range(len(LAW_SIDES)):
         lines.append(f"let c{number} = -imag(i(vc{number})) / {omega:.10g}")
         lines.append(f'echo "c{number} = $&c{number}"')
+    if cout:
+        lines.append(f"let cm = -imag(i(vm)) / {omega:.10g}")
+        lines.append('echo "cm = $&cm"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -761,19 +773,24 @@ def passives(sizing: Loop, corner: Corner, work: Path) -> dict[str, float]:
     plus a fixed bias, so the root of C is linear in the side of a
     square, and two sizes fix it.
     """
-    key = (sizing.divider_width, sizing.segment_length, sizing.r1_segments, sizing.r2_segments, sizing.vout, corner)
+    cout = sizing.cout
+    tile = (cout.mos_width, cout.mos_length, cout.mos_fingers) if cout else None
+    key = (sizing.divider_width, sizing.segment_length, sizing.r1_segments, sizing.r2_segments, sizing.vout, tile, corner)
     if key not in _passives_cache:
         values = spice.run(passives_deck(sizing, corner), Path(work) / f"passives_{corner.name}")
-        figures = dict(zip(("r1", "r2", "c0", "c1"), spice.need(values, "r1", "r2", "c0", "c1")))
+        names = ("r1", "r2", "c0", "c1") + (("cm",) if cout else ())
+        figures = dict(zip(names, spice.need(values, *names)))
         bad = [name for name, value in figures.items() if not value > 0]
         if bad:
             raise spice.SpiceError(f"the passives deck gave non-positive {', '.join(bad)}")
         small, large = LAW_SIDES
         slope = (math.sqrt(figures["c1"]) - math.sqrt(figures["c0"])) / (large - small)
-        _passives_cache[key] = (figures["r1"], figures["r2"], (slope, math.sqrt(figures["c0"]) - slope * small))
-    r1, r2, law = _passives_cache[key]
+        _passives_cache[key] = (figures["r1"], figures["r2"], (slope, math.sqrt(figures["c0"]) - slope * small),
+                                figures.get("cm", 0.0))
+    r1, r2, law, gate = _passives_cache[key]
     result = {"r1": r1, "r2": r2}
     result.update({name: capacitance(law, side) for name, side in sizing.capacitors.items()})
+    result["cout"] = cout.tiles * (gate + capacitance(law, cout.mim_side)) if cout else 0.0
     return result
 
 
@@ -916,7 +933,7 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
         co2=mpa["cgg"] - mpa["cgd"] + second["cdd"] + second_load["cdd"] + pullup["cdd"],
         gmp=mpa["gm"],
         ro=1 / pass_gds,
-        co=sizing.load_capacitance + pass_cdd + follower["cgg"] + buffer_follower["cgg"],
+        co=sizing.load_capacitance + measured["cout"] + pass_cdd + follower["cgg"] + buffer_follower["cgg"],
         cgdp=mpa["cgd"],
         gm3=buffer["gm"] / 2,
         ro3=1 / (buffer_follower["gm"] + buffer_follower["gmb"] + buffer_follower["gds"] + buffer["gds"] + buffer_sink["gds"]),

@@ -68,6 +68,26 @@ def hldo_fb_values(design: dict) -> dict:
     }
 
 
+def hldo_cout_values(cout: designs.OutputCapacitor) -> dict:
+    return {
+        "n": NFET,
+        "mim": model.CAPACITOR,
+        "tiles": cout.tiles,
+        "mos_width": f"{cout.mos_width:g}",
+        "mos_length": f"{cout.mos_length:g}",
+        "mos_fingers": cout.mos_fingers,
+        "mim_side": f"{cout.mim_side:g}",
+    }
+
+
+def hldo_values(array: designs.PassArray) -> dict:
+    return {"units": array.units, "open": False}
+
+
+def hldo_open_values(array: designs.PassArray) -> dict:
+    return {"units": array.units}
+
+
 def _whole(design: dict) -> dict:
     return design
 
@@ -76,6 +96,9 @@ CELLS = {
     "hldo_pass": (designs.pass_array, hldo_pass_values),
     "hldo_ea": (_whole, hldo_ea_values),
     "hldo_fb": (_whole, hldo_fb_values),
+    "hldo_cout": (designs.output_capacitor, hldo_cout_values),
+    "hldo": (designs.pass_array, hldo_values),
+    "hldo_open": (designs.pass_array, hldo_open_values),
 }
 
 

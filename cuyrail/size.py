@@ -28,6 +28,10 @@ class Row:
     limit: float
     sense: str
     loads: tuple[float, ...] = ()
+    figure: str = ""
+
+    def misses(self, value: float) -> bool:
+        return not (value >= self.limit if self.sense == "min" else value <= self.limit)
 
 
 @dataclass(frozen=True)
@@ -46,6 +50,7 @@ class Spec:
     cm2_ratio: float
     headroom_vin: float
     headroom_loads: tuple[float, ...]
+    transients: tuple[Row, ...]
     seed: int
     trials: int
     candidates: int
@@ -149,16 +154,28 @@ def load_spec(path: str | Path) -> Spec:
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path} is not valid TOML: {error}") from error
     where = str(path)
-    for key in ("limits", "base"):
+    for key in ("limits", "base", "config"):
         if not isinstance(data.get(key), str):
             raise SizeError(f"{where} must name the {key} file")
     limits = (path.parent / data["limits"]).resolve()
     base = (path.parent / data["base"]).resolve()
+    config = (path.parent / data["config"]).resolve()
     try:
         locked = tomllib.loads(limits.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizeError(f"cannot read the limits {limits}: {error}") from error
-    rows = {row.get("name"): row for row in locked.get("spec", []) if isinstance(row, dict)}
+    try:
+        own = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizeError(f"cannot read the sign-off configuration {config}: {error}") from error
+
+    # The locked rows and the project's own rows of the sign-off configuration
+    rows = {}
+    for row in locked.get("spec", []) + own.get("spec", []):
+        if isinstance(row, dict):
+            if row.get("name") in rows:
+                raise SizeError(f"row {row.get('name')!r} is given twice, in {limits} and {config}")
+            rows[row.get("name")] = row
     corners = tuple(entry.get("name") for entry in locked.get("corner", []) if isinstance(entry, dict))
     if not corners:
         raise SizeError(f"{limits} names no corner")
@@ -180,6 +197,18 @@ def load_spec(path: str | Path) -> Spec:
         name = names.get(key)
         references[key] = _bound(_limit_row(rows, name, limits), name, sense, limits)
 
+    transients = []
+    for name in names.get("transients", []):
+        row = _limit_row(rows, name, limits)
+        figure = row.get("figure", "")
+        if not isinstance(figure, str) or figure.count(".") != 1:
+            raise SizeError(f"row {name!r} has no figure of the form BENCH.NAME")
+        bench_name = figure.split(".")[0]
+        if bench_name not in resim.TRANSIENTS:
+            raise SizeError(f"row {name!r} needs bench {bench_name!r}, which the re-simulation does not run")
+        sense = "min" if "min" in row else "max"
+        transients.append(Row(name, _bound(row, name, sense, limits), sense, figure=figure))
+
     budget = _table(data, "budget", where)
     search = _table(data, "search", where)
     return Spec(
@@ -197,6 +226,7 @@ def load_spec(path: str | Path) -> Spec:
         cm2_ratio=_number(budget, "cm2_over_ci1", where),
         headroom_vin=_number(budget, "headroom_vin_v", where),
         headroom_loads=_milliamperes(budget, "headroom_loads_ma", where),
+        transients=tuple(transients),
         seed=_whole(search, "seed", where, 0),
         trials=_whole(search, "trials", where),
         candidates=_whole(search, "candidates", where),
@@ -389,33 +419,55 @@ def unmet(evaluations: list[Evaluation]) -> list[str]:
 
 # Re-simulation
 
-def judge(spec: Spec, figures: dict[str, resim.Figures]) -> list[str]:
-    """Every row that the re-simulation misses, in words."""
+@dataclass(frozen=True)
+class Miss:
+    row: str
+    text: str
+
+
+def judge(spec: Spec, figures: dict[str, resim.Figures]) -> list[Miss]:
+    """Every row that the re-simulation misses, with the figure in words."""
     misses = []
     for corner, found in figures.items():
         for row in spec.phase_margin:
             for load in row.loads:
                 margin = found.loop[load].phase_margin
                 if margin < row.limit:
-                    misses.append(f"{row.name} at {corner}, {load * 1e3:g} mA: {margin:.2f} deg, limit {row.limit:g}")
+                    misses.append(Miss(row.name, f"{row.name} at {corner}, {load * 1e3:g} mA: {margin:.2f} deg, limit {row.limit:g}"))
         if found.noise > spec.noise.limit:
-            misses.append(f"{spec.noise.name} at {corner}: {found.noise * 1e6:.1f} uVrms, limit {spec.noise.limit * 1e6:g}")
+            misses.append(Miss(spec.noise.name, f"{spec.noise.name} at {corner}: {found.noise * 1e6:.1f} uVrms, "
+                                                f"limit {spec.noise.limit * 1e6:g}"))
         if found.ea_current > spec.ea_current:
-            misses.append(f"amplifier current at {corner}: {found.ea_current * 1e6:.1f} uA, budget {spec.ea_current * 1e6:g}")
+            misses.append(Miss("amplifier current", f"amplifier current at {corner}: {found.ea_current * 1e6:.1f} uA, "
+                                                    f"budget {spec.ea_current * 1e6:g}"))
         for load, headroom in found.headroom.items():
             if headroom.vout_max > spec.vout_high:
-                misses.append(f"headroom at {corner}, {load * 1e3:g} mA: VOUT reaches {headroom.vout_max:.4f} V, "
-                              f"limit {spec.vout_high:g}")
+                misses.append(Miss("headroom", f"headroom at {corner}, {load * 1e3:g} mA: VOUT reaches {headroom.vout_max:.4f} V, "
+                                               f"limit {spec.vout_high:g}"))
             needed = spec.headroom_vin if load == 0 else spec.vout_low + spec.dropout
             if headroom.vin_regulating > needed + 1e-9:
-                misses.append(f"headroom at {corner}, {load * 1e3:g} mA: VOUT below {spec.vout_low:g} V up to VIN "
-                              f"{headroom.vin_regulating:.3f} V, limit {needed:.3f} V")
+                misses.append(Miss("headroom", f"headroom at {corner}, {load * 1e3:g} mA: VOUT below {spec.vout_low:g} V up to VIN "
+                                               f"{headroom.vin_regulating:.3f} V, limit {needed:.3f} V"))
+        for row in spec.transients:
+            bench_name, figure = row.figure.split(".")
+            value = found.transients.get(bench_name, {}).get(figure)
+            if value is None:
+                raise SizeError(f"row {row.name!r} needs {row.figure}, which the re-simulation at {corner} did not give")
+            if row.misses(value):
+                bound = "at least" if row.sense == "min" else "at most"
+                misses.append(Miss(row.name, f"{row.name} at {corner}: {figure} {value:.4g}, {bound} {row.limit:g}"))
     return misses
+
+
+def runs(found: resim.Bench) -> int:
+    """ngspice runs of the re-simulation at one corner, one for each bench deck and load."""
+    return len(found.loop_loads) + 1 + len(found.headroom_loads) + len(found.transients)
 
 
 def bench(spec: Spec) -> resim.Bench:
     loads = sorted({load for row in spec.phase_margin for load in row.loads})
-    return resim.Bench(tuple(loads), spec.noise_load, spec.headroom_loads)
+    transients = tuple(dict.fromkeys(row.figure.split(".")[0] for row in spec.transients))
+    return resim.Bench(tuple(loads), spec.noise_load, spec.headroom_loads, transients)
 
 
 @dataclass
@@ -449,16 +501,24 @@ def size(spec: Spec, work: Path, say=print) -> Outcome:
         say(f"size: re-simulating candidate {rank + 1} in ngspice at {', '.join(spec.corners)}")
         figures = resim.run(refined.data, list(spec.corners), bench(spec), work / f"resim_{rank + 1}",
                             jobs=spec.jobs, limits=spec.limits, vout_low=spec.vout_low)
-        counter.spice += len(spec.corners)
+        counter.spice += len(spec.corners) * runs(bench(spec))
         misses = judge(spec, figures)
         tried.append((refined, figures, misses))
         if not misses:
             say(f"size: candidate {rank + 1} passes the re-simulation")
             return Outcome(refined, figures, counter.model, counter.spice, time.monotonic() - started, tried)
         for miss in misses:
-            say(f"size: candidate {rank + 1} fails the re-simulation: {miss}")
-    lines = [f"candidate {number + 1}: " + "; ".join(misses) for number, (_, _, misses) in enumerate(tried)]
-    raise SizeError("no candidate passed the re-simulation in ngspice:\n  " + "\n  ".join(lines))
+            say(f"size: candidate {rank + 1} fails the re-simulation: {miss.text}")
+    raise SizeError(resimulation_failure(tried))
+
+
+def resimulation_failure(tried: list) -> str:
+    """The rows that no re-simulated candidate met, then each candidate's misses."""
+    missed = [{miss.row for miss in misses} for _, _, misses in tried]
+    common = sorted(set.intersection(*missed)) if missed else []
+    lines = [f"candidate {number + 1}: " + "; ".join(miss.text for miss in misses) for number, (_, _, misses) in enumerate(tried)]
+    return ("no candidate passed the re-simulation in ngspice; rows that no candidate met: "
+            + (", ".join(common) if common else "none alone, but no candidate met them all") + "\n  " + "\n  ".join(lines))
 
 
 # Design file
@@ -512,6 +572,9 @@ def figures_table(spec: Spec, outcome: Outcome) -> dict:
             milliamperes = f"{load * 1e3:g}".replace(".", "p")
             table[f"regulating_from_vin_{milliamperes}ma_v"] = round(headroom.vin_regulating, 3)
             table[f"vout_max_{milliamperes}ma_v"] = round(headroom.vout_max, 4)
+        for row in spec.transients:
+            bench_name, figure = row.figure.split(".")
+            table[f"{bench_name}_{figure}"] = round(found.transients[bench_name][figure], 4)
         result[corner] = table
     return result
 
@@ -530,7 +593,7 @@ def write(spec: Spec, outcome: Outcome, target: Path) -> Path:
     lines = [
         f"# Generated by cuyrail size from {_shown(spec.path)} (seed {spec.seed}, {spec.trials} trials); rerun it rather than edit",
         "# Model figures are the equation model's with the array off, and ngspice figures",
-        "# the re-simulated schematic's, with the amplifier's bias from an ideal bench source",
+        "# the re-simulated schematic's (the decks of benches/), with the amplifier's bias from an ideal bench source",
         "",
     ]
     lines += _tables(data)

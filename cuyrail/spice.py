@@ -44,12 +44,8 @@ def header(process: str, temp: float) -> str:
     return f".lib {model_lib()} {process}\n.temp {temp:g}\n"
 
 
-def execute(deck: str, workdir: Path, timeout: int = 600, tolerate: tuple[str, ...] = ()) -> str:
-    """Run a deck in its own folder and return what it printed.
-
-    Text of the log that matches a pattern of tolerate (multiline
-    regular expressions) is not taken as a failure.
-    """
+def execute(deck: str, workdir: Path, timeout: int = 600) -> str:
+    """Run a deck in its own folder and return what it printed."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
@@ -68,20 +64,17 @@ def execute(deck: str, workdir: Path, timeout: int = 600, tolerate: tuple[str, .
         raise SpiceError(f"ngspice did not finish within {timeout} s in {workdir}") from error
     log = result.stdout + result.stderr
     (workdir / "deck.log").write_text(log)
-    scanned = log
-    for pattern in tolerate:
-        scanned = re.sub(pattern, "", scanned, flags=re.M)
-    errors = [line for line in scanned.splitlines() if FAILURES.search(line)]
+    errors = [line for line in log.splitlines() if FAILURES.search(line)]
     if result.returncode != 0 or errors:
         first = errors[0] if errors else f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed in {workdir}: {first.strip()}")
     return result.stdout
 
 
-def run(deck: str, workdir: Path, timeout: int = 600, tolerate: tuple[str, ...] = ()) -> dict[str, float]:
+def run(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
     """Run a deck in its own folder and return every 'name = value' it prints."""
     values = {}
-    for line in execute(deck, workdir, timeout, tolerate).splitlines():
+    for line in execute(deck, workdir, timeout).splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))

@@ -379,11 +379,13 @@ with ngspice on the amplifier's schematic.
        to -9e8 V at 50 mA and in VIN sweeps, which gave loop gains of zero
        and VOUT above VIN.
      - critical
-     - The re-simulation deck starts from the regulated levels, puts
-       reverse-biased clamp diodes from each divider node to ground and to
-       VIN, ramps VIN in a transient in place of a DC sweep, and fails when
-       VOUT is out of regulation or VFB is outside ground to VOUT.
-     - ``tests/test_resim.py`` (the deck and headroom refusals).
+     - The bench decks start from the regulated levels and put
+       reverse-biased clamp diodes from each resistor body node to ground and
+       to VIN (see Q1). The sizing's headroom deck ramps VIN in a transient in
+       place of a DC sweep and fails when VFB is outside ground to VOUT, and
+       every small-signal figure fails when VOUT is out of regulation.
+     - ``tests/test_resim.py`` (the clamps and headroom refusals) and
+       ``tests/test_bench.py`` (the regulation refusal).
    * - P4
      - The model's loop gain at VOUT is optimistic against ngspice where the
        UGF is high: at tt on the hand sizing by 2 degrees at zero load, 9 at
@@ -415,3 +417,76 @@ with ngspice on the amplifier's schematic.
      - None yet, because the error is on the safe side and the noise row has
        a wide margin. Listed in ``tests/misses.md``.
      - ``test_resimulation_agrees_with_the_model`` holds the ratio within 1.5.
+
+Benches of the proportional loop
+--------------------------------
+
+These cases were found while the sign-off benches of the proportional loop
+were written and first run on the schematic of ``hldo`` (part of build step 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - With clamps on the divider's nodes only, the static bench's DC sweep
+       and single operating points away from zero load still landed on the
+       kit resistor's false solutions, such as VOUT at 2.92 V with VFB at
+       -362 V at 37.5 mA (tt, VIN 3.0 V, sample 1). A sweep from 2.50 to
+       2.51 mA in 10 uA steps failed the same way, while linear resistors of
+       the same value swept cleanly. The false solutions live in the body
+       nodes inside each kit resistor, which the earlier clamps did not reach.
+       A transient load ramp is no way out, because the amplifier's 0.5 uA
+       drive left VOUT 48 mV low even on a 100 ms ramp.
+     - critical
+     - Every bench includes ``benches/hldo_clamps.spice``, a reverse-biased
+       diode from each resistor body node to ground and to VIN. The sign-off
+       command voids a run on any solver message, so the re-simulation no
+       longer tolerates any either.
+     - The static bench at every corner and mismatch sample;
+       ``tests/test_resim.py`` checks that the clamps cover every segment of
+       the design's divider.
+   * - Q2
+     - hldo_cout's 150 pF at VOUT lowers the zero-load output pole, and the
+       zero-load margin falls from 49.3 degrees without it to 34.0 degrees at
+       tt in the loop bench (35.4 degrees in the equation model).
+     - critical
+     - None in this step. The amplifier's repair raises the output pole with
+       the bleeder at VOUT and resizes the main path. The model carries
+       hldo_cout's capacitance, measured per tile in the passives run.
+     - ``phase_margin_zero_load/schematic`` and
+       ``phase_margin_supply/schematic``, listed in ``signoff/pending``.
+   * - Q3
+     - A loop bench that builds the cells itself holds the laid-out
+       hldo_pass, so the sign-off command ran it on the pass array's
+       rc-extracted netlist, and one ``.ac`` run took more than 4 minutes.
+     - major
+     - The loop bench instantiates ``hldo_open``, rendered from the same
+       template as ``hldo`` with the amplifier and the divider on a sense
+       port, so it is judged on the schematic until the top cell is laid out.
+     - The whole sign-off run of ``signoff/hldo.toml`` in CI.
+   * - Q4
+     - The sign-off command refuses the line bench, because the deck never
+       uses the corner's supply, and asks for a reason in the row. The locked
+       ``line_step`` row has no reason, and its VIN steps between 3.0 and
+       3.6 V at every corner.
+     - minor
+     - A project row, ``line_step_fixed_vin``, judges the same figure with
+       that reason. The locked item stays open in ``signoff/pending`` with a
+       reason that starts with "tool:".
+     - ``line_step_fixed_vin/schematic``.
+   * - Q5
+     - Cm1 cut to a quarter takes the zero-load margin from 34.0 to 19.5
+       degrees at tt, but that row already fails, and the margins at 0.1 and
+       50 mA stay at 74 and 112 degrees. The fault therefore turns no passing
+       item into a failing one.
+     - major
+     - None: the design is not weakened so that the fault is caught. It is
+       caught once the amplifier's repair meets the zero-load row.
+     - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``, listed in
+       ``signoff/pending`` with its figures.

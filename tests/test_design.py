@@ -69,3 +69,46 @@ def test_missing_key(tmp_path):
 def test_bad_values(tmp_path, old, new, message):
     with pytest.raises(design.DesignError, match=message):
         design.pass_array(design.load(write(tmp_path, GOOD.replace(old, new))))
+
+
+# Output capacitance
+
+COUT = """
+[cout]
+tiles = 36
+finger_um = 10.0
+mos_fingers = 20
+mos_length_um = 4.0
+mim_side_um = 30.0
+"""
+
+
+def test_output_capacitor(tmp_path):
+    cout = design.output_capacitor(design.load(write(tmp_path, COUT)))
+    print(f"design: {cout.tiles} tiles of {cout.mos_width:g}/{cout.mos_length:g} um and {cout.mim_side:g} um MIM")
+    assert (cout.tiles, cout.mos_width, cout.mos_length, cout.mim_side) == (36, 200.0, 4.0, 30.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("mos_length_um = 4.0", "mos_length_um = 0.49", "below the 0.5 um minimum"),
+    ("mim_side_um = 30.0", "mim_side_um = 30.01", "above the MIM capacitor's 30 um"),
+    ("tiles = 36", "tiles = 2.5", "whole number"),
+    ("tiles = 36", "tiles = 0", "must be above 0"),
+    ("mos_fingers = 20\n", "", "no mos_fingers"),
+    ("finger_um = 10.0", 'finger_um = "ten"', "not a number"),
+])
+def test_output_capacitor_refusals(tmp_path, old, new, message):
+    text = COUT.replace(old, new)
+    print(f"design: [cout] with {new or 'no ' + old.split()[0]!r}")
+    with pytest.raises(design.DesignError, match=message):
+        design.output_capacitor(design.load(write(tmp_path, text)))
+
+
+def test_output_capacitor_edges_pass(tmp_path):
+    text = COUT.replace("mos_length_um = 4.0", "mos_length_um = 0.5")
+    assert design.output_capacitor(design.load(write(tmp_path, text))).mos_length == 0.5
+
+
+def test_no_output_capacitor(tmp_path):
+    with pytest.raises(design.DesignError, match=r"no \[cout\] table"):
+        design.output_capacitor(design.load(write(tmp_path, GOOD)))

@@ -301,6 +301,31 @@ def test_passives_at_tt_by_hand(data):
     assert sizing.vout == pytest.approx(1.8, rel=1e-12, abs=0)
 
 
+def test_output_capacitance_at_tt_by_hand():
+    # Each tile: the gate at Cox = 3.9 eps0 / 11.6 nm (the kit's toxe) over
+    # W L, and a MIM capacitor by the hand law above
+    committed = design.load(model.ROOT / "design/hldo.toml")
+    sizing = model.loop(committed)
+    cout = sizing.cout
+    measured = model.passives(sizing, model.corners()["tt"], model.ROOT / "build/model")
+    oxide = 3.9 * 8.854e-12 / 11.6e-9
+    gate = oxide * cout.mos_width * cout.mos_length * 1e-12
+    drawn = cout.mim_side - 0.025
+    plate = 2.00e-15 * drawn**2 + 0.19e-15 * 4 * drawn
+    hand = cout.tiles * (gate + plate)
+    print(f"model: hldo_cout {measured['cout'] * 1e12:.1f} pF, by hand {hand * 1e12:.1f} pF")
+    assert measured["cout"] == pytest.approx(hand, rel=0.05, abs=0)
+
+
+def test_output_capacitance_reaches_the_output_node(data, monkeypatch):
+    committed = design.load(model.ROOT / "design/hldo.toml")
+    without = {name: table for name, table in committed.items() if name != "cout"}
+    loaded = model.operating_point(committed, "tt", 0.0, units=False).elements.co
+    bare = model.operating_point(without, "tt", 0.0, units=False).elements.co
+    print(f"model: Co {bare * 1e12:.1f} pF without hldo_cout, {loaded * 1e12:.1f} pF with it")
+    assert loaded - bare == pytest.approx(150e-12, rel=0.05, abs=0)
+
+
 def test_passives_reuse_the_law_for_new_sides(data, monkeypatch):
     sizing = model.loop(data)
     corner = model.corners()["tt"]

@@ -116,3 +116,53 @@ def test_divider_segments_and_cm2():
     print(f"netlist: divider {resistors}")
     assert resistors == [("vout", "n1"), ("n1", "vfb"), ("vfb", "n3"), ("n3", "n4"), ("n4", "n5"), ("n5", "vss")]
     assert re.search(r"^XCM2 vout vfb sky130_fd_pr__cap_mim_m3_1 w=66 l=66$", text, re.M)
+
+
+# Output capacitance and the top cell
+
+DESIGN = "design/hldo.toml"
+
+
+def test_output_capacitor_tiles():
+    text = netlist.render("hldo_cout", design.load(DESIGN))
+    cout = design.output_capacitor(design.load(DESIGN))
+    gates = re.findall(r"^XMC\d+ vss vout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=(\S+) nf=(\d+)$", text, re.M)
+    plates = re.findall(r"^XCC\d+ vout vss sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$", text, re.M)
+    print(f"netlist: hldo_cout with {len(gates)} gate tiles and {len(plates)} MIM capacitors")
+    assert len(gates) == len(plates) == cout.tiles == 36
+    assert set(gates) == {("200", "4", "20")}
+    assert set(plates) == {("30", "30")}
+    assert not re.search(r"\bm\s*=", text)
+    assert not re.search(r"^[ivrcegfhbl]", text, re.M | re.I)
+
+
+def top(cell):
+    text = netlist.render(cell, design.load(DESIGN))
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    return header.split()[1:], devices(text)
+
+
+def test_top_cell_holds_every_unit_off():
+    ports, found = top("hldo")
+    print(f"netlist: hldo ports {ports[1:]}")
+    assert ports == ["hldo", "vin", "vss", "vout", "vref", "ibias"]
+    assert sorted(found) == ["XCOUT", "XEA", "XFB", "XPASS"]
+    assert found["XPASS"][:4] == ["vin", "vout", "vss", "ga"]
+    assert found["XPASS"][4:] == ["vin"] * 30 + ["hldo_pass"]
+    assert found["XEA"] == ["vin", "vss", "vref", "vfb", "vout", "ga", "ibias", "hldo_ea"]
+    assert found["XFB"] == ["vout", "vfb", "vss", "hldo_fb"]
+    assert found["XCOUT"] == ["vout", "vss", "hldo_cout"]
+
+
+def test_open_top_cell_differs_only_in_the_sense_net():
+    ports, closed = top("hldo")
+    open_ports, opened = top("hldo_open")
+    assert open_ports == ["hldo_open"] + ports[1:] + ["vsense"]
+    assert sorted(opened) == sorted(closed)
+    for name, words in closed.items():
+        changed = [(a, b) for a, b in zip(words, opened[name]) if a != b]
+        print(f"netlist: {name} differs in {changed}")
+        if name in ("XEA", "XFB"):
+            assert changed == [("vout", "vsense")]
+        else:
+            assert changed == []

@@ -1,221 +1,59 @@
-"""Re-simulation figures and deck"""
+"""Re-simulation decks and headroom"""
 
 import math
 import re
 import tomllib
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cuyrail import design, model, resim
+from cuyrail import design, model, netlist, resim, spice
 
 DESIGN = model.ROOT / "design/hldo.toml"
+BENCHES = model.ROOT / "benches"
+CLAMPS = BENCHES / "hldo_clamps.spice"
+CLAMPS_LINE = ".include $ROOT/benches/hldo_clamps.spice"
+
+# Decks that the re-simulation runs, with the parameters that it gives each besides vdd
+GIVEN = {"loop": {"iload"}, "noise": set(), "headroom": {"iload"}, **{deck: set() for deck in resim.TRANSIENTS.values()}}
+
+# Decks that start from the regulated state rather than from VIN at zero
+STARTS_REGULATED = set(GIVEN) - {"startup"}
 
 
-def grid(low=1.0, high=1e9):
-    """Frequencies at the deck's points per decade."""
-    decades = round(math.log10(high / low))
-    return np.logspace(math.log10(low), math.log10(high), decades * resim.AC_POINTS_PER_DECADE + 1)
+@pytest.fixture(scope="module")
+def data():
+    return design.load(DESIGN)
 
 
-def single_pole(frequency, gain=1e3, pole=100.0):
-    return gain / (1 + 1j * frequency / pole)
+def corner_entries():
+    return {entry["name"]: entry for entry in tomllib.loads(model.LIMITS.read_text())["corner"]}
 
 
-# Loop figures
-
-def test_single_pole():
-    frequency = grid()
-    found = resim.loop_figures(frequency, single_pole(frequency))
-
-    # |T| = 1 at p * sqrt(A^2 - 1), where the phase is -atan(sqrt(A^2 - 1))
-    root = math.sqrt(1e3**2 - 1)
-    ugf = 100.0 * root
-    margin = 180.0 - math.degrees(math.atan(root))
-    print(f"resim: single pole, UGF {found.ugf:.6g} Hz against {ugf:.6g}, margin {found.phase_margin:.4f} deg")
-    assert found.ugf == pytest.approx(ugf, rel=5e-3, abs=0)
-    assert found.phase_margin == pytest.approx(margin, rel=5e-3, abs=0)
-    assert found.phase_margin == pytest.approx(90.0, rel=5e-3, abs=0)
-    assert found.a_dc_db == pytest.approx(60.0, rel=5e-3, abs=0)
-    assert found.crossings == 1
+SUFFIXES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def test_two_poles():
-    frequency = grid()
-    gain, first, second = 1e4, 10.0, 1e5
-    found = resim.loop_figures(frequency, gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second)))
-
-    # Solve (1 + u / p1^2)(1 + u / p2^2) = A^2 for u = f^2
-    a = 1 / (first * second) ** 2
-    b = 1 / first**2 + 1 / second**2
-    c = 1 - gain**2
-    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180.0 - math.degrees(math.atan(ugf / first)) - math.degrees(math.atan(ugf / second))
-    print(f"resim: two poles, UGF {found.ugf:.6g} Hz against {ugf:.6g}, "
-          f"margin {found.phase_margin:.3f} deg against {margin:.3f}")
-    assert found.ugf == pytest.approx(ugf, rel=5e-3, abs=0)
-    assert found.phase_margin == pytest.approx(margin, rel=5e-3, abs=0)
-    assert found.crossings == 1
+def spice_number(word):
+    """A number of a deck with its scale suffix."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[gkmunpf])?", word.lower())
+    assert match, word
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def test_three_crossings_take_the_least_margin():
-    frequency = grid()
-    decade = np.log10(frequency)
-
-    # Gain in dB and phase in degrees, both straight in log f between grid points
-    level = np.interp(decade, [0, 3, 5, 9], [44.3, -15.7, 24.3, -55.7])
-    phase = np.interp(decade, [0, 2, 4, 6, 9], [-10, -100, -150, -120, -210])
-    gain = 10 ** (level / 20) * np.exp(1j * np.radians(phase))
-    found = resim.loop_figures(frequency, gain)
-
-    # 0 dB at 10^2.215, 10^3.785 and 10^6.215 Hz, with margins 74.625, 35.375 and 53.55 deg
-    margins = [180 - 100 - 50 * 0.215 / 2, 180 - 100 - 50 * 1.785 / 2, 180 - 120 - 90 * 0.215 / 3]
-    print(f"resim: three crossings, margins {margins}, found {found.phase_margin:.4f} deg at UGF {found.ugf:.6g} Hz")
-    assert found.crossings == 3
-    assert found.ugf == pytest.approx(10**6.215, rel=1e-9, abs=0)
-    assert found.phase_margin == pytest.approx(min(margins), rel=1e-9, abs=0)
-    assert found.phase_margin < margins[-1]
-    assert found.a_dc_db == pytest.approx(44.3, rel=1e-9, abs=0)
+def deck_text(name):
+    return (BENCHES / f"hldo_{name}.sp").read_text()
 
 
-def test_gain_just_above_one_at_the_first_point_is_taken():
-    frequency = grid()
-
-    # A pole at 1 Hz divides the gain by sqrt(2) at the first point
-    gain = single_pole(frequency, gain=1.001 * math.sqrt(2), pole=1.0)
-    found = resim.loop_figures(frequency, gain)
-    print(f"resim: gain {abs(gain[0]):.4f} at 1 Hz crosses at {found.ugf:.5g} Hz")
-    assert found.crossings == 1
-    assert frequency[0] < found.ugf < frequency[1]
+def subcircuit(text, name):
+    """Ports and element lines of one subcircuit, lower case, comments left out."""
+    lines = [line.lower().split() for line in text.splitlines()]
+    start = next(index for index, words in enumerate(lines) if words[:2] == [".subckt", name])
+    end = next(index for index, words in enumerate(lines) if index > start and words[:1] == [".ends"])
+    body = [words for words in lines[start + 1:end] if words and not words[0].startswith("*")]
+    return lines[start][2:], body
 
 
-def test_gain_just_below_one_at_the_first_point():
-    frequency = grid()
-    gain = single_pole(frequency, gain=0.999 * math.sqrt(2), pole=1.0)
-    with pytest.raises(resim.ResimError, match="below 1 at 1 Hz"):
-        resim.loop_figures(frequency, gain)
-
-
-def last_pole(scale):
-    """Pole that puts a gain of 1000 at scale at 1 GHz."""
-    return 1e9 / math.sqrt((1e3 / scale) ** 2 - 1)
-
-
-def test_gain_still_one_at_the_last_point():
-    frequency = grid()
-    gain = single_pole(frequency, gain=1e3, pole=last_pole(1.001))
-    print(f"resim: gain at the last point {abs(gain[-1]):.6f}")
-    with pytest.raises(resim.ResimError, match="still 1 or more at 1e\\+09 Hz"):
-        resim.loop_figures(frequency, gain)
-
-
-def test_gain_just_below_one_at_the_last_point_is_taken():
-    frequency = grid()
-    gain = single_pole(frequency, gain=1e3, pole=last_pole(0.999))
-    found = resim.loop_figures(frequency, gain)
-    print(f"resim: gain at the last point {abs(gain[-1]):.6f}, UGF {found.ugf:.6g} Hz")
-    assert frequency[-2] < found.ugf < frequency[-1]
-
-
-def test_frequencies_not_rising():
-    frequency = grid()
-    frequency[100] = frequency[99]
-    with pytest.raises(resim.ResimError, match="rising, finite frequencies"):
-        resim.loop_figures(frequency, single_pole(frequency))
-
-
-def test_unequal_lengths():
-    frequency = grid()
-    with pytest.raises(resim.ResimError, match="rising, finite frequencies"):
-        resim.loop_figures(frequency, single_pole(frequency)[:-1])
-
-
-@pytest.mark.parametrize("value", [math.nan, 0.0], ids=["nan", "zero"])
-def test_gain_not_finite_or_zero(value):
-    frequency = grid()
-    gain = single_pole(frequency)
-    gain[200] = value
-    with pytest.raises(resim.ResimError, match="not finite or is zero"):
-        resim.loop_figures(frequency, gain)
-
-
-def test_nan_frequency():
-    frequency = grid()
-    gain = single_pole(frequency)
-    frequency[300] = math.nan
-    with pytest.raises(resim.ResimError):
-        resim.loop_figures(frequency, gain)
-
-
-@pytest.mark.parametrize("angle, refused", [(-90.01, True), (-89.99, False)])
-def test_sign_at_the_lowest_frequency(angle, refused):
-    frequency = grid()
-
-    # Turn the gain so its first point lies just past or just short of -90 deg
-    gain = single_pole(frequency)
-    gain = gain * np.exp(1j * (math.radians(angle) - np.angle(gain[0])))
-    print(f"resim: first point at {math.degrees(np.angle(gain[0])):.3f} deg, real part {gain[0].real:.4g}")
-    if refused:
-        with pytest.raises(resim.ResimError, match="not positive at the lowest frequency"):
-            resim.loop_figures(frequency, gain)
-    else:
-        assert resim.loop_figures(frequency, gain).crossings == 1
-
-
-# Double injection
-
-def injections(gm, rin, ro, cin, co, frequency):
-    """Both injections into a unilateral loop, solved by hand.
-
-    A transconductance takes gm * v(s) out of node out, Yin loads node s
-    and Yo loads node out, and the probe joins out to s.
-    """
-    s = 2j * math.pi * frequency
-    yin = 1 / rin + s * cin
-    yo = 1 / ro + s * co
-    total = gm + yin + yo
-
-    # Voltage injection, v(out) - v(s) = 1: KCL at out gives -gm vs - Yo vout - Yin vs = 0
-    sense = -yo / total
-    out = sense + 1
-    voltage_ratio = -out / sense
-
-    # Current injection, 1 A into s with v(out) = v(s) = 1 / (gm + Yin + Yo); the probe carries Yin v - 1
-    through = yin / total - 1
-    return voltage_ratio, through, gm / (yin + yo)
-
-
-def test_double_injection_gives_the_return_ratio():
-    frequency = grid()
-    gm, rin, ro = 2e-3, 5e5, 2e4
-    voltage_ratio, through, expected = injections(gm, rin, ro, 1e-12, 1e-10, frequency)
-    gain = resim.double_injection(voltage_ratio, through)
-    parallel = ro * rin / (ro + rin)
-    print(f"resim: double injection at DC {gain[0].real:.6g}, gm (Ro || Rin) {gm * parallel:.6g}")
-    assert gain[0].real == pytest.approx(gm * parallel, rel=1e-6, abs=0)
-    assert gain == pytest.approx(expected, rel=1e-9, abs=0)
-
-    # Check at DC exactly, where the loop is gm (Ro || Rin)
-    voltage_ratio, through, _ = injections(gm, rin, ro, 0.0, 0.0, np.zeros(1))
-    dc = resim.double_injection(voltage_ratio, through)
-    assert dc[0] == pytest.approx(gm * parallel, rel=1e-9, abs=0)
-
-    # Check that neither injection alone is the loop gain
-    assert abs(voltage_ratio[0] / dc[0] - 1) > 1e-3
-    assert abs(-through[0] / (1 + through[0]) / dc[0] - 1) > 1e-3
-
-
-def test_double_injection_of_positive_feedback():
-    gm, rin, ro = -2e-5, 5e5, 2e4
-    voltage_ratio, through, _ = injections(gm, rin, ro, 0.0, 0.0, np.zeros(1))
-    dc = resim.double_injection(voltage_ratio, through)
-    print(f"resim: double injection with the sign swapped {dc[0].real:.6g}")
-    assert dc[0].real < 0
-    assert dc[0] == pytest.approx(gm * ro * rin / (ro + rin), rel=1e-9, abs=0)
-
-
-# Headroom
+# Headroom figures
 
 def ramp():
     return np.linspace(1.7, 3.3, 161)
@@ -285,31 +123,84 @@ def test_headroom_refuses_nan_vin():
         resim.headroom_figures(vin, vout, 1.764)
 
 
-# Written data
+# Headroom ramp as the deck writes it
 
-def test_read_columns(tmp_path):
-    path = tmp_path / "voltage_0.txt"
-    path.write_text(" 1 2 1 3\n 2 4 2 5\n")
-    assert resim.read_columns(path, 4).shape == (2, 4)
-
-
-def test_read_columns_wrong_count(tmp_path):
-    path = tmp_path / "voltage_0.txt"
-    path.write_text(" 1 2 1\n 2 4 2\n")
-    with pytest.raises(resim.ResimError, match="does not hold 4 finite columns"):
-        resim.read_columns(path, 4)
+def ramp_rows(vdd=3.3):
+    """Rows of the headroom deck's file, time and VIN, time and VOUT, time and VFB, VIN falling in 10 mV steps."""
+    stop, hold, length = resim.HEADROOM_RAMP
+    steps = round((vdd - stop) / 0.01)
+    time = np.concatenate(([0.0, hold / 2], hold + np.linspace(0.0, length, steps + 1)))
+    vin = np.interp(time, [0.0, hold, hold + length], [vdd, vdd, stop])
+    vout = np.minimum(vin - 0.2, 1.8)
+    vfb = vout * 1.2 / 1.8
+    return np.column_stack([time, vin, time, vout, time, vfb])
 
 
-def test_read_columns_missing_file(tmp_path):
-    with pytest.raises(resim.ResimError, match="cannot read"):
-        resim.read_columns(tmp_path / "voltage_0.txt", 4)
+def test_headroom_of_a_ramp():
+    rows = ramp_rows()
+    found = resim.headroom(rows, 0.05, "tt", 1.764)
+
+    # The ramp falls, so it is taken in rising VIN; 1.97 V is the first point of the 10 mV steps with VOUT at 1.764 V or more
+    print(f"resim: ramp regulating from VIN {found.vin_regulating:.4f} V, VOUT max {found.vout_max:.4f} V")
+    assert found.vin_regulating == pytest.approx(1.97, rel=1e-9, abs=0)
+    assert found.vout_max == pytest.approx(1.8, rel=1e-9, abs=0)
 
 
-def test_read_columns_garbled_line(tmp_path):
-    path = tmp_path / "voltage_0.txt"
-    path.write_text(" 1 2 1 3\n 2 4 x 5\n 3 6 3 7\n")
-    with pytest.raises(resim.ResimError, match="cannot read"):
-        resim.read_columns(path, 4)
+# Point of the ramp that is changed, at VIN 2.5 V
+CHANGED = 2.5
+
+NOT_PHYSICAL = {
+    "vfb below ground": (5, -resim.SANE - 0.01, True),
+    "vfb just above the bound below ground": (5, -resim.SANE + 0.01, False),
+    "vout above vin": (3, CHANGED + resim.SANE + 0.01, True),
+    "vout just below the bound above vin": (3, CHANGED + resim.SANE - 0.01, False),
+    "vfb above vout": (5, 1.81, True),
+}
+
+
+@pytest.mark.parametrize("case", NOT_PHYSICAL)
+def test_headroom_of_a_ramp_that_is_not_physical(case):
+    column, level, refused = NOT_PHYSICAL[case]
+    rows = ramp_rows()
+    index = int(np.argmin(np.abs(rows[:, 1] - CHANGED)))
+    assert rows[index, 1] == pytest.approx(CHANGED, rel=1e-9, abs=0)
+    rows[index, column] = level
+    print(f"resim: {case}, column {column} at {level:.3f} V at VIN {rows[index, 1]:.3f} V")
+    if refused:
+        with pytest.raises(resim.ResimError, match=r"the headroom ramp at 0.05 A at ss_hot is not physical at VIN 2.5 V"):
+            resim.headroom(rows, 0.05, "ss_hot", 1.764)
+    else:
+        resim.headroom(rows, 0.05, "ss_hot", 1.764)
+
+
+@pytest.mark.parametrize("lowest, refused", [(resim.HEADROOM_RAMP[0] + resim.SANE + 0.01, True),
+                                             (resim.HEADROOM_RAMP[0] + resim.SANE - 0.01, False)])
+def test_headroom_of_a_ramp_that_stopped_early(lowest, refused):
+    rows = ramp_rows()
+    rows = rows[rows[:, 1] >= lowest - 1e-9]
+    print(f"resim: ramp stopped at VIN {rows[:, 1].min():.3f} V")
+    if refused:
+        with pytest.raises(resim.ResimError, match=f"the headroom ramp at 0 A at tt stopped at VIN {lowest:.4g} V"):
+            resim.headroom(rows, 0.0, "tt", 1.764)
+    else:
+        assert resim.headroom(rows, 0.0, "tt", 1.764).vin_regulating == pytest.approx(1.97, rel=1e-9, abs=0)
+
+
+def test_headroom_deck_runs_the_ramp_of_the_figures():
+    stop, hold, length = resim.HEADROOM_RAMP
+    text = deck_text("headroom")
+    match = re.search(r"^vvin vin 0 pwl\(([^)]*)\)$", text, re.M)
+    assert match
+    words = match.group(1).split()
+    print(f"resim: headroom ramp {words}")
+    assert words[1] == words[3] == "{vdd}"
+    points = [spice_number(words[index]) for index in (0, 2, 4, 5)]
+    assert points == pytest.approx([0.0, hold, hold + length, stop], rel=1e-9, abs=1e-15)
+
+    # Check that the run ends with the ramp, and that VIN, VOUT and VFB are written in the order that the figures read
+    run = re.search(r"^tran (\S+) (\S+)", text, re.M)
+    assert spice_number(run.group(2)) == pytest.approx(hold + length, rel=1e-9, abs=0)
+    assert re.search(r"^wrdata headroom\.txt v\(vin\) v\(vout\) v\(xdut\.vfb\)$", text, re.M)
 
 
 # Kit header
@@ -337,144 +228,216 @@ def test_header_ss_with_high_passives():
     assert ".temp 125" in text.splitlines()
 
 
-# Deck
+# Bench decks
 
-@pytest.fixture(scope="module")
-def data():
-    return design.load(DESIGN)
+@pytest.mark.parametrize("corner", sorted(corner_entries()))
+def test_bench_deck_title_header_and_parameters(corner, tmp_path):
+    entry = corner_entries()[corner]
+    text = resim.bench_deck("loop", corner, {"iload": 0.05}, tmp_path)
+    lines = text.splitlines()
+    title = deck_text("loop").splitlines()[0].strip()
+    print(f"resim: {lines[0]!r}")
+    assert lines[0] == f"{title} at {corner}, in the sizing's re-simulation"
+
+    # Kit header of the corner's process and passive sections, right after the title
+    header = resim.header(entry["process"], entry.get("res", "typical"), entry.get("cap", "typical"), entry["temp"])
+    header_lines = header.rstrip("\n").splitlines()
+    assert lines[1:1 + len(header_lines)] == header_lines
+
+    # The corner's supply and the given load
+    words = lines[1 + len(header_lines)].split()
+    assert words[0] == ".param"
+    values = dict(word.split("=") for word in words[1:])
+    print(f"resim: {lines[1 + len(header_lines)]!r}")
+    assert sorted(values) == ["iload", "vdd"]
+    assert float(values["vdd"]) == pytest.approx(entry["vdd"], rel=1e-9, abs=0)
+    assert float(values["iload"]) == pytest.approx(0.05, rel=1e-9, abs=0)
 
 
-BENCH = resim.Bench(loop_loads=(0.0, 2e-3, 0.03), noise_load=7e-3, headroom_loads=(0.0, 0.02))
+def test_bench_deck_without_parameters_gives_the_supply(tmp_path):
+    text = resim.bench_deck("noise", "ff_cold", {}, tmp_path)
+    line = next(line for line in text.splitlines() if line.startswith(".param vdd="))
+    assert line.split() == [".param", f"vdd={corner_entries()['ff_cold']['vdd']:g}"]
 
 
-@pytest.fixture()
-def deck(data, tmp_path):
-    resim.write_netlists(data, tmp_path)
-    return resim.deck(data, "tt", BENCH, tmp_path)
-
-
-def node_levels(line):
-    assert line.startswith(".nodeset ")
-    return {name: float(level) for name, level in re.findall(r"v\(([\w.]+)\)=(\S+)", line)}
-
-
-def test_deck_includes_the_written_netlists(deck, tmp_path):
-    included = [line.split()[1] for line in deck.splitlines() if line.startswith(".include ") and "netlist" in line]
+def test_bench_deck_includes_every_cell_from_the_folder(tmp_path):
+    lines = resim.bench_deck("headroom", "tt", {"iload": 0.0}, tmp_path).splitlines()
+    included = [line.split(maxsplit=1)[1] for line in lines if line.startswith(".include ") and "/netlist/" in line]
+    print(f"resim: netlists included {included}")
     assert included == [str(tmp_path / "netlist" / f"{cell}.spice") for cell in resim.CELLS]
-    assert all(Path(path).is_file() for path in included)
 
 
-def test_deck_bias_source_is_a_bench_element(deck, data):
-    lines = deck.splitlines()
-    index = next(number for number, line in enumerate(lines) if line.startswith("ibias "))
-    name, plus, minus, value = lines[index].split()
-    print(f"resim: bias source {lines[index]!r}")
-    assert (plus, minus) == ("vin", "ibias")
-    assert float(value) == pytest.approx(data["ea"]["bias"]["current_ua"] * 1e-6, rel=1e-9, abs=0)
-    assert lines[index - 1].startswith("*")
-    assert "ideal" in lines[index - 1] and "bench element" in lines[index - 1]
+def test_every_cell_of_the_top_is_written(data):
+    _, elements = subcircuit(netlist.render("hldo", data), "hldo")
+    cells = {words[-1] for words in elements if words[0].startswith("x")}
+    print(f"resim: hldo holds {sorted(cells)}")
+    assert cells <= set(resim.CELLS)
+    assert "hldo" in resim.CELLS
 
 
-def test_deck_probe_sources(deck):
-    lines = deck.splitlines()
-    assert "vprobe vout vsense dc 0 ac 0" in lines
-    assert "iprobe 0 vsense dc 0 ac 0" in lines
-    assert "xfb vsense vfb 0 hldo_fb" in lines
-    assert "let ratio = -v(vout) / v(vsense)" in lines
-    assert "let through_re = real(i(vprobe))" in lines
+def test_bench_deck_body_with_the_root_put_in(tmp_path):
+    text = resim.bench_deck("line", "tt", {}, tmp_path)
+    body = deck_text("line").partition("\n")[2]
+    assert "$ROOT" in body
+    assert "$ROOT" not in text
+    assert text.endswith(body.replace("$ROOT", str(model.ROOT)))
+    assert f".include {model.ROOT}/benches/hldo_clamps.spice" in text.splitlines()
 
 
-def test_deck_runs_every_load_of_the_bench(deck):
-    loads = [float(value) for value in re.findall(r"^alter @vctrl\[dc\] = (\S+)$", deck, re.M)]
-    print(f"resim: loads in the deck {loads}")
-    assert loads == pytest.approx([*BENCH.loop_loads, BENCH.noise_load, *BENCH.headroom_loads], rel=1e-9, abs=0)
-    for number in range(len(BENCH.loop_loads)):
-        assert f"wrdata voltage_{number}.txt ratio_re ratio_im" in deck
-        assert f"wrdata current_{number}.txt through_re through_im" in deck
-    for number in range(len(BENCH.headroom_loads)):
-        assert f"wrdata headroom_{number}.txt v(vin) v(vout) v(vfb)" in deck
-    assert f"wrdata voltage_{len(BENCH.loop_loads)}.txt" not in deck
-    assert f"wrdata headroom_{len(BENCH.headroom_loads)}.txt" not in deck
-
-
-def test_deck_noise_band(deck):
-    lines = [line for line in deck.splitlines() if line.startswith("noise ")]
-    assert len(lines) == 1
-    words = lines[0].split()
-    print(f"resim: noise line {lines[0]!r}")
-    assert words[1:4] == ["v(vout)", "vref", "dec"]
-    assert float(words[5]) == pytest.approx(10.0, rel=1e-9, abs=0)
-    assert float(words[6]) == pytest.approx(1e5, rel=1e-9, abs=0)
-
-
-def test_deck_headroom_ramp(deck):
-    limits = tomllib.loads(model.LIMITS.read_text())
-    vdd = next(float(entry["vdd"]) for entry in limits["corner"] if entry["name"] == "tt")
-    stop, hold, length = resim.HEADROOM_RAMP
-    match = re.search(r"^alter @vvin\[pwl\] = \[ ([^\]]*) \]$", deck, re.M)
-    assert match
-    points = [float(value) for value in match.group(1).split()]
-    print(f"resim: VIN ramp {points}")
-    assert points == pytest.approx([0.0, vdd, hold, vdd, hold + length, stop], rel=1e-9, abs=0)
-    assert stop < vdd
-    transients = re.findall(r"^tran \S+ (\S+) ", deck, re.M)
-    assert [float(end) for end in transients] == pytest.approx([hold + length] * len(BENCH.headroom_loads), rel=1e-9, abs=0)
-
-    # Check that the ramp is set after the noise run, so the supply is flat for the small-signal runs
-    assert deck.index("alter @vvin[pwl]") > deck.index("noise v(vout)")
-
-
-def test_deck_runs_one_thread(deck):
-    control = deck.splitlines().index(".control")
-    assert deck.splitlines()[control + 1] == "set num_threads=1"
-
-
-def test_deck_nodeset(deck, data, tmp_path):
-    sizing = model.loop(data)
-    levels = node_levels(next(line for line in deck.splitlines() if line.startswith(".nodeset ")))
-
-    # Every internal node of the written divider, in order from VOUT
-    divider = (tmp_path / "netlist" / "hldo_fb.spice").read_text()
-    internal = sorted({int(number) for number in re.findall(r"\bn(\d+)\b", divider)})
-    segments = sizing.r1_segments + sizing.r2_segments
-    print(f"resim: nodeset {levels}")
-    assert levels["vfb"] == pytest.approx(sizing.vref, rel=1e-9, abs=0)
-    assert levels["vout"] == pytest.approx(sizing.vout, rel=1e-9, abs=0)
-    assert levels["vsense"] == pytest.approx(sizing.vout, rel=1e-9, abs=0)
-    assert sorted(name for name in levels if name.startswith("xfb.")) == sorted(f"xfb.n{index}" for index in internal)
-    for index in internal:
-        assert levels[f"xfb.n{index}"] == pytest.approx(sizing.vout * (segments - index) / segments, rel=5e-4, abs=0)
-
-
-def test_nodeset_of_another_divider(data):
-    changed = dict(data, divider=dict(data["divider"], r1_segments=3, r2_segments=5))
-    sizing = model.loop(changed)
-    levels = node_levels(resim.nodeset(sizing))
-
-    # VOUT = 1.2 V * 8 / 5, and n3 is VFB
-    print(f"resim: nodeset for 3 and 5 segments {levels}")
-    assert levels["vout"] == pytest.approx(sizing.vref * 8 / 5, rel=5e-4, abs=0)
-    assert levels["vfb"] == pytest.approx(sizing.vref, rel=1e-9, abs=0)
-    assert sorted(levels) == sorted(["vout", "vsense", "vfb"] + [f"xfb.n{index}" for index in (1, 2, 4, 5, 6, 7)])
-    for index in (1, 2, 4, 5, 6, 7):
-        assert levels[f"xfb.n{index}"] == pytest.approx(sizing.vout * (8 - index) / 8, rel=5e-4, abs=0)
-
-
-def test_deck_unknown_corner(data, tmp_path):
-    resim.write_netlists(data, tmp_path)
+def test_bench_deck_unknown_corner(tmp_path):
     with pytest.raises(resim.ResimError, match="corner 'nokit' is not in"):
-        resim.deck(data, "nokit", BENCH, tmp_path)
+        resim.bench_deck("loop", "nokit", {}, tmp_path)
 
 
-def test_deck_clamps_every_divider_node(deck, data):
+def test_bench_deck_missing(tmp_path):
+    with pytest.raises(resim.ResimError, match=r"cannot read bench deck .*hldo_loop\.sp"):
+        resim.bench_deck("loop", "tt", {}, tmp_path, benches=tmp_path / "benches")
+
+
+@pytest.mark.parametrize("text", ["hldo loop gain\n", "hldo loop gain\n\n  \n", "hldo loop gain", "\nvvin vin 0 3.3\n.end\n"],
+                         ids=["title", "title and blank lines", "title without newline", "blank title"])
+def test_bench_deck_without_a_title_or_a_body(tmp_path, text):
+    (tmp_path / "hldo_loop.sp").write_text(text)
+    with pytest.raises(resim.ResimError, match="has no title line or no body"):
+        resim.bench_deck("loop", "tt", {}, tmp_path, benches=tmp_path)
+
+
+@pytest.mark.parametrize("name", sorted(GIVEN))
+def test_bench_deck_that_the_resimulation_runs(name, tmp_path):
+    path = BENCHES / f"hldo_{name}.sp"
+    assert path.is_file(), path
+    lines = [line.strip() for line in path.read_text().splitlines()]
+
+    # One thread, and the clamps
+    controls = [index for index, line in enumerate(lines) if line == ".control"]
+    assert len(controls) == 1
+    assert lines[controls[0] + 1] == "set num_threads=1"
+    assert lines.count(CLAMPS_LINE) == 1
+
+    # The device under test as the clamps name it
+    assert any(re.fullmatch(r"xdut .* hldo(_open)?", line) for line in lines), name
+
+    # Each parameter that the re-simulation gives is used, and the deck uses no other besides vdd
+    used = set(re.findall(r"\{(\w+)\}", path.read_text())) - {"vdd"}
+    print(f"resim: {name} uses {sorted(used)}, the re-simulation gives {sorted(GIVEN[name])}")
+    assert used == GIVEN[name]
+    resim.bench_deck(name, "tt", {key: 0.0 for key in GIVEN[name]}, tmp_path)
+
+
+def test_transients_run_their_own_decks():
+    assert sorted(resim.TRANSIENTS) == ["line", "release_mpa", "startup", "step_mpa"]
+    for deck in resim.TRANSIENTS.values():
+        assert (BENCHES / f"hldo_{deck}.sp").is_file(), deck
+
+
+def kit_body():
+    """Body nodes of the kit's divider resistor."""
+    text = (spice.model_lib().parent / "continuous/models_resistors.spice").read_text()
+    _, elements = subcircuit(text, model.RESISTOR)
+    body = next(words for words in elements if words[0] == "rbody")
+    return body[1:3]
+
+
+def test_clamps_cover_the_divider_bodies_of_the_committed_design(data):
+    segments = data["divider"]["r1_segments"] + data["divider"]["r2_segments"]
+
+    # Instance names from the written netlists, and the body nodes from the kit
+    _, top = subcircuit(netlist.render("hldo", data), "hldo")
+    divider = next(words[0] for words in top if words[-1] == "hldo_fb")
+    _, elements = subcircuit(netlist.render("hldo_fb", data), "hldo_fb")
+    resistors = [words[0] for words in elements if words[-3] == model.RESISTOR]
+    ends = kit_body()
+    assert (divider, ends) == ("xfb", ["t1", "t2"])
+    assert resistors == [f"xr{index}" for index in range(segments)]
+    bodies = sorted(f"xdut.{divider}.{resistor}.{end}" for resistor in resistors for end in ends)
+
+    # One diode from ground and one to VIN on each body node, reverse-biased in every real state
+    lines = [line.lower().split() for line in CLAMPS.read_text().splitlines()]
+    lines = [words for words in lines if words and not words[0].startswith("*")]
+    diodes = [words for words in lines if words[0].startswith("d")]
+    print(f"resim: {segments} segments, {len(diodes)} clamp diodes")
+    assert len({words[0] for words in diodes}) == len(diodes)
+    assert all(len(words) == 4 and words[3] == "dclamp" for words in diodes)
+    low = sorted(words[2] for words in diodes if words[1] == "0")
+    high = sorted(words[1] for words in diodes if words[2] == "vin")
+    assert low == bodies
+    assert high == bodies
+    assert len(diodes) == 2 * len(bodies)
+    assert [words[:3] for words in lines if words[0] == ".model"] == [[".model", "dclamp", "d"]]
+    assert {words[0] for words in lines} <= {".model"} | {words[0] for words in diodes}
+
+
+def test_clamps_of_another_divider_would_differ(data):
+    changed = dict(data, divider=dict(data["divider"], r1_segments=3, r2_segments=5))
+    _, elements = subcircuit(netlist.render("hldo_fb", changed), "hldo_fb")
+    resistors = {words[0] for words in elements if words[-3] == model.RESISTOR}
+    clamped = set(re.findall(r"xdut\.xfb\.(xr\d+)\.t[12]", CLAMPS.read_text().lower()))
+    print(f"resim: 8 segments give {sorted(resistors)}, the clamps cover {sorted(clamped)}")
+    assert resistors != clamped
+
+
+def test_loop_bench_opens_the_top_cell_and_nothing_else(data):
+    ports, top = subcircuit(netlist.render("hldo", data), "hldo")
+    opened_ports, opened = subcircuit(netlist.render("hldo_open", data), "hldo_open")
+
+    # The sense side as a port of its own
+    assert sorted(opened_ports) == sorted(ports + ["vsense"])
+
+    # The amplifier and the divider see the sense net in place of VOUT
+    expected = {}
+    for words in top:
+        cell = words[-1]
+        nodes = words[1:-1]
+        if cell in ("hldo_ea", "hldo_fb"):
+            nodes = ["vsense" if node == "vout" else node for node in nodes]
+        expected[words[0]] = [*nodes, cell]
+    found = {words[0]: words[1:] for words in opened}
+    print(f"resim: hldo_open holds {sorted(found)}, hldo {sorted(expected)}")
+    assert len(found) == len(opened)
+    assert found == expected
+
+    # The loop deck runs the written stand-in, each port on the net of its name
+    text = deck_text("loop")
+    assert ".subckt" not in text.lower()
+    assert "hldo_open" in resim.CELLS
+    nets = re.search(r"^xdut (.*) hldo_open$", text, re.M).group(1).split()
+    assert dict(zip(opened_ports, nets, strict=True)) == {port: "0" if port == "vss" else port for port in opened_ports}
+
+
+def test_regulated_start_of_the_committed_design(data):
     sizing = model.loop(data)
-    nodes = set(resim.divider_levels(sizing))
-    low = {line.split()[2] for line in deck.splitlines() if line.startswith("dlow")}
-    high = {line.split()[1] for line in deck.splitlines() if line.startswith("dhigh")}
-    print(f"resim: clamps on {sorted(low)}")
+    for name in sorted(STARTS_REGULATED):
+        text = deck_text(name)
+        lines = re.findall(r"^\.nodeset (.*)$", text, re.M)
+        assert len(lines) == 1, name
+        levels = {node: float(level) for node, level in re.findall(r"v\(([\w.]+)\)=(\S+)", lines[0])}
+        print(f"resim: {name} starts at {levels}")
+        assert levels["vout"] == pytest.approx(sizing.vout, rel=1e-9, abs=0)
+        assert levels["xdut.vfb"] == pytest.approx(sizing.vref, rel=1e-9, abs=0)
+        assert set(levels) == ({"vout", "vsense", "xdut.vfb"} if name == "loop" else {"vout", "xdut.vfb"})
+        if name == "loop":
+            assert levels["vsense"] == pytest.approx(sizing.vout, rel=1e-9, abs=0)
+    assert ".nodeset" not in deck_text("startup")
 
-    # Reverse-biased between ground and VIN, so the diodes pass no current in any real state
-    assert low == nodes and high == nodes
-    assert all(line.split()[1] == "0" for line in deck.splitlines() if line.startswith("dlow"))
-    assert all(line.split()[2] == "vin" for line in deck.splitlines() if line.startswith("dhigh"))
-    assert ".model dclamp d is=1e-18 cjo=0 n=1" in deck
+
+def test_bench_elements_of_the_committed_design(data):
+    sizing = model.loop(data)
+    for name in sorted(GIVEN):
+        text = deck_text(name).lower()
+
+        # Reference, the amplifier's reference current and the load capacitance
+        vref = re.search(r"^vref vref 0 (?:dc )?(\S+)", text, re.M)
+        assert spice_number(vref.group(1)) == pytest.approx(sizing.vref, rel=1e-9, abs=0), name
+        bias = re.search(r"^ibias vin ibias (\S+)$", text, re.M) or re.search(r"^bbias vin ibias i = (\S+) \*", text, re.M)
+        assert spice_number(bias.group(1)) == pytest.approx(sizing.bias_current, rel=1e-9, abs=0), name
+        load = re.search(r"^cload vout 0 (\S+)$", text, re.M)
+        assert spice_number(load.group(1)) == pytest.approx(sizing.load_capacitance, rel=1e-9, abs=0), name
+        print(f"resim: {name} at VREF {vref.group(1)}, bias {bias.group(1)}, load {load.group(1)}")
+
+
+def test_noise_deck_band():
+    match = re.search(r"^noise v\(vout\) vref dec (\S+) (\S+) (\S+)$", deck_text("noise"), re.M)
+    assert match
+    band = (spice_number(match.group(2)), spice_number(match.group(3)))
+    print(f"resim: noise band {band}")
+    assert band == pytest.approx(model.NOISE_BAND, rel=1e-9, abs=0)

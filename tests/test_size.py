@@ -3,11 +3,12 @@
 import copy
 import dataclasses
 import math
+import re
 import tomllib
 
 import pytest
 
-from cuyrail import design, model, resim, size
+from cuyrail import bench, design, model, resim, size
 
 SPEC = model.ROOT / "specs/hldo.toml"
 DESIGN = model.ROOT / "design/hldo.toml"
@@ -24,8 +25,10 @@ def base():
 
 
 def limit_rows():
+    """The locked file, and its rows with the sign-off configuration's own."""
     locked = tomllib.loads((model.ROOT / "signoff/hldo.limits.toml").read_text())
-    return locked, {row["name"]: row for row in locked["spec"]}
+    own = tomllib.loads((model.ROOT / "signoff/hldo.toml").read_text())
+    return locked, {row["name"]: row for row in locked["spec"] + own["spec"]}
 
 
 # Units of the limits file that the specification keeps in base units
@@ -61,6 +64,37 @@ def test_load_spec_takes_the_limits_file(spec):
     assert spec.vout_low == rows[names["vout_low"]]["min"]
     assert spec.vout_high == rows[names["vout_high"]]["max"]
     print(f"size: noise {spec.noise.limit * 1e6:g} uVrms, dropout {spec.dropout * 1e3:g} mV")
+
+    # Transient rows, from the locked file and from the configuration's own rows
+    assert names["transients"]
+    assert [row.name for row in spec.transients] == names["transients"]
+    for row in spec.transients:
+        source = rows[row.name]
+        sense = "min" if "min" in source else "max"
+        print(f"size: {row.name} {sense} {row.limit:g} {source['unit']} on {row.figure}")
+        assert (row.figure, row.sense, row.limit, row.loads) == (source["figure"], sense, source[sense], ())
+    locked_names = {row["name"] for row in locked["spec"]}
+    assert any(row.name in locked_names for row in spec.transients)
+    assert any(row.name not in locked_names for row in spec.transients)
+
+
+def test_bench_of_the_specification(spec):
+    found = size.bench(spec)
+    print(f"size: {found}")
+    assert found.transients == ("line", "startup", "step_mpa", "release_mpa")
+    assert set(found.transients) <= set(resim.TRANSIENTS)
+    assert found.loop_loads == (0.0, 1e-4, 0.05)
+    assert found.headroom_loads == spec.headroom_loads
+
+
+def test_noise_deck_runs_at_the_noise_load(spec):
+    text = (model.ROOT / "benches/hldo_noise.sp").read_text()
+    loads = re.findall(r"^iload vout 0 (\S+)m$", text, re.M)
+    print(f"size: noise deck at {loads} mA, specification at {spec.noise_load * 1e3:g} mA")
+
+    # The re-simulation gives the noise deck no load, so the deck's own must be the specification's
+    assert len(loads) == 1
+    assert float(loads[0]) * 1e-3 == pytest.approx(spec.noise_load, rel=1e-12, abs=0)
 
 
 def test_load_spec_takes_the_budget(spec):
@@ -111,6 +145,15 @@ REFUSALS = {
                             r"\[rows\] names no phase_margin row"),
     "missing limits": ('limits = "../signoff/hldo.limits.toml"', 'limits = "nokit.limits.toml"',
                        r"cannot read the limits .*nokit.limits.toml"),
+    "missing config": ('config = "../signoff/hldo.toml"', 'config = "nokit.toml"',
+                       r"cannot read the sign-off configuration .*nokit.toml"),
+    "config not named": ('config = "../signoff/hldo.toml"\n', "", r"must name the config file"),
+    "config not a path": ('config = "../signoff/hldo.toml"', "config = 1", r"must name the config file"),
+    "unknown transient row": ('"release_mpa_settling"]', '"nokit"]', r"has no row 'nokit'"),
+    "transient bench not run": ('"release_mpa_settling"]', '"release_mpa_settling", "psrr"]',
+                                r"row 'psrr' needs bench 'psrr', which the re-simulation does not run"),
+    "transient row of a locked bench not run": ('"release_mpa_settling"]', '"release_mpa_settling", "settling"]',
+                                                r"row 'settling' needs bench 'load', which the re-simulation does not run"),
     "noise load": ("noise_load_ma = 10.0", 'noise_load_ma = "10"', r"noise_load_ma must be a number, got '10'"),
     "amplifier current": ("ea_current_ua = 35.0", "ea_current_ua = true", r"ea_current_ua must be a number, got True"),
     "capacitor ratio": ("cm2_over_ci1 = 2.0", "cm2_over_ci1 = nan", r"cm2_over_ci1 must be a number, got nan"),
@@ -129,6 +172,47 @@ def test_load_spec_headroom_loads_not_numbers(tmp_path):
     path = variant(tmp_path, "headroom_loads_ma = [0.0, 50.0]", 'headroom_loads_ma = ["0", 50.0]')
     with pytest.raises(size.SizeError, match="headroom_loads_ma"):
         size.load_spec(path)
+
+
+def configuration(tmp_path, text):
+    """The specification with its configuration replaced by text."""
+    (tmp_path / "config.toml").write_text(text)
+    return variant(tmp_path, 'config = "../signoff/hldo.toml"', f'config = "{tmp_path / "config.toml"}"')
+
+
+def test_load_spec_config_not_toml(tmp_path):
+    path = configuration(tmp_path, '[[spec]\nname = "line_step"\n')
+    with pytest.raises(size.SizeError, match=r"cannot read the sign-off configuration .*config.toml"):
+        size.load_spec(path)
+
+
+def own_rows():
+    return (model.ROOT / "signoff/hldo.toml").read_text()
+
+
+def test_load_spec_configuration_row_whose_figure_names_no_bench(tmp_path):
+    text = own_rows().replace('figure = "step_mpa.settle_us"', 'figure = "settle_us"', 1)
+    with pytest.raises(size.SizeError, match=r"row 'step_mpa_settling' has no figure of the form BENCH.NAME"):
+        size.load_spec(configuration(tmp_path, text))
+
+
+def test_load_spec_configuration_row_of_a_bench_not_run(tmp_path):
+    text = own_rows().replace('figure = "step_mpa.settle_us"', 'figure = "static.settle_us"', 1)
+    with pytest.raises(size.SizeError, match=r"row 'step_mpa_settling' needs bench 'static', which the re-simulation"):
+        size.load_spec(configuration(tmp_path, text))
+
+
+def test_load_spec_configuration_without_its_rows(tmp_path):
+    text = own_rows().replace('name = "step_mpa_settling"', 'name = "nokit_settling"', 1)
+    with pytest.raises(size.SizeError, match=r"has no row 'step_mpa_settling'"):
+        size.load_spec(configuration(tmp_path, text))
+
+
+def test_load_spec_configuration_cannot_loosen_a_locked_row(tmp_path):
+    text = own_rows() + '\n[[spec]]\nname = "line_step"\nfigure = "line.deviation_mv"\nmax = 600\nunit = "mV"\n'
+    with pytest.raises(size.SizeError, match="'line_step' is given twice") as caught:
+        size.load_spec(configuration(tmp_path, text))
+    print(f"size: refused: {caught.value}")
 
 
 # Candidate sizing
@@ -213,17 +297,31 @@ def test_area_by_hand(base):
 
 # Judging a re-simulation
 
+def inside(row):
+    """A figure comfortably inside a row."""
+    return row.limit / 2 if row.sense == "max" else row.limit * 2
+
+
+def transients(spec, value=inside):
+    """Figures of every transient bench, each row's at value(row)."""
+    found = {}
+    for row in spec.transients:
+        name, figure = row.figure.split(".")
+        found.setdefault(name, {})[figure] = value(row)
+    return found
+
+
 def passing(spec):
     """Figures at every corner comfortably inside every row."""
     figures = {}
     for corner in spec.corners:
-        loop = {load: resim.Loop(60.0, 1e6, row.limit + 10, 1) for row in spec.phase_margin for load in row.loads}
+        loop = {load: bench.Loop(60.0, 1e6, row.limit + 10, 1) for row in spec.phase_margin for load in row.loads}
         headroom = {}
         for load in spec.headroom_loads:
             needed = spec.headroom_vin if load == 0 else spec.vout_low + spec.dropout
             headroom[load] = resim.Headroom((spec.vout_low + spec.vout_high) / 2, needed - 0.1)
-        figures[corner] = resim.Figures(corner, 3.3, spec.ea_current / 2, 1.8, loop=loop, noise=spec.noise.limit / 2,
-                                        headroom=headroom)
+        figures[corner] = resim.Figures(corner, 3.3, ea_current=spec.ea_current / 2, loop=loop, noise=spec.noise.limit / 2,
+                                        headroom=headroom, transients=transients(spec))
     return figures
 
 
@@ -235,18 +333,19 @@ def judged(spec, corner, change):
     figures = passing(spec)
     change(figures[corner])
     misses = size.judge(spec, figures)
-    print(f"size: {misses if misses else 'no miss'}")
+    print(f"size: {[miss.text for miss in misses] if misses else 'no miss'}")
     return misses
 
 
 STEP = 1e-6
 
 
-def assert_one_miss(misses, past, start):
-    """Exactly one miss that begins with start when past, and none inside."""
+def assert_one_miss(misses, past, row, start):
+    """Exactly one miss of the row that begins with start when past, and none inside."""
     if past:
         assert len(misses) == 1
-        assert misses[0].startswith(start)
+        assert misses[0].row == row
+        assert misses[0].text.startswith(start)
     else:
         assert misses == []
 
@@ -261,7 +360,7 @@ def test_judge_phase_margin_at_each_row_and_load(spec, past):
                 def change(found):
                     found.loop[load] = dataclasses.replace(found.loop[load], phase_margin=margin)
 
-                assert_one_miss(judged(spec, corner, change), past, f"{row.name} at {corner}, {load * 1e3:g} mA")
+                assert_one_miss(judged(spec, corner, change), past, row.name, f"{row.name} at {corner}, {load * 1e3:g} mA")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -269,9 +368,11 @@ def test_judge_noise_and_current(spec, past):
     factor = 1 + STEP if past else 1 - STEP
     for corner in spec.corners:
         misses = judged(spec, corner, lambda found: setattr(found, "noise", spec.noise.limit * factor))
-        assert [miss.split(":")[0] for miss in misses] == ([f"{spec.noise.name} at {corner}"] if past else [])
+        assert [(miss.row, miss.text.split(":")[0]) for miss in misses] == \
+            ([(spec.noise.name, f"{spec.noise.name} at {corner}")] if past else [])
         misses = judged(spec, corner, lambda found: setattr(found, "ea_current", spec.ea_current * factor))
-        assert [miss.split(":")[0] for miss in misses] == ([f"amplifier current at {corner}"] if past else [])
+        assert [(miss.row, miss.text.split(":")[0]) for miss in misses] == \
+            ([("amplifier current", f"amplifier current at {corner}")] if past else [])
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -283,7 +384,7 @@ def test_judge_vout_max_in_the_headroom(spec, past):
             def change(found):
                 found.headroom[load] = dataclasses.replace(found.headroom[load], vout_max=level)
 
-            assert_one_miss(judged(spec, corner, change), past, f"headroom at {corner}, {load * 1e3:g} mA: VOUT reaches")
+            assert_one_miss(judged(spec, corner, change), past, "headroom", f"headroom at {corner}, {load * 1e3:g} mA: VOUT reaches")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -300,8 +401,8 @@ def test_judge_regulating_vin(spec, past):
                 found.headroom[load] = dataclasses.replace(found.headroom[load], vin_regulating=vin)
 
             misses = judged(spec, corner, change)
-            assert_one_miss(misses, past, f"headroom at {corner}, {load * 1e3:g} mA: VOUT below")
-            assert not past or f"limit {needed:.3f} V" in misses[0]
+            assert_one_miss(misses, past, "headroom", f"headroom at {corner}, {load * 1e3:g} mA: VOUT below")
+            assert not past or f"limit {needed:.3f} V" in misses[0].text
 
 
 def test_judge_never_regulating(spec):
@@ -312,7 +413,87 @@ def test_judge_never_regulating(spec):
 
     misses = judged(spec, spec.corners[0], change)
     assert len(misses) == 1
-    assert "VOUT below" in misses[0]
+    assert misses[0].row == "headroom"
+    assert "VOUT below" in misses[0].text
+
+
+def set_figure(row, value):
+    name, figure = row.figure.split(".")
+    return lambda found: found.transients[name].__setitem__(figure, value)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "at the limit"])
+def test_judge_each_transient_row_at_its_limit(spec, past):
+    assert all(row.sense == "max" for row in spec.transients)
+    for corner in spec.corners:
+        for row in spec.transients:
+            value = row.limit + 0.01 if past else row.limit
+            misses = judged(spec, corner, set_figure(row, value))
+            assert_one_miss(misses, past, row.name, f"{row.name} at {corner}: {row.figure.split('.')[1]} {value:.4g}, at most")
+
+
+def test_judge_line_step_just_past_a_maximum(spec):
+    row = next(row for row in spec.transients if row.name == "line_step")
+    assert (row.limit, row.sense, row.figure) == (60.0, "max", "line.deviation_mv")
+    assert size.judge(spec, {"tt": passing(spec)["tt"]}) == []
+    assert judged(spec, "tt", set_figure(row, 60.0)) == []
+    misses = judged(spec, "tt", set_figure(row, 60.01))
+    assert misses == [size.Miss("line_step", "line_step at tt: deviation_mv 60.01, at most 60")]
+
+
+def test_judge_line_step_just_past_a_minimum(spec):
+    row = size.Row("line_step", 60.0, "min", figure="line.deviation_mv")
+    changed = dataclasses.replace(spec, transients=(row,))
+    assert judged(changed, "ss_hot", set_figure(row, 60.0)) == []
+    misses = judged(changed, "ss_hot", set_figure(row, 59.99))
+    assert misses == [size.Miss("line_step", "line_step at ss_hot: deviation_mv 59.99, at least 60")]
+
+
+@pytest.mark.parametrize("sense", ["max", "min"])
+def test_judge_transient_figure_that_is_not_a_number(spec, sense):
+    row = size.Row("line_step", 60.0, sense, figure="line.deviation_mv")
+    changed = dataclasses.replace(spec, transients=(row,))
+    misses = judged(changed, "ff_cold", set_figure(row, math.nan))
+    assert [miss.row for miss in misses] == ["line_step"]
+
+
+def test_judge_transient_figure_that_the_bench_does_not_give(spec):
+    row = size.Row("line_step", 60.0, "max", figure="line.nokit_mv")
+    changed = dataclasses.replace(spec, transients=(row,))
+    figures = passing(spec)
+    assert "nokit_mv" not in figures["tt"].transients["line"]
+    with pytest.raises(size.SizeError, match="nokit_mv"):
+        size.judge(changed, figures)
+
+
+# Re-simulation failure
+
+def misses_of(*rows, corner="tt"):
+    return [size.Miss(row, f"{row} at {corner}: made up") for row in rows]
+
+
+def test_resimulation_failure_names_the_common_rows_in_both_orders():
+    first = misses_of("startup_time", "line_step", "noise") + misses_of("startup_time", corner="ss_hot")
+    second = misses_of("phase_margin", "line_step", corner="ff_cold") + misses_of("startup_time")
+    for order in ([first, second], [second, first]):
+        text = size.resimulation_failure([(None, None, misses) for misses in order])
+        lines = text.splitlines()
+        print(f"size: {lines[0]}")
+        assert lines[0] == ("no candidate passed the re-simulation in ngspice; rows that no candidate met: "
+                            "line_step, startup_time")
+        assert lines[1:] == [f"  candidate {number + 1}: " + "; ".join(miss.text for miss in misses)
+                             for number, misses in enumerate(order)]
+
+
+def test_resimulation_failure_without_a_common_row():
+    text = size.resimulation_failure([(None, None, misses_of("line_step")), (None, None, misses_of("noise"))])
+    assert text.splitlines()[0].endswith("rows that no candidate met: none alone, but no candidate met them all")
+    assert text.splitlines()[1:] == ["  candidate 1: line_step at tt: made up", "  candidate 2: noise at tt: made up"]
+
+
+def test_resimulation_failure_of_one_candidate():
+    text = size.resimulation_failure([(None, None, misses_of("startup_overshoot", "line_step"))])
+    assert text.splitlines()[0].endswith("rows that no candidate met: line_step, startup_overshoot")
 
 
 # Rows that no evaluation met
@@ -388,10 +569,12 @@ def outcome(spec, base, headroom_loads=None):
         for row in spec.phase_margin:
             for load in row.loads:
                 predicted[(corner, row.name, load)] = 60.25 + number
-                loop[load] = resim.Loop(70.0, 2e6, 55.5 + number, 1)
+                loop[load] = bench.Loop(70.0, 2e6, 55.5 + number, 1)
         predicted[(corner, spec.noise.name, spec.noise_load)] = 101.5e-6
         headroom = {load: resim.Headroom(1.8125, 1.905) for load in headroom_loads}
-        figures[corner] = resim.Figures(corner, 3.3, 20.5e-6, 1.8, loop=loop, noise=110.25e-6, headroom=headroom)
+        moving = transients(spec, lambda row: row.limit / 4 + 0.123456)
+        figures[corner] = resim.Figures(corner, 3.3, ea_current=20.5e-6, loop=loop, noise=110.25e-6, headroom=headroom,
+                                        transients=moving)
     chosen = size.Evaluation(values={}, data=copy.deepcopy(base), cost=5000.0, area=3000.0, current=10e-6,
                              figures=predicted)
     return size.Outcome(chosen, figures, evaluations=80, spice_runs=3, seconds=1.0, tried=[])
@@ -419,6 +602,13 @@ def test_write(spec, base, tmp_path):
         assert table["regulating_from_vin_50ma_v"] == 1.905
         assert table["vout_max_0ma_v"] == 1.8125
 
+        # Each transient row's figure as BENCH_NAME
+        for row in spec.transients:
+            key = row.figure.replace(".", "_")
+            assert table[key] == pytest.approx(round(row.limit / 4 + 0.123456, 4), rel=0, abs=0), key
+        assert {"line_deviation_mv", "startup_overshoot_pct", "startup_settle_us", "step_mpa_settle_us",
+                "release_mpa_settle_us"} <= set(table)
+
 
 def test_write_a_headroom_load_below_a_milliampere(spec, base, tmp_path):
     loads = (0.0, 0.5e-3)
@@ -427,3 +617,10 @@ def test_write_a_headroom_load_below_a_milliampere(spec, base, tmp_path):
     for corner, table in tomllib.loads(path.read_text())["figures"].items():
         nested = [key for key, value in table.items() if isinstance(value, dict) and set(value) != size.PAIR]
         assert nested == [], corner
+
+
+def test_runs_count_each_deck_and_load():
+    found = resim.Bench((0.0, 1e-4, 0.05), 10e-3, (0.0, 0.05), ("line", "startup", "step_mpa", "release_mpa"))
+    print(f"size: {size.runs(found)} ngspice runs at each corner")
+    assert size.runs(found) == 10
+    assert size.runs(resim.Bench((0.0,), 10e-3, ())) == 2

@@ -1,3 +1,6 @@
+"""Sizing runs in ngspice"""
+
+import copy
 import dataclasses
 import math
 import os
@@ -14,6 +17,7 @@ from cuyrail import design, model, resim, size
 ROOT = model.ROOT
 SPEC = ROOT / "specs/hldo.toml"
 HAND = ROOT / "tests/cases/model/hand_sizing.toml"
+DESIGN = ROOT / "design/hldo.toml"
 FAULT = ROOT / "tests/faults/model_margin.patch"
 
 
@@ -43,6 +47,7 @@ def test_a_noise_row_that_cannot_be_met(tmp_path):
     (tmp_path / "limits.toml").write_text(changed)
     spec_text = SPEC.read_text().replace('limits = "../signoff/hldo.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
     spec_text = spec_text.replace('base = "../design/hldo.toml"', f'base = "{ROOT / "design/hldo.toml"}"')
+    spec_text = spec_text.replace('config = "../signoff/hldo.toml"', f'config = "{ROOT / "signoff/hldo.toml"}"')
     (tmp_path / "spec.toml").write_text(spec_text)
     spec = small(size.load_spec(tmp_path / "spec.toml"))
     assert spec.noise.limit == pytest.approx(1e-6, rel=1e-12, abs=0)
@@ -55,7 +60,10 @@ def test_a_noise_row_that_cannot_be_met(tmp_path):
 
 @pytest.fixture(scope="module")
 def hand_resim(tmp_path_factory):
+    # The hand sizing has no output capacitor, so it takes the committed design's
     data = design.load(HAND)
+    assert "cout" not in data
+    data["cout"] = copy.deepcopy(design.load(DESIGN)["cout"])
     bench = resim.Bench((0.0,), 10e-3, (0.0,))
     return data, resim.run(data, ["tt"], bench, tmp_path_factory.mktemp("resim"))["tt"]
 
@@ -95,7 +103,7 @@ def test_resimulated_amplifier_current_by_hand(hand_resim):
 # A planted model error never passes
 
 def copy_project(target: Path) -> Path:
-    for folder in ("cuyrail", "templates", "specs", "design"):
+    for folder in ("cuyrail", "templates", "specs", "design", "benches"):
         shutil.copytree(ROOT / folder, target / folder)
     (target / "signoff").mkdir()
     for path in (ROOT / "signoff").glob("*.toml"):
@@ -120,3 +128,29 @@ def test_planted_model_error_is_caught_by_ngspice(tmp_path):
     assert "no candidate passed the re-simulation in ngspice" in result.stderr
     assert "passes the re-simulation" not in result.stdout
     assert (project / "design/hldo.toml").read_text() == before
+
+
+# The committed specification in the project itself
+
+UNMET = "no candidate passed the re-simulation in ngspice; rows that no candidate met: "
+
+
+def test_size_on_the_committed_specification_names_the_unmet_rows(tmp_path):
+    before = DESIGN.read_bytes()
+    out = tmp_path / "hldo.toml"
+    result = subprocess.run(
+        [sys.executable, "-m", "cuyrail", "size", "specs/hldo.toml", "--jobs", "2", "--work", str(tmp_path / "work"),
+         "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True, timeout=1800,
+    )
+    print(result.stdout[-3000:])
+    print(result.stderr[-3000:])
+    assert result.returncode == 2
+    lines = [line for line in result.stderr.splitlines() if UNMET in line]
+    assert len(lines) == 1
+    rows = lines[0].split(UNMET, 1)[1].split(", ")
+    print(f"size: rows that no candidate met: {rows}")
+    assert {"line_step", "startup_overshoot", "startup_time"} <= set(rows)
+    assert "passes the re-simulation" not in result.stdout
+    assert DESIGN.read_bytes() == before
+    assert not out.exists()

@@ -45,32 +45,19 @@ def test_no_kit_root(monkeypatch):
         spice.model_lib()
 
 
-# Messages that the re-simulation tolerates, echoed by a deck so that the log holds them
+# Solver messages fail a run, as they void a run of the sign-off command
 
 def echoed(*lines):
     body = "\n".join(f'echo "{line}"' for line in lines)
     return f"echoes\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\necho \"vb = 1\"\n.endc\n.end\n"
 
 
-def test_singular_warning_fails_unless_tolerated(tmp_path):
-    from cuyrail import resim
-
-    deck = echoed("Warning: singular matrix:  check node xfb.n4")
-    with pytest.raises(spice.SpiceError, match="singular matrix"):
-        spice.run(deck, tmp_path / "strict")
-    assert spice.run(deck, tmp_path / "tolerant", tolerate=resim.TOLERATED)["vb"] == 1.0
-
-
-def test_resistor_overflow_is_tolerated_only_in_the_divider(tmp_path):
-    from cuyrail import resim
-
-    divider = echoed("Error: 5.19742e+198, 2 out of range for ^", "    in line b.xfb.xr5.brbody")
-    assert spice.run(divider, tmp_path / "divider", tolerate=resim.TOLERATED)["vb"] == 1.0
-
-    # The same message from another element, or any other error, still fails
-    elsewhere = echoed("Error: 5.19742e+198, 2 out of range for ^", "    in line b.xea.xm01a.brbody")
-    with pytest.raises(spice.SpiceError, match="out of range"):
-        spice.run(elsewhere, tmp_path / "elsewhere", tolerate=resim.TOLERATED)
-    other = echoed("Error: no such vector vx")
-    with pytest.raises(spice.SpiceError, match="no such vector"):
-        spice.run(other, tmp_path / "other", tolerate=resim.TOLERATED)
+@pytest.mark.parametrize("lines, message", [
+    (("Warning: singular matrix:  check node xdut.xfb.n4",), "singular matrix"),
+    (("Error: 5.19742e+198, 2 out of range for ^", "    in line b.xdut.xfb.xr5.brbody"), "out of range"),
+    (("Error: no such vector vx",), "no such vector"),
+])
+def test_solver_messages_fail(tmp_path, lines, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(echoed(*lines), tmp_path / "run")
+    print(f"spice: {message!r} fails the run")

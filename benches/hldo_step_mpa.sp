@@ -1,0 +1,23 @@
+hldo step of MPA's own load, 0.1 to 2.5 mA in 10 ns with every unit off
+
+* supplies, reference, and the amplifier's reference current from the bench until hldo_bias exists
+vvin vin 0 {vdd}
+vref vref 0 1.2
+ibias vin ibias 1u
+xdut vin 0 vout vref ibias hldo
+cload vout 0 100p
+
+* load current set by v(ctrl) in amperes
+vctrl ctrl 0 pwl(0 0.1m 5u 0.1m 5.01u 2.5m)
+gload vout 0 ctrl 0 1
+
+* regulated start, and clamps that keep the solver off the divider's false solutions
+.nodeset v(vout)=1.8 v(xdut.vfb)=1.2
+.include $ROOT/benches/hldo_clamps.spice
+
+.control
+set num_threads=1
+tran 5n 25u
+wrdata load.txt v(ctrl) v(vout)
+.endc
+.end

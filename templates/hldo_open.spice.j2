@@ -1,0 +1,1 @@
+{% set open = true %}{% include "hldo.spice.j2" %}

@@ -26,7 +26,7 @@ The steps can also be run one at a time, as `make netlist`, `make layout`,
 python3 -m cuyrail tables             # tables/DEVICE_CORNER.npz (make tables adds the plots)
 python3 -m cuyrail model design/hldo.toml --corner ss_hot --iload 0.1m
 python3 -m cuyrail size specs/hldo.toml   # design/hldo.toml, after ngspice has re-simulated it
-python3 -m cuyrail netlist hldo_pass hldo_ea hldo_fb   # build/netlist/CELL.spice
+python3 -m cuyrail netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout   # build/netlist/CELL.spice
 python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
 python3 -m cuyrail guard build/gds/hldo_pass.gds
 ```
@@ -40,9 +40,9 @@ four loads, and `make size` runs the sizing search.
 
 `cuyrail tables` sweeps both 5 V devices at tt, ss_hot, ff_cold, sf and fs
 into `tables/`, which the later steps read through `cuyrail.lookup`. The
-ten committed files take 15.7 MB. A whole sweep took 3 min 11 s on this
-machine's 8 cores and 12 min 22 s on two (`taskset -c 0,1`), both runs of
-2026-12-21. It is run by hand when the kit or the grid changes, not in CI.
+ten committed files take 36.7 MB. A whole sweep, with VSB in 0.1 V steps,
+took 18 min 10 s on this machine's 8 cores on 2026-12-22, while other jobs
+shared the machine. It is run by hand when the kit or the grid changes, not in CI.
 CI checks the committed tables against a fresh sweep of one length at tt and
 against direct ngspice runs. The grid, the quantities, the lookup and its
 accuracy are described in [doc/tables.md](doc/tables.md).
@@ -63,10 +63,18 @@ ngspice. The model, its checks and what it predicts for the hand sizing in
 
 `cuyrail size specs/hldo.toml` sizes the error amplifier (hldo_ea) and the
 compensation capacitors of the feedback network (hldo_fb) on the equation
-model, and reports a sizing as passing only after ngspice has re-simulated its
-schematic at tt, ss_hot and ff_cold. It writes `design/hldo.toml` with the
+model, and reports a sizing as passing only after ngspice has re-simulated it
+at tt, ss_hot and ff_cold with the sign-off benches of `benches/`. The
+re-simulation holds the loop's margins, the noise, the amplifier's current and
+its headroom, and also the large-signal rows: the line step, the start-up and
+the settling of MPA's own load steps. It writes `design/hldo.toml` with the
 model's and ngspice's figures side by side. How the search works and what it
 checks is described in [doc/size.md](doc/size.md).
+
+The amplifier as built cannot move V_GA in a large-signal event, so the
+command on the committed specification now ends with exit status 2 and names
+the rows that no candidate met, and `design/hldo.toml` stays as it was written
+by the last passing run. The amplifier's repair is the next step.
 
 The benchmark `scripts/benchmark_size.py [--cores 0,1]` runs the command into
 a scratch file and reports its model evaluations, ngspice runs and wall time.
@@ -77,9 +85,21 @@ a scratch file and reports its model evaluations, ngspice runs and wall time.
 | `python3 scripts/benchmark_size.py --cores 2,3` (2 cores) | 912 | 3 | 201 s |
 
 Both rows are runs of 2026-12-22 on this machine with `specs/hldo.toml` as
-committed (seed 1, 60 trials), while other jobs shared the machine. An ngspice
-run is one corner's deck of the re-simulation. The search itself is serial, so
-two cores cost little.
+committed then (seed 1, 60 trials), before the re-simulation ran the bench
+decks, while other jobs shared the machine. An ngspice run was then one
+corner's whole deck; it is now one bench deck at one load, ten for each corner.
+The search itself is serial, so two cores cost little. The benchmark reports
+a failed run as such, which is what the committed specification gives now.
+
+## Benches
+
+The decks in `benches/` measure the proportional loop on the schematic of the
+top cell `hldo` (hldo_ea, hldo_fb, hldo_pass and hldo_cout, with every unit
+off) at every corner: loop gain, static VOUT over the load with 16 mismatch
+samples at tt, noise, supply rejection, the line step, the start-up and MPA's
+own load steps. The amplifier's reference current comes from a bench source
+until hldo_bias exists. The benches, their figures and their solver aids are
+described in [doc/benches.md](doc/benches.md).
 
 ## Sign-off
 
@@ -115,7 +135,9 @@ fault not built yet, each with its reason.
 | device tables | gm/ID tables of both 5 V devices at five corners, with their lookup |
 | equation model | the proportional loop's small-signal model and noise, checked in lcapy and ngspice |
 | sizing search | `cuyrail size`, with its re-simulation of the proportional loop in ngspice |
-| hldo_ea, hldo_fb | netlist templates, sized by `cuyrail size`; no layout, benches or rows of their own yet |
+| hldo_ea, hldo_fb | netlist templates, sized by `cuyrail size`; no layout yet |
+| hldo_cout | netlist template, 36 tiles of 5 V nFET gate capacitance with a MIM capacitor above each, 150 pF at tt until the fast path's model sizes it; no layout yet |
+| hldo, hldo_open | the top cell as built, with every unit held off, and the same cell with a sense port for the loop bench; the proportional loop's benches and rows on the schematic (see `signoff/pending` for what they miss); faults "Cm1 cut to a quarter" and "input pair area cut by 16" |
 | hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |
 | every other cell, the controller and the monitor | not built, listed in `signoff/pending` |
 

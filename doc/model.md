@@ -77,7 +77,7 @@ gate at half its capacitance.
 | Ci1 | VFB to ground | input pair, without its gate-drain part | cgg - cgs/2 - cgd/2 of one input device, because the tail follows VFB at half its swing |
 | Cgd1 | VFB to v1 | input pair's gate-drain capacitance | half the cgd of one input device |
 | Gm2, Ro2, Co2 | v1 to V_GA | second stage | (gm of M09 + gm of M10 - gm of MPU) / 2; gds of M09, M11 and MPU; MPA's cgg - cgd and the drains on V_GA |
-| Gmp, Ro, Co | V_GA to VOUT | MPA, with the units on and off | gm of MPA; gds of MPA and every unit; the load capacitance, the drains on VOUT and the gates of MC2 and MC3 |
+| Gmp, Ro, Co | V_GA to VOUT | MPA, with the units on and off | gm of MPA; gds of MPA and every unit; the load capacitance, hldo_cout, the drains on VOUT and the gates of MC2 and MC3 |
 | Cgdp | V_GA to VOUT | MPA's gate-drain capacitance | cgd of MPA |
 | Gm3, Ro3, Co3 | v1 to x | current buffer MC1 into x | half the gm of MC1; Ro3 = 1 / (gm + gmb + gds of MC2 + gds of MC1 and MCB); cgs of MC2 and the drains of MC1 and MCB |
 | gm3_out | VOUT to x | follower MC2 | gm of MC2 |
@@ -125,6 +125,12 @@ a perimeter part, so the root of C is close to linear in the side of a square.
 The two sizes fix that line, and Cm1 to Cm3 follow from their sides
 (`model.capacitance(law, side)`). From 3 um to 80 um the law stays within 1 %
 of the kit's area and perimeter figures. A new side needs no further run.
+
+When the design has a `[cout]` table, the same run measures one gate tile of
+hldo_cout with its gate at VOUT, and the block's output capacitance is the
+tiles' gates plus their MIM capacitors by the law. At tt the 36 tiles of the
+committed design give 149.5 pF, within 5 % of Cox·W·L with the kit's 11.6 nm
+oxide plus the MIM figures (`test_output_capacitance_at_tt_by_hand`).
 
 ## Loop gain
 
@@ -272,6 +278,7 @@ and margin come from the whole network.
 | `test_probe_gain_against_ngspice` | the probe gain of the round sizing against ngspice .ac with its own double-injection probe, within 0.1 % and 0.1 degree |
 | `test_probe_gain_meets_loop_gain_at_dc` | both breaks of the round sizing at DC, within 0.5 % |
 | `test_passives_at_tt_by_hand`, `test_capacitance_law` | the MIM capacitors from the kit's area and perimeter figures within 1 %, R2/R1 against the segment count, and the law at the two measured sides |
+| `test_output_capacitance_at_tt_by_hand`, `test_output_capacitance_reaches_the_output_node` | hldo_cout's capacitance against the gate oxide and the MIM figures within 5 %, and its 150 pF in Co |
 | `test_mirrors_follow_the_reference` | each mirror's current against its finger ratio, and the currents that meet at each node |
 | `test_divider_noise_against_ngspice` | the divider's output noise against ngspice .noise on the closed network, within 1 % |
 | `test_formula_gain_matches_the_network_where_the_assumptions_hold` | eq. (1) from the formulas against the whole network |

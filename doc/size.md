@@ -37,13 +37,16 @@ a bench element and never part of a cell.
 
 ## Specification
 
-`specs/hldo.toml` names the locked limits file, and the search reads every
-limit from it: the phase-margin rows with their loads, the noise row, the
-VOUT rows and the dropout row. The file adds what the limits do not hold:
+`specs/hldo.toml` names the locked limits file and the sign-off configuration,
+and the search reads every limit from them: the phase-margin rows with their
+loads, the noise row, the VOUT rows, the dropout row, and the large-signal rows
+of the re-simulation. The file adds what the limits do not hold:
 
 | Entry | Meaning |
 |---|---|
-| `base` | the design file whose fixed parts (pass array, divider, window, load, pull-up, bias reference) the search keeps |
+| `config` | the sign-off configuration, whose own rows (the settling of MPA's steps) the re-simulation holds beside the locked ones |
+| `base` | the design file whose fixed parts (pass array, divider, window, load, output capacitance, pull-up, bias reference) the search keeps |
+| `transients` | the large-signal rows that the re-simulation holds, each with its bench's figure |
 | `noise_load_ma` | load of the noise row |
 | `ea_current_ua` | the amplifier's share of the quiescent current at every corner |
 | `cm2_over_ci1` | sizing rule 6 |
@@ -71,28 +74,35 @@ trial met. The progress of each trial is printed as it runs.
 
 ## Re-simulation
 
-Each refined candidate is re-simulated on its schematic (hldo_ea, hldo_fb and
-hldo_pass with every unit off) in one ngspice deck for each corner, with
-100 pF on VOUT and the bench's bias source:
+Each refined candidate is re-simulated on its schematic at every corner with
+the sign-off command's own decks from `benches/` (see
+[the benches' guide](benches.md)). The re-simulation puts its kit header, a
+`.param` line with the corner's supply and the load, and the candidate's
+netlists ahead of each deck's body, runs every bench in a folder of its own,
+and reads the figures with the same code as the sign-off run.
 
-| Figure | Method | Passes when |
+| Figure | Deck | Passes when |
 |---|---|---|
-| loop gain | double injection at a probe between VOUT and the divider with both followers, at each load of the phase-margin rows | the least margin of its 0 dB crossings meets the row |
-| noise | .noise of VOUT at 10 mA from 10 Hz to 100 kHz | within the noise row |
-| amplifier current | the current into the amplifier's supply pin at zero load, the bench's reference not included | within `ea_current_ua` |
-| headroom | VIN ramped from the corner's supply to 1.7 V over 20 ms at 0 and 50 mA | VOUT never above the vout_high row, and at or above the vout_low row from VIN 1.95 V at 0 mA and from VOUT's low limit plus the dropout row at 50 mA |
+| loop gain | `hldo_loop.sp` at each load of the phase-margin rows | the least margin of its 0 dB crossings meets the row |
+| amplifier current | `hldo_loop.sp` at zero load, VIN's current less the bench's reference, the load and the divider | within `ea_current_ua` |
+| noise | `hldo_noise.sp` | within the noise row |
+| headroom | `hldo_headroom.sp`, VIN ramped from the corner's supply to 1.7 V over 20 ms at 0 and 50 mA | VOUT never above the vout_high row, and at or above the vout_low row from VIN 1.95 V at 0 mA and from VOUT's low limit plus the dropout row at 50 mA |
+| line step | `hldo_line.sp` | within the line_step row |
+| start-up | `hldo_startup.sp` | within the startup_overshoot and startup_time rows |
+| MPA's own steps | `hldo_step_mpa.sp`, `hldo_release_mpa.sp` | within the step_mpa_settling and release_mpa_settling rows |
 
 The first candidate that passes is written. If none passes, the command fails
-and lists every miss of each candidate, so a sizing that the model passes and
-ngspice fails is never reported as passing.
+with exit status 2, names the rows that no candidate met, and lists every miss
+of each candidate, so a sizing that the model passes and ngspice fails is never
+reported as passing.
 
-The kit's xhigh_po resistor has a body term that turns negative with hundreds
-of volts across it, which gives the DC solver false solutions with VFB far
-below ground. The deck starts the solver from the regulated levels and puts
-clamp diodes, reverse-biased in every real state, from each divider node to
-ground and to VIN. Each operating point of the loop and noise figures must
-have VOUT within 100 mV of 1.8 V, and every point of the headroom ramp must
-have VFB between ground and VOUT, or the re-simulation fails.
+The decks start the solver from the regulated levels and clamp the divider's
+resistor bodies, because the kit's xhigh_po resistor gives the DC solver false
+solutions with VFB far below ground. A solver message of ngspice fails the
+run, as it voids a run of the sign-off command. Each operating point of the
+loop and noise figures, and the level before each line or load step, must have
+VOUT within 100 mV of 1.8 V, and every point of the headroom ramp must have
+VFB between ground and VOUT, or the re-simulation fails.
 
 ## The written design
 
@@ -120,3 +130,27 @@ The input pair is four fingers a side of 2 um, the loads four fingers of
 is 11.8 pF (76.8 um square), Cm2 4.2 pF and Cm3 24 fF at tt. The margin at zero
 load, 49 to 50 degrees in ngspice, is the row that the sizing meets with the
 least room.
+
+## The committed specification since the large-signal rows
+
+Once the re-simulation ran the sign-off decks, with hldo_cout's 150 pF at VOUT
+and the large-signal rows, no sizing of this amplifier passes. The run
+`cuyrail size specs/hldo.toml --jobs 2` of 2026-12-22 (seed 1, 60 trials, on
+the device tables with VSB in 0.1 V steps) took 7 min 2 s while other jobs
+shared the machine. One trial met every row on the model, and its
+re-simulation ended the command with exit status 2 and this message:
+
+```
+no candidate passed the re-simulation in ngspice; rows that no candidate met: line_step, release_mpa_settling, startup_overshoot, startup_time, step_mpa_settling
+```
+
+| Figure of that candidate | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| line step, largest deviation | 814 mV | 768 mV | 837 mV |
+| start-up overshoot | 83 % | 67 % | 100 % |
+| start-up settling | more than 70 us | more than 70 us | more than 70 us |
+| MPA's steps, settling | more than 20 us | more than 20 us | more than 20 us |
+
+`design/hldo.toml` is left as the last passing run wrote it, with the
+`[cout]` table added by hand. The amplifier's repair adds a drive on V_GA so
+that these rows can be met.
