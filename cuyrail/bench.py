@@ -3,12 +3,13 @@
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from . import spice
 
 # The specification's output, and how far from it a bench may start
 TARGET = 1.8
@@ -21,8 +22,6 @@ STEP_BAND = 0.01
 # A step's settled level is taken from the last part of its window, which must be flat to a share of the band
 TAIL_SHARE = 0.2
 TAIL_FLATNESS = 0.25
-
-PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class BenchError(Exception):
@@ -60,15 +59,10 @@ def printed(path: Path) -> dict[str, float]:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from error
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise BenchError(f"{path}: cannot read the value of {line.strip()!r}") from error
-    return values
+    try:
+        return spice.values(text)
+    except spice.SpiceError as error:
+        raise BenchError(f"{path}: {error}") from error
 
 
 def regulated(values: dict[str, float], name: str = "vout_op_v") -> float:
@@ -144,9 +138,14 @@ def loop_gain(folder: Path) -> tuple[np.ndarray, np.ndarray]:
     return voltage[:, 0], gain
 
 
-def loop(folder: Path) -> dict[str, float]:
+def loop_result(folder: Path) -> Loop:
+    """The loop bench's figures, refused when its operating point is out of regulation."""
     regulated(printed(Path(folder) / "run.log"))
-    found = loop_figures(*loop_gain(folder))
+    return loop_figures(*loop_gain(folder))
+
+
+def loop(folder: Path) -> dict[str, float]:
+    found = loop_result(folder)
     return {"pm_deg": found.phase_margin, "ugf_hz": found.ugf, "adc_db": found.a_dc_db,
             "crossings": float(found.crossings)}
 

@@ -22,7 +22,7 @@ def hldo_pass_values(array: designs.PassArray) -> dict:
     }
 
 
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+NFET = model.NFET
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIN_WIDTH = 0.42
 

@@ -20,8 +20,8 @@ CELLS = ("hldo", "hldo_open", "hldo_ea", "hldo_fb", "hldo_pass", "hldo_cout")
 HEADROOM_RAMP = (1.7, 50e-6, 20e-3)
 SANE = 0.05
 
-# Benches whose figures come from the run folder, and the deck that each runs
-TRANSIENTS = {"line": "line", "startup": "startup", "step_mpa": "step_mpa", "release_mpa": "release_mpa"}
+# Benches whose figures come from the run folder, each with a deck of its name
+TRANSIENTS = ("line", "startup", "step_mpa", "release_mpa")
 
 
 class ResimError(Exception):
@@ -206,8 +206,7 @@ def run_corner(data: dict, corner: str, bench: Bench, folder: Path, limits: Path
         for number, load in enumerate(bench.loop_loads):
             place = work / f"loop_{number}"
             values = run_bench("loop", corner, {"iload": load}, folder, place, limits)
-            figures.loop[load] = benches.loop_figures(*benches.loop_gain(place))
-            benches.regulated(values)
+            figures.loop[load] = benches.loop_result(place)
             if number == 0:
                 figures.ea_current = spice.need(values, "ea_current_ua")[0] * 1e-6
 
@@ -228,7 +227,7 @@ def run_corner(data: dict, corner: str, bench: Bench, folder: Path, limits: Path
             if name not in TRANSIENTS:
                 raise ResimError(f"no bench deck for the transient {name!r}")
             place = work / name
-            run_bench(TRANSIENTS[name], corner, {}, folder, place, limits)
+            run_bench(name, corner, {}, folder, place, limits)
             figures.transients[name] = benches.figures(name, place)
     except (BenchError, spice.SpiceError) as error:
         raise ResimError(f"at {corner}: {error}") from error

@@ -71,14 +71,22 @@ def execute(deck: str, workdir: Path, timeout: int = 600) -> str:
     return result.stdout
 
 
-def run(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
-    """Run a deck in its own folder and return every 'name = value' it prints."""
-    values = {}
-    for line in execute(deck, workdir, timeout).splitlines():
+def values(text: str) -> dict[str, float]:
+    """Every 'name = value' line of a run's output; a value that is no number fails."""
+    found = {}
+    for line in text.splitlines():
         match = VALUE.match(line)
         if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SpiceError(f"cannot read the value of {line.strip()!r}") from error
+    return found
+
+
+def run(deck: str, workdir: Path, timeout: int = 600) -> dict[str, float]:
+    """Run a deck in its own folder and return every 'name = value' it prints."""
+    return values(execute(deck, workdir, timeout))
 
 
 def need(values: dict[str, float], *names: str) -> list[float]:

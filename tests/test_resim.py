@@ -15,7 +15,7 @@ CLAMPS = BENCHES / "hldo_clamps.spice"
 CLAMPS_LINE = ".include $ROOT/benches/hldo_clamps.spice"
 
 # Decks that the re-simulation runs, with the parameters that it gives each besides vdd
-GIVEN = {"loop": {"iload"}, "noise": set(), "headroom": {"iload"}, **{deck: set() for deck in resim.TRANSIENTS.values()}}
+GIVEN = {"loop": {"iload"}, "noise": set(), "headroom": {"iload"}, **{deck: set() for deck in resim.TRANSIENTS}}
 
 # Decks that start from the regulated state rather than from VIN at zero
 STARTS_REGULATED = set(GIVEN) - {"startup"}
@@ -326,7 +326,7 @@ def test_bench_deck_that_the_resimulation_runs(name, tmp_path):
 
 def test_transients_run_their_own_decks():
     assert sorted(resim.TRANSIENTS) == ["line", "release_mpa", "startup", "step_mpa"]
-    for deck in resim.TRANSIENTS.values():
+    for deck in resim.TRANSIENTS:
         assert (BENCHES / f"hldo_{deck}.sp").is_file(), deck
 
 

@@ -61,3 +61,10 @@ def test_solver_messages_fail(tmp_path, lines, message):
     with pytest.raises(spice.SpiceError, match=message):
         spice.run(echoed(*lines), tmp_path / "run")
     print(f"spice: {message!r} fails the run")
+
+
+def test_garbled_value_fails():
+    print("spice: 'vb = 1.8.0' in a run's output")
+    with pytest.raises(spice.SpiceError, match="cannot read the value"):
+        spice.values("va = 1\nvb = 1.8.0\n")
+    assert spice.values("va = 1\nother text\nvb = -2.5e-3\n") == {"va": 1.0, "vb": -2.5e-3}
