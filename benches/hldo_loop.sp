@@ -1,10 +1,10 @@
 hldo loop gain by double injection at VOUT
 
-* supplies, reference, and the amplifier's reference current from the bench until hldo_bias exists
+* supplies, reference, and the amplifier's reference current and bias_ok (tied to VIN) from the bench until hldo_bias exists
 vvin vin 0 {vdd}
 vref vref 0 dc 1.2 ac 0
 ibias vin ibias 1u
-xdut vin 0 vout vref ibias vsense hldo_open
+xdut vin 0 vout vref ibias vin vsense hldo_open
 cload vout 0 100p
 iload vout 0 {iload}
 

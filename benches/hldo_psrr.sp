@@ -1,10 +1,10 @@
 hldo supply rejection at 10 kHz and 10 mA
 
-* supplies, reference, and the amplifier's reference current from the bench until hldo_bias exists
+* supplies, reference, and the amplifier's reference current and bias_ok (tied to VIN) from the bench until hldo_bias exists
 vvin vin 0 dc {vdd} ac 1
 vref vref 0 dc 1.2 ac 0
 ibias vin ibias 1u
-xdut vin 0 vout vref ibias hldo
+xdut vin 0 vout vref ibias vin hldo
 cload vout 0 100p
 iload vout 0 10m
 

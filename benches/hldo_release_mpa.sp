@@ -1,10 +1,10 @@
 hldo release of MPA's own load, 2.5 to 0.1 mA in 10 ns with every unit off
 
-* supplies, reference, and the amplifier's reference current from the bench until hldo_bias exists
+* supplies, reference, and the amplifier's reference current and bias_ok (tied to VIN) from the bench until hldo_bias exists
 vvin vin 0 {vdd}
 vref vref 0 1.2
 ibias vin ibias 1u
-xdut vin 0 vout vref ibias hldo
+xdut vin 0 vout vref ibias vin hldo
 cload vout 0 100p
 
 * load current set by v(ctrl) in amperes
@@ -17,7 +17,10 @@ gload vout 0 ctrl 0 1
 
 .control
 set num_threads=1
+* the drive's two output devices, whose currents give its switchings
+save v(ctrl) v(vout) @m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xea.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 5n 25u
 wrdata load.txt v(ctrl) v(vout)
+wrdata drive.txt @m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xea.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc
 .end

@@ -1,12 +1,15 @@
 hldo start-up, VIN from 0 to the corner's supply in 10 us at zero load
 
-* The amplifier's reference current comes from the bench until hldo_bias
-* exists. It stays at zero until VIN passes 1.8 V, the latest that the bias
-* cell may start, and reaches its value 50 mV later.
+* The amplifier's reference current and bias_ok come from the bench until
+* hldo_bias exists. The current stays at zero until VIN passes 1.8 V, the
+* latest that the bias cell may start, and reaches its value 50 mV later.
+* bias_ok rises at VIN 1.9 V, 0.3 us after the current, and the bias cell
+* must raise it no later.
 vvin vin 0 pwl(0 0 10u {vdd})
 vref vref 0 1.2
 bbias vin ibias i = 1u * min(1, max(0, (v(vin) - 1.8) / 0.05))
-xdut vin 0 vout vref ibias hldo
+bbok bias_ok 0 v = v(vin) * min(1, max(0, (v(vin) - 1.9) / 0.05))
+xdut vin 0 vout vref ibias bias_ok hldo
 cload vout 0 100p
 
 * clamps that keep the solver off the divider's false solutions

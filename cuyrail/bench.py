@@ -23,6 +23,12 @@ STEP_BAND = 0.01
 TAIL_SHARE = 0.2
 TAIL_FLATNESS = 0.25
 
+# The drive on V_GA is on above DRIVE_ON and off again below DRIVE_OFF (A), and a switching
+# in the last LATE seconds of a hold means that the drive has not come to rest
+DRIVE_ON = 0.5e-6
+DRIVE_OFF = 0.25e-6
+LATE = 5e-6
+
 
 class BenchError(Exception):
     pass
@@ -221,6 +227,46 @@ def settled_level(time: np.ndarray, vout: np.ndarray, start: float, band: float)
     return float(np.mean(vout[tail]))
 
 
+# Switchings of the drive on V_GA
+
+def drive_states(up: np.ndarray, down: np.ndarray) -> np.ndarray:
+    """+1 while the drive pulls V_GA up, -1 while it pulls down and 0 while it rests, with hysteresis."""
+    up, down = np.abs(np.asarray(up, dtype=float)), np.abs(np.asarray(down, dtype=float))
+    states = np.zeros(len(up), dtype=int)
+    state = 0
+    for index, (rise, fall) in enumerate(zip(up, down)):
+        if max(rise, fall) >= DRIVE_ON:
+            state = 1 if rise >= fall else -1
+        elif state == 1 and rise < DRIVE_OFF or state == -1 and fall < DRIVE_OFF:
+            state = 0
+        states[index] = state
+    return states
+
+
+def switch_times(time: np.ndarray, up: np.ndarray, down: np.ndarray) -> np.ndarray:
+    """Times at which the drive starts to pull, from rest or from the other direction."""
+    states = drive_states(up, down)
+    starts = np.nonzero((states[1:] != 0) & (states[1:] != states[:-1]))[0] + 1
+    if states[0] != 0:
+        starts = np.concatenate(([0], starts))
+    return np.asarray(time)[starts]
+
+
+def drive(folder: Path, moves: list[tuple[float, float]], end: float) -> dict[str, float]:
+    """How often the drive switches after the first edge, and how often in the last LATE of each hold.
+
+    The holds are the stretch before the first edge and each stretch from
+    an edge's end to the next edge or to the end of the run.
+    """
+    time, up, down = waveforms(Path(folder) / "drive.txt", 2)
+    if time[0] > moves[0][0] or time[-1] < end:
+        raise BenchError("the drive's currents do not cover the stimulus")
+    starts = switch_times(time, up, down)
+    holds = [start for start, _ in moves] + [end]
+    late = sum(int(np.count_nonzero((starts > hold - LATE) & (starts <= hold))) for hold in holds)
+    return {"drive_switchings": float(np.count_nonzero(starts >= moves[0][0])), "drive_late_switchings": float(late)}
+
+
 def step(folder: Path, name: str = "load.txt") -> dict[str, float]:
     """Deviation and settling of VOUT after one step of the load."""
     time, control, vout = waveforms(Path(folder) / name, 2)
@@ -234,7 +280,7 @@ def step(folder: Path, name: str = "load.txt") -> dict[str, float]:
     else:
         found = settling(time, vout, start, final, band)
     return {"deviation_mv": deviation(time, vout, start, before) * 1e3, "settle_us": found.seconds * 1e6,
-            "settled": float(found.settled)}
+            "settled": float(found.settled), **drive(folder, edges(time, control), float(time[-1]))}
 
 
 def line(folder: Path) -> dict[str, float]:
@@ -247,7 +293,8 @@ def line(folder: Path) -> dict[str, float]:
     regulated({"vout_before_v": reference}, "vout_before_v")
     rise = deviation(time, vout, found[0][0], reference, found[1][0])
     fall = deviation(time, vout, found[1][0], reference)
-    return {"deviation_mv": max(rise, fall) * 1e3, "rise_deviation_mv": rise * 1e3, "fall_deviation_mv": fall * 1e3}
+    return {"deviation_mv": max(rise, fall) * 1e3, "rise_deviation_mv": rise * 1e3, "fall_deviation_mv": fall * 1e3,
+            **drive(folder, found, float(time[-1]))}
 
 
 def startup(folder: Path) -> dict[str, float]:

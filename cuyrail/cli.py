@@ -67,7 +67,7 @@ def _model(args) -> int:
     if len(results) > 1:
         least = model.worst(results, "phase_margin", "min")
         most = model.worst(results, "noise_total", "max")
-        print(f"least phase margin: {least.phase_margin:.1f} deg at {model.case(least.point)}")
+        print(f"least phase margin at VOUT: {least.phase_margin:.1f} deg at {model.case(least.point)}")
         print(f"most output noise: {most.noise_total * 1e6:.1f} uVrms at {model.case(most.point)}")
     return 0
 

@@ -124,3 +124,55 @@ def output_capacitor(design: dict) -> OutputCapacitor:
     if cout.mim_side > MIM_SIDE_MAX:
         raise DesignError(f"[cout] mim_side_um = {cout.mim_side} is above the MIM capacitor's {MIM_SIDE_MAX:g} um")
     return cout
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The dead-band drive on V_GA and the bleeder at VOUT, beside the amplifier's class-A path."""
+
+    sense_width: float
+    threshold: float
+    mirror_width: float
+    mirror_length: float
+    output_width: float
+    output_length: float
+    up_ratio: float
+    down_ratio: float
+    hold_width: float
+    bleeder_fingers: int
+    bleeder_length: float
+
+
+def drive(design: dict) -> Drive:
+    ea = design.get("ea")
+    table = ea.get("drive") if isinstance(ea, dict) else None
+    if not isinstance(table, dict):
+        raise DesignError("design has no [ea.drive] table")
+    bleeder = ea.get("bleeder")
+    if not isinstance(bleeder, dict):
+        raise DesignError("design has no [ea.bleeder] table")
+    result = Drive(
+        sense_width=number(table, "sense_width_um", "ea.drive"),
+        threshold=number(table, "threshold_ratio", "ea.drive"),
+        mirror_width=number(table, "mirror_width_um", "ea.drive"),
+        mirror_length=number(table, "mirror_length_um", "ea.drive"),
+        output_width=number(table, "output_width_um", "ea.drive"),
+        output_length=number(table, "output_length_um", "ea.drive"),
+        up_ratio=number(table, "up_ratio", "ea.drive"),
+        down_ratio=number(table, "down_ratio", "ea.drive"),
+        hold_width=number(table, "hold_width_um", "ea.drive"),
+        bleeder_fingers=number(bleeder, "fingers", "ea.bleeder", int),
+        bleeder_length=number(bleeder, "length_um", "ea.bleeder"),
+    )
+    if result.threshold <= 1:
+        raise DesignError(f"[ea.drive] threshold_ratio = {result.threshold} must be above 1, or the drive acts at balance")
+    for key, length in (("mirror_length_um", result.mirror_length), ("output_length_um", result.output_length)):
+        if length < 0.5:
+            raise DesignError(f"[ea.drive] {key} = {length} is below the 0.5 um minimum")
+    if result.bleeder_length < 0.5:
+        raise DesignError(f"[ea.bleeder] length_um = {result.bleeder_length} is below the 0.5 um minimum")
+    for key, width in (("sense_width_um", result.sense_width), ("mirror_width_um", result.mirror_width),
+                       ("output_width_um", result.output_width), ("hold_width_um", result.hold_width)):
+        if width < 0.42:
+            raise DesignError(f"[ea.drive] {key} = {width} is below the 0.42 um minimum width")
+    return result

@@ -590,6 +590,7 @@ class Loop:
     i_hi: float
     unit_current: float
     cout: designs.OutputCapacitor | None = None
+    drive: designs.Drive | None = None
 
     @property
     def vout(self) -> float:
@@ -632,6 +633,7 @@ def loop(data: dict) -> Loop:
         i_hi=designs.number(window, "i_hi_ma", "window") * 1e-3,
         unit_current=designs.number(window, "unit_ma", "window") * 1e-3,
         cout=designs.output_capacitor(data) if "cout" in data else None,
+        drive=designs.drive(data) if "drive" in ea else None,
     )
     if result.i_hi <= result.i_lo:
         raise designs.DesignError("[window] i_hi_ma must be above i_lo_ma")
@@ -841,15 +843,6 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     measured = passives(sizing, corner, work)
     r1, r2 = measured["r1"], measured["r2"]
 
-    # Pass devices: MPA takes the rest of the load, and each unit on its share
-    mpa_current, units_on = share(sizing, iload, vout / (r1 + r2), units)
-    if units_on > array.units:
-        raise ModelError(f"a load of {iload:g} A needs {units_on} units on, the array has {array.units}")
-    mpa = bias(pfet, array.mpa_width, array.length, mpa_current, vin - vout)
-    off = bias(pfet, array.unit_width * (array.units - units_on), array.length, 0.0, vin - vout, vgs=0.0)
-    on = [bias(pfet, array.unit_width, array.length, sizing.unit_current, vin - vout) for _ in range(units_on)]
-    vga = vin - mpa.vgs
-
     for name, kind in (("nfet", nfet), ("pfet", pfet)):
         if not math.isclose(kind.width, device["bias"].finger):
             raise ModelError(f"the {name} tables are swept at W = {kind.width:g} um, the design's fingers are {device['bias'].finger:g} um")
@@ -869,8 +862,24 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
             vds = found.vgs
         return found
 
-    # Bias diode MB and the tail, with the tail's VDS found from the pair's VGS
+    # Bias diode MB, and the bleeder MBL that mirrors it at VOUT
     reference = diode("bias", sizing.bias_current)
+    drive = sizing.drive
+    bleeder = None
+    if drive:
+        bleeder = bias(nfet, drive.bleeder_fingers * device["bias"].finger, drive.bleeder_length, 0.0, vout,
+                       vgs=reference.vgs)
+
+    # Pass devices: MPA takes the rest of the load, and each unit on its share
+    mpa_current, units_on = share(sizing, iload, vout / (r1 + r2) + (bleeder.current if bleeder else 0.0), units)
+    if units_on > array.units:
+        raise ModelError(f"a load of {iload:g} A needs {units_on} units on, the array has {array.units}")
+    mpa = bias(pfet, array.mpa_width, array.length, mpa_current, vin - vout)
+    off = bias(pfet, array.unit_width * (array.units - units_on), array.length, 0.0, vin - vout, vgs=0.0)
+    on = [bias(pfet, array.unit_width, array.length, sizing.unit_current, vin - vout) for _ in range(units_on)]
+    vga = vin - mpa.vgs
+
+    # Tail, with its VDS found from the pair's VGS
     tail = 0.3
     for _ in range(5):
         tail_device = at_vgs("tail", reference.vgs, max(tail, 0.05))
@@ -921,16 +930,29 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     # so only half of Cgs loads VFB.
     pass_gds = mpa["gds"] + off["gds"] + sum(unit["gds"] for unit in on)
     pass_cdd = mpa["cdd"] - mpa["cgd"] + off["cdd"] + sum(unit["cdd"] for unit in on)
+
+    # The drive rests at balance, so it adds only its sense gates on v1 and its
+    # idle output devices on V_GA, and the bleeder its drain at VOUT
+    sense_cgg = drive_cdd = 0.0
+    if drive:
+        sense = bias(pfet, drive.sense_width, load.length, 0.0, load.vgs, vgs=load.vgs)
+        sense_cgg = (2 + drive.threshold) * sense["cgg"] / 2
+        up = bias(pfet, drive.output_width * drive.up_ratio, drive.output_length, 0.0, vin - vga, vgs=0.0)
+        down = bias(nfet, drive.output_width * drive.down_ratio, drive.output_length, 0.0, vga, vgs=0.0)
+        hold = bias(pfet, drive.hold_width, 0.5, 0.0, vin - vga, vgs=0.0)
+        drive_cdd = up["cdd"] + down["cdd"] + hold["cdd"]
+        pass_gds += bleeder["gds"]
+        pass_cdd += bleeder["cdd"]
     elements = Elements(
         gm1=pair["gm"],
         ro1=1 / (pair["gds"] + load["gds"] + load["gm"]),
         co1=pair["cdd"] - pair["cgd"] + load["cgg"] + load["cdd"] - 2 * load["cgd"] + second["cgg"]
-        + buffer["cgg"] / 2 + pullup["cgg"] / 2,
+        + buffer["cgg"] / 2 + pullup["cgg"] / 2 + sense_cgg,
         ci1=pair["cgg"] - pair["cgs"] / 2 - pair["cgd"] / 2,
         cgd1=pair["cgd"] / 2,
         gm2=(second["gm"] + m10["gm"] - pullup["gm"]) / 2,
         ro2=1 / (second["gds"] + second_load["gds"] + pullup["gds"]),
-        co2=mpa["cgg"] - mpa["cgd"] + second["cdd"] + second_load["cdd"] + pullup["cdd"],
+        co2=mpa["cgg"] - mpa["cgd"] + second["cdd"] + second_load["cdd"] + pullup["cdd"] + drive_cdd,
         gmp=mpa["gm"],
         ro=1 / pass_gds,
         co=sizing.load_capacitance + measured["cout"] + pass_cdd + follower["cgg"] + buffer_follower["cgg"],
@@ -963,10 +985,12 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
         follower_bias.noise("compensation", "y"),
         mpa.noise("pass devices", "out"),
         *[unit.noise("pass devices", "out") for unit in on],
+        *([bleeder.noise("bleeder", "out")] if bleeder else []),
         Source("divider", "out", "fb", 4 * BOLTZMANN * temperature / r1),
         Source("divider", "fb", "0", 4 * BOLTZMANN * temperature / r2),
     ]
     biases = {"mpa": mpa, "bias": reference, "tail": tail_device, "input": pair, "load": load,
+              **({"bleeder": bleeder} if bleeder else {}),
               "second": second, "second_load": second_load,
               "pullup": pullup, "buffer": buffer, "buffer_follower": buffer_follower, "buffer_sink": buffer_sink,
               "follower": follower, "follower_bias": follower_bias}
@@ -978,6 +1002,15 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
 
 @dataclass(frozen=True)
 class Result:
+    """Figures of one case.
+
+    ugf, phase_margin, crossings and flat are those of the loop gain at
+    VOUT (probe_gain), which the loop bench also measures. ugf_v1 and
+    phase_margin_v1 are those of the break at the first stage's output
+    (loop_gain), which leaves the buffer's local loop closed and so can
+    show far more margin.
+    """
+
     point: Point
     formulas: dict
     dc_gain: float
@@ -985,6 +1018,8 @@ class Result:
     phase_margin: float
     crossings: int
     flat: tuple
+    ugf_v1: float
+    phase_margin_v1: float
     poles: np.ndarray
     zeros: np.ndarray
     noise: dict
@@ -1018,14 +1053,15 @@ def analyse(point: Point) -> Result:
     gain = dc_gain(e)
     if not math.isclose(gain, -a_dc(e), rel_tol=1e-6):
         raise ModelError(f"the network's DC loop gain {gain:.6g} disagrees with eq. (2), {-a_dc(e):.6g}")
-    found = crossing(e)
+    found = crossing(e, probe_gain)
+    broken = crossing(e, loop_gain)
     poles, zeros = poles_and_zeros(e)
     frequency = noise_frequencies()
     groups = output_noise(e, list(point.sources), frequency)
     noise = {group: integrated(frequency, density) for group, density in groups.items()}
     total = integrated(frequency, sum(groups.values()))
     return Result(point, formulas(e), gain, found.ugf, found.phase_margin, found.crossings, found.flat,
-                  poles, zeros, noise, total, assumptions(e) + bias_checks(point))
+                  broken.ugf, broken.phase_margin, poles, zeros, noise, total, assumptions(e) + bias_checks(point))
 
 
 def worst(results: list[Result], figure: str, sense: str) -> Result:
@@ -1114,19 +1150,21 @@ def report(result: Result, source: str | Path = "") -> str:
     for name in (*POLES, *ZEROS):
         lines.append(f"| {name} | {_hertz(values[name])} | |")
     lines += [
-        f"| UGF | | {engineering(result.ugf, 'Hz')} |",
-        f"| phase margin | | {result.phase_margin:.1f} deg |",
+        f"| UGF at VOUT | | {engineering(result.ugf, 'Hz')} |",
+        f"| phase margin at VOUT | | {result.phase_margin:.1f} deg |",
         f"| noise, {NOISE_BAND[0]:g} Hz to {engineering(NOISE_BAND[1], 'Hz')} | | {result.noise_total * 1e6:.1f} uVrms |",
         "",
+        f"Break at the first stage's output (v1): UGF {engineering(result.ugf_v1, 'Hz')}, "
+        f"phase margin {result.phase_margin_v1:.1f} deg",
         "Poles of the whole network: " + ", ".join(_hertz(value) for value in result.poles),
         "Zeros of the whole network: " + ", ".join(_hertz(value) for value in result.zeros),
         "Noise by source: " + ", ".join(f"{group} {value * 1e6:.1f} uVrms" for group, value in result.noise.items()),
     ]
     if result.crossings > 1:
-        lines.append(f"The loop gain crosses 0 dB {result.crossings} times, and the margin is the least of them.")
+        lines.append(f"The loop gain at VOUT crosses 0 dB {result.crossings} times, and the margin is the least of them.")
     low, high = result.flat
     if high > 10 * low:
-        lines.append(f"The loop gain stays within {FLAT_DB:g} dB of 0 dB from {engineering(low, 'Hz')} to "
+        lines.append(f"The loop gain at VOUT stays within {FLAT_DB:g} dB of 0 dB from {engineering(low, 'Hz')} to "
                      f"{engineering(high, 'Hz')}, so the UGF is poorly defined.")
     broken = [item for item in result.assumptions if not item.holds]
     lines.append("")
@@ -1152,10 +1190,13 @@ def plot(result: Result, folder: Path) -> list[Path]:
     e = point.elements
 
     frequency = np.logspace(0, 10, 1001)
-    whole = loop_gain(e, frequency)
+    probed = probe_gain(e, frequency)
+    broken = loop_gain(e, frequency)
     reference = formula_gain(e, frequency)
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
-    for values, label, style in ((whole, "whole network", "-"), (reference, "eq. (1) from the formulas", "--")):
+    curves = ((probed, "whole network, at VOUT", "-"), (broken, "whole network, broken at v1", "-."),
+              (reference, "eq. (1) from the formulas", "--"))
+    for values, label, style in curves:
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(values)), style, label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(values))), style, label=label)
     magnitude.axhline(0, color="gray", linewidth=0.5)
@@ -1164,7 +1205,8 @@ def plot(result: Result, folder: Path) -> list[Path]:
     phase.axhline(-180, color="gray", linewidth=0.5)
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title(f"loop gain at {case(point)}: UGF {engineering(result.ugf, 'Hz')}, margin {result.phase_margin:.0f} deg")
+    magnitude.set_title(f"loop gain at VOUT, {case(point)}: UGF {engineering(result.ugf, 'Hz')}, "
+                        f"margin {result.phase_margin:.0f} deg")
     bode = folder / f"bode_{stem}.png"
     figure.tight_layout()
     figure.savefig(bode, dpi=90)

@@ -48,8 +48,28 @@ def hldo_ea_values(design: dict) -> dict:
         "input_half": _size(device["input"], device["input"].fingers // 2),
     }
     values.update({name: _size(part) for name, part in device.items()})
+    values.update(drive_values(designs.drive(design), device["load"].length, device["bias"].finger))
     values.update({f"{name}_side": f"{side:g}" for name, side in sizing.capacitors.items()})
     return values
+
+
+def drive_values(drive: designs.Drive, sense_length: float, finger: float) -> dict:
+    """The drive's sense devices take the first stage's load length, so that they mirror its branches."""
+    def size(width, length):
+        return f"w={width:g} l={length:g}"
+
+    return {
+        "threshold": f"{drive.threshold:g}",
+        "sense": size(drive.sense_width, sense_length),
+        "sense_threshold": size(drive.sense_width * drive.threshold, sense_length),
+        "mirror": size(drive.mirror_width, drive.mirror_length),
+        "mirror_threshold": size(drive.mirror_width * drive.threshold, drive.mirror_length),
+        "output": size(drive.output_width, drive.output_length),
+        "output_up": size(drive.output_width * drive.up_ratio, drive.output_length),
+        "output_down": size(drive.output_width * drive.down_ratio, drive.output_length),
+        "hold_width": f"{drive.hold_width:g}",
+        "bleeder": f"w={drive.bleeder_fingers * finger:g} l={drive.bleeder_length:g} nf={drive.bleeder_fingers}",
+    }
 
 
 def hldo_fb_values(design: dict) -> dict:

@@ -491,6 +491,7 @@ def size(spec: Spec, work: Path, say=print) -> Outcome:
     feasible = sorted((item for item in evaluations if item.feasible), key=lambda item: item.cost)
     if not feasible:
         rows = unmet(evaluations)
+        say(f"size: {counter.model} model evaluations, {counter.spice} ngspice runs, and no sizing passed")
         raise SizeError("no candidate met the specification on the model; rows that no candidate met: "
                         + (", ".join(rows) if rows else "none alone, but no candidate met them all"))
 
@@ -509,6 +510,7 @@ def size(spec: Spec, work: Path, say=print) -> Outcome:
             return Outcome(refined, figures, counter.model, counter.spice, time.monotonic() - started, tried)
         for miss in misses:
             say(f"size: candidate {rank + 1} fails the re-simulation: {miss.text}")
+    say(f"size: {counter.model} model evaluations, {counter.spice} ngspice runs, and no sizing passed")
     raise SizeError(resimulation_failure(tried))
 
 

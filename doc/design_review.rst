@@ -30,8 +30,10 @@ First review
        before any clock edge. At each commit rvg also fell one cycle before en
        held the units, so four units vanished for a cycle.
      - critical
-     - A force latch in every unit. The controller absorbs the steps at one
-       edge and clears the latches at the next, with the sequencer paused.
+     - Every unit has a force state that it keeps until the controller has
+       absorbed it. The controller toggles bank at one edge, reads the frozen
+       bank a period later and clears it at the edge after, while the
+       sequencer keeps stepping.
      - Planned, build step 5: d_cosim cases with 1.4 ns and 20 ns stch pulses,
        and a check of every forced gate in the load bench at each corner.
    * - O2
@@ -158,35 +160,41 @@ row of ``signoff/hldo.toml``, named in the last column, and stands in
        give up to 16 mA, so the 11 mA surplus lifts VOUT past 1.98 V about
        2 ns later, while arm_dn stays low until the units are absorbed.
      - critical
-     - stcl with VFB above VREF clears unabsorbed up latches and their step
-       count in the VIN domain, whatever arm_dn says.
-     - Row ``light_step_peak``. Planned, build step 6: a 0.1 to 5 mA step at
-       ff_cold in the load bench.
+     - No pause and no undo of its own. The sequencer steps in both
+       directions at any time on unabsorbed steps, four units a step, and
+       counts its steps in two banks. stcl with VFB above VREF steps down
+       while up steps are unabsorbed, whatever arm_dn says, and each down
+       step turns the four highest units off.
+     - Row ``light_step_peak``. Planned, build steps 5 and 6: the load_light
+       bench (0.1 to 5 mA in 1 ns from the idle state) at every corner.
    * - S2
-     - A 1.4 ns stch pulse sets force latches that a 4 ns clock can miss, so
+     - A 1.4 ns stch pulse sets force state that a 4 ns clock can miss, so
        the commit never starts and the units stay on with count 0.
      - critical
-     - The sequencer sets a flag at its first step and holds it until the
-       clear. The oscillator and the commit start from this flag.
+     - The sequencer sets a flag at its first step and holds it while either
+       bank holds a step. The oscillator and the commit start from this flag.
      - Row ``short_force_absorbed``. Planned, build step 5: the 1.4 ns stch
        case of O1 must end with the units absorbed and then removed.
    * - S3
-     - A force latch that comes up set at power-up, or stays set when vout_ok
+     - A force state that comes up set at power-up, or stays set when vout_ok
        falls, holds its unit on while the controller sits at count 0.
      - critical
-     - vout_ok low resets every force latch and the step counters directly in
-       the VIN domain.
+     - vout_ok low resets every unit's force state, both banks and the forced
+       flag directly in the VIN domain.
      - Row ``force_latch_reset``. Planned, build step 6: startup bench with
-       each latch set at the start, and vout_ok falling during a force.
+       every unit forced on at the start, and vout_ok falling during a force.
    * - S4
-     - The step count is read at the same edge that lowers pause, so a step
-       that fires just after the edge is cleared without being counted and
-       four units drop under load.
+     - In the first fix the step count was read at the edge that lowered
+       pause, so a step that fired just after that edge was cleared without
+       being counted and four units dropped under load.
      - major
-     - Lower pause at one edge, read and commit at the next, and clear at the
-       one after.
-     - Row ``commit_phase_drop``. Planned, build step 5: d_cosim sweep of the
-       load step's phase against a running clock.
+     - The sequencer never pauses and counts its steps in two banks. The
+       controller toggles bank at one edge, reads the frozen bank a period
+       later and clears it at the edge after, while new steps go to the
+       other bank.
+     - Row ``commit_phase_drop``. Planned, build steps 5 and 6: the
+       controller's bench and the force bench, with load steps swept in
+       phase against a running clock.
    * - S5
      - A load that rises to 50 mA over 100 us leaves the array empty, because
        V_GA never nears ground. A fast release then leaves only the EA to turn
@@ -207,6 +215,69 @@ row of ``signoff/hldo.toml``, named in the last column, and stands in
        the up force is gated by vin_ok directly in the VIN domain.
      - Row ``brownout_idle_force``. Planned, build step 6: the dropout bench
        with the controller idle when VIN crosses the trip.
+
+Review of the amendment
+-----------------------
+
+The amended plan was read once more for faults between its amended parts,
+and the three cases below were shown by hand calculation. The architecture
+carries each fix. The dropout walk-down, the loop at 50 mA, the noise at
+10 mA and power-up through vout_ok were worked through as well and gave no
+failing case. None of the parts involved is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The first fix of S1 cleared every unabsorbed up latch at once and held
+       the up force off until the clear. On a full 0.1 to 50 mA step at
+       ss_hot the seventh step overshoots near 9.1 ns, the undo drops all 28
+       forced units, and about 34 pC is lost (340 mV). At tt with 3.5 mA
+       units and a 5 ns period, the pause stopped both directions for two
+       periods after 12.3 ns, and VOUT climbed towards 2.3 V.
+     - critical
+     - No pause and no undo of its own. The sequencer steps in both
+       directions at any time on unabsorbed steps, four units a step, and
+       counts into two banks. The controller toggles bank, reads the frozen
+       bank a period later and clears it at the next edge.
+     - Planned, build steps 5 and 6: rows ``light_step_peak`` and
+       ``commit_phase_drop``, and the load bench at tt with 3.5 mA units and
+       a 5 ns period.
+   * - A2
+     - With 12.2 mA steps at tt, a release from count 16 with MPA at 1.2 mA
+       lets stcl fall after each step, and each re-fire waits for 2 mA of
+       surplus and 1.4 ns. The surplus peaks near 29 pC, and the EA can
+       remove only MPA's 1.2 mA (8 pC), which leaves 21 pC (210 mV against
+       180 mV).
+     - critical
+     - I_lo is raised to 2.5 mA and I_hi to 8 mA at tt, so the EA always has
+       MPA current to remove. Both staircases are budgeted with the re-fire
+       latency.
+     - Planned, build step 6: the release at tt from a settled count with MPA
+       at I_lo in the load bench, and row ``release_after_slow_rise``.
+   * - A3
+     - One unit of 2 to 4 mA moves VOUT at 20 to 40 mV/ns, at or above the
+       STC's threshold, and cup fired only with VFB above VREF. A "+1" from
+       count 0 fired stcl, the down force removed the unit and eal asked
+       again every cycle, so the oscillator never stopped and 50 mA ended up
+       in MPA.
+     - major
+     - cup or cdn pulses at every single action, sized so that the net step
+       stays below the STC's lowest threshold at every corner, and the
+       opposite arm is held low for the cycle of the action.
+     - Planned, build steps 5 and 6: the load_slow bench at every corner,
+       counting STC events during the ramp, and the quiet bench.
+
+A load step that arrives in the same cycle as a single action finds the
+opposite arm low for one period, and because the load benches start from an
+idle controller they do not cover this case, so it is listed here until a
+bench runs one.
 
 Device tables
 -------------
@@ -490,3 +561,165 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        caught once the amplifier's repair meets the zero-load row.
      - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``, listed in
        ``signoff/pending`` with its figures.
+
+The error amplifier's drive
+---------------------------
+
+The proportional loop was first built with a diode-loaded nFET pair (a gain
+of about 2) into a class-A second stage that mirrors a quarter of a load's
+current onto V_GA. E1 to E4 were shown in that amplifier by hand calculation,
+and a transient run on its schematic at tt confirmed E2: a VIN ramp from 0 to
+3.3 V in 10 us took VOUT to 3.30 V, and the line step at 10 mA took it to
+2.505 V. F1 to F4 were found in the first fix, a ring amplifier with a dead
+zone before a push-pull second stage. D1 is a feasibility run of a dead-band
+drive beside the as-built amplifier, drawn at transistor level in a scratch
+copy. The architecture's fix is a nonlinear drive on V_GA (section "The error
+amplifier"). The amplifier's repair keeps the class-A main path as it is and
+places a dead-band drive of its own beside it on V_GA. It adds a bleeder at
+VOUT biased from the amplifier's bias, and while bias_ok is low it holds the
+drive off and a pull-up holds V_GA at VIN. The last column gives the
+repair's figures from the sign-off run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The second stage can source or sink only about 0.5 uA into V_GA, which
+       carries Cm1 and MPA's gate (12.7 pF plus 3 to 3.6 pF at tt). A 50 to
+       0.1 mA release at tt with MPA at I_lo needs V_GA to rise 185 mV in
+       about 6 ns. Only the coupling through Cm1 moves it, so MPA falls to the
+       load only when VOUT is about 230 mV high (430 mV from I_hi at ss_hot),
+       and M09 then needs more than 5 us to recharge V_GA.
+     - high
+     - A nonlinear drive on V_GA that adds nothing inside a dead band and
+       gives large-signal events their current outside it. The repair keeps
+       the class-A main path and places a dead-band drive of its own beside
+       it. MPA's own steps must settle to 1 % within 2 us, and their
+       deviation is printed.
+     - The step_mpa and release_mpa benches at tt, ss_hot and ff_cold in the
+       sign-off run of 2026-12-22 on the schematic: step settling 0.48 to
+       2.71 us (``step_mpa_settling``, missed at ss_hot), release settling
+       2.14 to 3.01 us (``release_mpa_settling``, missed at every corner),
+       deviation 220 to 473 mV (printed). Both misses are listed in
+       ``signoff/pending`` and ``tests/misses.md``.
+   * - E2
+     - At 0.33 V/us of VIN during start-up, V_GA must follow VIN with 4.2 uA
+       into 12.7 pF, and at the line step's 0.6 V/us with 7.6 uA. The stage
+       gives 0.5 uA, so VOUT follows VIN (to 3.3 V at start-up and 2.5 V in
+       the line step). The STC sees 0.6 mV/ns and does not fire.
+     - high
+     - The drive follows VIN outside its dead band, and the re-simulation of
+       every sizing includes the line step and the start-up. The pull-up
+       holds V_GA at VIN while bias_ok is low.
+     - The line and startup benches at tt, ss_hot and ff_cold in the sign-off
+       run of 2026-12-22 on the schematic: line step 233 to 266 mV (row
+       ``line_step_fixed_vin``, missed and listed), start-up overshoot 0.37
+       to 2.52 % and settling 2.2 to 6.4 us (both met).
+   * - E3
+     - On a falling VOUT the sink on V_GA is at most MCB's 12 uA, so in the
+       10 ns ramp MPA gains under 1 pC of the undershoot budget's 5 pC. A
+       residual current error of 1.2 mA after a single action leaves 42 mV at
+       tt, which the loop removes with a time constant near 3 us, so VOUT
+       passes 1 % only after 2.6 us (4.6 us at ss_hot).
+     - medium
+     - The drive sinks outside its dead band. The 2 us settling of MPA's own
+       steps bounds the slow tail, and the EA's sink is no longer counted in
+       the undershoot budget.
+     - The settling of the step_mpa and release_mpa benches in E1. Planned,
+       build step 6: the settling rows of the load bench.
+   * - E4
+     - V_GA is tied to VOUT by 12.7 pF but to VIN by about 3.5 pF, and the
+       first stage's gain is about 2, so PSRR at 10 kHz is about 1 + T:
+       14 dB at tt, 11 dB at ss_hot and 17 dB at ff_cold against the 40 dB
+       stretch row.
+     - medium
+     - None. The first fix asked for a first-stage gain of at least 20 dB,
+       which was dropped with F2 because it costs the zero-load margin. The
+       row is a stretch row and is printed only.
+     - The psrr bench at tt, ss_hot and ff_cold in the sign-off run (stretch
+       row, printed): 11.8 dB at tt, 9.8 dB at ss_hot and 14.6 dB at
+       ff_cold.
+   * - F1
+     - A 10/0.5 um push-pull pair idles near 1 uA only with its gates 1.61 V
+       (ss_hot, 3.0 V) to 1.94 V (ff_cold, 3.6 V) apart, and 1.42 to 2.02 V
+       at tt alone. With a split of one threshold it passes 109 uA at tt and
+       277 uA at ff_cold and 3.6 V. A split large enough for ff_cold leaves
+       the nFET 0.12 V of gate drive at ss_hot near dropout.
+     - critical
+     - Each output gate is referenced to its own rail, and the idle current is
+       a sized figure checked at VIN 3.0 and 3.6 V. The repair has no
+       push-pull in the main path, so the sized figure is the dead-band
+       drive's idle current.
+     - The drive study in the amplifier's guide: the amplifier's idle
+       current is 19.0 to 19.4 uA at VIN 3.0 V and 3.6 V at every corner, of
+       which the drive takes 0.78 to 0.82 uA.
+   * - F2
+     - At zero load the output pole sits near 50 kHz. In the model a
+       first-stage gain of 10 alone leaves 15 degrees, and a push-pull idling
+       at 1 uA per device gives -22 to -26 degrees at zero load and 7 to 13
+       degrees at 0.1 mA. The 50 mA point keeps 51 to 57 degrees and hides
+       it.
+     - critical
+     - The gain-transconductance product at balance stays near 5 uS with Cm1
+       near 12 pF, and the 20 dB first-stage floor is dropped. A dead band in
+       a path of its own is wider than the EA's offset over mismatch, so it
+       never acts in a steady state. A bleeder at VOUT of up to 25 uA, counted
+       in the quiescent-current budget, raises the output pole. The repair
+       keeps the class-A main path and biases the bleeder from the
+       amplifier's bias.
+     - The loop bench at 0, 0.1 and 50 mA at VIN 3.0 and 3.6 V in the
+       sign-off run of 2026-12-22 on the schematic (row
+       ``phase_margin_supply``): 68.7 to 88.3 deg, met. The bleeder carries
+       13 to 23 uA over the corners in the model. Cm1 cut to a quarter now
+       fails the zero-load row (39.0 to 42.0 deg), so that fault is caught.
+   * - F3
+     - With no bias current the first-stage outputs float near VIN, so the
+       push-pull's nFET turns on from VIN near 1.6 V and sinks about 25 uA at
+       1.8 V against a pull-up of a few microamperes. V_GA falls to ground,
+       and with the bias starting at 2.5 V, VOUT follows VIN to 2.5 V and then
+       needs 37 us to return within 2 %.
+     - critical
+     - The drive is held off and the default pull-up holds V_GA at VIN while
+       bias_ok is low, and the bias cell starts below VIN = 1.8 V at every
+       corner and crossing.
+     - The startup bench with the bias current starting at VIN 1.8 V and
+       bias_ok rising at 1.9 V: overshoot 0.37 to 2.52 % and settling 2.2 to
+       6.4 us. An earlier bias_ok was not run (listed in
+       ``tests/misses.md``).
+   * - F4
+     - Every re-fire of the down staircase waits for 2 mA of surplus and
+       1.4 ns, so whatever the EA removes only delays the next step. At tt
+       with 12 mA steps the surplus peaks at 31 pC for the array alone and
+       still 25.6 pC with MPA removed at once, against 18 pC allowed.
+     - critical
+     - The STC's outputs hold until the slope is back below 3 mV/ns, which
+       gives about 14 pC with 12 mA steps and 9 pC with 14 mA steps in the
+       same integration. The release is budgeted as one integration, and
+       release_mpa is MPA's own row, from I_lo.
+     - Planned, build step 5, with the sensing cells and not in this build:
+       the STC's hold row on its own bench. Planned, build step 6: the load
+       bench's release from a settled count at every corner.
+   * - D1
+     - A dead-band drive beside the as-built amplifier, with ideal bias
+       currents and a bias_ok enable, met the start-up rows at five corners
+       (overshoot 0.01 to 2.35 %, settled within 6 us). It left the largest
+       line-step deviation at 86 to 118 mV against 60 mV, and 0.1 to 2.5 mA
+       steps either way at 186 to 558 mV. Drives of 15 uA or more each way
+       limit-cycled after the line step or at zero load, and the switched
+       version toggled up to 290 times after the line edge at sf.
+     - high
+     - The bleeder at VOUT is the plan's lever for a faster main path. MPA's
+       own steps keep their 2 us settling and print their deviation only.
+       The benches count the drive's switchings after each edge. The repair
+       has the bleeder, biased from the amplifier's bias.
+     - The line, startup, step_mpa and release_mpa benches of E1 and E2, and
+       the drive's switchings after each edge: 2 after the line edges, 1
+       after the step and 3 after the release at every corner, none in the
+       last 5 us of a hold (rows ``*_drive_rest``). Planned, build
+       step 10: the corner crossings, because sf is not a sign-off corner.

@@ -30,19 +30,17 @@ def main() -> int:
         start = time.monotonic()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         seconds = time.monotonic() - start
-    if result.returncode != 0:
-        print(result.stderr, file=sys.stderr)
-        print(f"benchmark: cuyrail size failed after {seconds:.0f} s")
-        return 1
-
-    # Counts as the command reports them
+    # Counts as the command reports them, also when no sizing passed
     found = re.search(r"size: (\d+) model evaluations, (\d+) ngspice runs", result.stdout)
     if not found:
-        print("benchmark: cuyrail size printed no counts")
+        print(result.stderr, file=sys.stderr)
+        print(f"benchmark: cuyrail size printed no counts, exit {result.returncode} after {seconds:.0f} s")
         return 1
     cores = args.cores or f"all {os.cpu_count()}"
-    print(f"benchmark: cores {cores}: {found.group(1)} model evaluations, {found.group(2)} ngspice runs, {seconds:.0f} s wall")
-    return 0
+    outcome = "passed" if result.returncode == 0 else f"failed with exit {result.returncode}"
+    print(f"benchmark: cores {cores}: {found.group(1)} model evaluations, {found.group(2)} ngspice runs, "
+          f"{seconds:.0f} s wall, {outcome}")
+    return 0 if result.returncode == 0 else 1
 
 
 if __name__ == "__main__":

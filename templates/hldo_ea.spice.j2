@@ -1,6 +1,7 @@
 * hldo_ea: error amplifier of the proportional loop
 * ibias takes a reference current of {{ bias_current }} uA, which the bench supplies until hldo_bias exists
-.subckt hldo_ea vin vss vref vfb vout ga ibias
+* bias_ok is low until the bias is valid, and the drive is held off and V_GA pulled to VIN until it rises
+.subckt hldo_ea vin vss vref vfb vout ga ibias bias_ok
 
 * bias diode and the tail
 XMB ibias ibias vss vss {{ n }} {{ bias }}
@@ -37,4 +38,28 @@ XCM1 x ga {{ mim }} w={{ cm1_side }} l={{ cm1_side }}
 XMC3 vin vout y vss {{ n }} {{ follower }}
 XMC4 y ibias vss vss {{ n }} {{ follower_bias }}
 XCM3 y vfb {{ mim }} w={{ cm3_side }} l={{ cm3_side }}
+
+* bleeder at VOUT, which keeps MPA's current up at zero load
+XMBL vout ibias vss vss {{ n }} {{ bleeder }}
+
+* dead-band drive: each side mirrors the first stage's branch currents and
+* passes only what one branch carries above {{ threshold }} times the other
+XMU1 ns v1a vin vin {{ p }} {{ sense }}
+XMU5 ns ns vss vss {{ n }} {{ mirror }}
+XMU6 u ns vss vss {{ n }} {{ mirror }}
+XMU2 u v1b vin vin {{ p }} {{ sense_threshold }}
+XMU3 u u vin vin {{ p }} {{ output }}
+XMU4 ga u vin vin {{ p }} {{ output_up }}
+XMN1 d v1b vin vin {{ p }} {{ sense }}
+XMN2 d ns vss vss {{ n }} {{ mirror_threshold }}
+XMN3 d d vss vss {{ n }} {{ output }}
+XMN4 ga d vss vss {{ n }} {{ output_down }}
+
+* hold while bias_ok is low: both drive sides off, the buffer node at ground and V_GA at VIN
+XMIP bias_okb bias_ok vin vin {{ p }} w=0.42 l=1
+XMIN bias_okb bias_ok vss vss {{ n }} w=0.42 l=1
+XMUS u bias_ok vin vin {{ p }} w=0.42 l=1
+XMNS d bias_okb vss vss {{ n }} w=0.42 l=1
+XMXS x bias_okb vss vss {{ n }} w=0.42 l=1
+XMPO ga bias_ok vin vin {{ p }} w={{ hold_width }} l=0.5
 .ends hldo_ea

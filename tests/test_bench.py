@@ -74,8 +74,13 @@ def load_step(before, final, tau, stop=STEP_STOP):
     return time, control, vout, start
 
 
+def resting_drive(folder, time):
+    write_vectors(folder / "drive.txt", time, np.full(len(time), 1e-12), np.full(len(time), -1e-12))
+
+
 def step_folder(folder, time, control, vout):
     write_vectors(folder / "load.txt", time, control, vout)
+    resting_drive(folder, time)
     return folder
 
 
@@ -95,6 +100,7 @@ def line_vin(time):
 def line_folder(folder, vout, vin=None):
     time = samples(LINE_STOP)
     write_vectors(folder / "line.txt", time, line_vin(time) if vin is None else vin, vout)
+    resting_drive(folder, time)
     return folder
 
 
@@ -748,7 +754,8 @@ def test_command_line(tmp_path, how):
     print(f"bench: command line with {how}, exit {result.returncode}:\n{result.stdout}{result.stderr}")
     assert result.returncode == 0
     values = read_printed(result.stdout)
-    assert sorted(values) == ["deviation_mv", "settle_us", "settled"]
+    assert sorted(values) == ["deviation_mv", "drive_late_switchings", "drive_switchings", "settle_us", "settled"]
+    assert values["drive_switchings"] == 0
     assert values["settle_us"] == pytest.approx(tau * math.log(height / BAND) * 1e6, rel=1e-5, abs=0)
     assert values["deviation_mv"] == pytest.approx(height * 1e3, rel=1e-5, abs=0)
     assert values["settled"] == 1
@@ -766,7 +773,8 @@ def test_command_line_refusal(tmp_path):
 
 # Source behind a resistor
 BEHIND_RESISTOR = """\
-.subckt hldo vin vss vout vref ibias
+.subckt hldo vin vss vout vref ibias bias_ok
+xea vin vss standin_drive
 videal ideal vss {source}
 rout ideal vout {resistance}
 cout vout vss {capacitance}
@@ -776,7 +784,8 @@ rbias ibias vss 1k
 
 # Source cut off for 2 us
 CUT_OFF = """\
-.subckt hldo vin vss vout vref ibias
+.subckt hldo vin vss vout vref ibias bias_ok
+xea vin vss standin_drive
 videal ideal vss {source}
 vgate gate vss pwl(0 1 5u 1 5.001u 0 7u 0 7.001u 1)
 bfeed ideal vout i = v(gate) * (v(ideal) - v(vout)) / {resistance}
@@ -787,7 +796,8 @@ rbias ibias vss 1k
 
 # Divider from VIN
 DIVIDER = """\
-.subckt hldo vin vss vout vref ibias
+.subckt hldo vin vss vout vref ibias bias_ok
+xea vin vss standin_drive
 rtop vin vout {top}
 rbottom vout vss {bottom}
 cout vout vss {capacitance}
@@ -799,11 +809,28 @@ rbias ibias vss 1k
 DECK_LOAD = 100e-12
 
 
+# The drive's two output devices, held off, where the decks read their currents
+DRIVE = """\
+.subckt standin_drive vin vss
+xmu4 vss vin vin vin sky130_fd_pr__pfet_g5v0d10v5
+xmn4 vin vss vss vss sky130_fd_pr__nfet_g5v0d10v5
+.ends standin_drive
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b
+msky130_fd_pr__pfet_g5v0d10v5 d g s b standin_p w=1u l=1u
+.ends
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
+msky130_fd_pr__nfet_g5v0d10v5 d g s b standin_n w=1u l=1u
+.ends
+.model standin_p pmos level=1 vto=-0.8
+.model standin_n nmos level=1 vto=0.8
+"""
+
+
 def simulate(name, standin, folder):
     """A bench deck as the sign-off command renders it, with the stand-in for hldo, run in ngspice."""
     title, _, body = (BENCHES / f"hldo_{name}.sp").read_text().partition("\n")
     assert "set num_threads=1" in body.splitlines()
-    deck = "\n".join([title, ".param vdd=3.3", standin, body.replace("$ROOT", str(ROOT))])
+    deck = "\n".join([title, ".param vdd=3.3", standin, DRIVE, body.replace("$ROOT", str(ROOT))])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -893,7 +920,8 @@ def test_line_deck_of_a_divider(tmp_path):
 
 # VIN clipped at 1.8 V behind R, with C on VOUT
 CLIPPED = """\
-.subckt hldo vin vss vout vref ibias
+.subckt hldo vin vss vout vref ibias bias_ok
+xea vin vss standin_drive
 bclip clipped vss v = min(v(vin), 1.8)
 rout clipped vout {resistance}
 cout vout vss {capacitance}
@@ -918,3 +946,90 @@ def test_startup_deck_behind_a_clipped_source(tmp_path):
     assert found["peak_v"] == pytest.approx(1.8, rel=1e-5, abs=0)
     assert found["settled"] == 1
     assert found["settle_us"] == pytest.approx(settle * 1e6, rel=1e-2, abs=0)
+
+
+# Switchings of the drive on V_GA
+
+def pulses(time, spans, level):
+    """A current of level inside each (start, end) span and 1 pA outside."""
+    current = np.full(len(time), 1e-12)
+    for start, end in spans:
+        current[(time >= start) & (time < end)] = level
+    return current
+
+
+def drive_folder(folder, up, down, time):
+    write_vectors(folder / "drive.txt", time, up, down)
+    return folder
+
+
+@pytest.mark.parametrize("level, counted", [(0.51e-6, True), (0.49e-6, False)])
+def test_drive_on_just_past_its_level(tmp_path, level, counted):
+    time = samples(20e-6)
+    up = pulses(time, [(8e-6, 9e-6)], level)
+    found = bench.drive(drive_folder(tmp_path, up, np.zeros(len(time)), time), [(5e-6, 5.01e-6)], time[-1])
+    print(f"bench: a pull of {level * 1e6:g} uA after the edge gives {found}")
+    assert found["drive_switchings"] == (1 if counted else 0)
+    assert found["drive_late_switchings"] == 0
+
+
+def test_drive_hysteresis_counts_one_pull(tmp_path):
+    # Dips to 0.3 uA stay above the off level, so the pull goes on
+    time = samples(20e-6)
+    up = pulses(time, [(8e-6, 12e-6)], 1e-6)
+    up[(time >= 9e-6) & (time < 9.5e-6)] = 0.3e-6
+    up[(time >= 10e-6) & (time < 10.5e-6)] = 0.2e-6
+    states = bench.drive_states(up, np.zeros(len(time)))
+    starts = bench.switch_times(time, up, np.zeros(len(time)))
+    print(f"bench: pull with two dips starts at {starts * 1e6} us")
+    assert len(starts) == 2
+    assert starts[0] == pytest.approx(8e-6, abs=SAMPLE)
+    assert starts[1] == pytest.approx(10.5e-6, abs=SAMPLE)
+    assert states[round(9.2e-6 / SAMPLE)] == 1
+    assert states[round(10.2e-6 / SAMPLE)] == 0
+
+
+@pytest.mark.parametrize("first, second", [(1, -1), (-1, 1)])
+def test_drive_reversal_counts_twice(tmp_path, first, second):
+    time = samples(20e-6)
+    pull = {1: pulses(time, [(8e-6, 9e-6)], 2e-6), -1: pulses(time, [(9e-6, 10e-6)], 3e-6)}
+    up, down = (pull[1], pull[-1]) if first == 1 else (pulses(time, [(9e-6, 10e-6)], 2e-6), pulses(time, [(8e-6, 9e-6)], 3e-6))
+    states = bench.drive_states(up, -down)
+    print(f"bench: reversal {first} then {second}: states at 8.5 and 9.5 us are "
+          f"{states[round(8.5e-6 / SAMPLE)]} and {states[round(9.5e-6 / SAMPLE)]}")
+    assert states[round(8.5e-6 / SAMPLE)] == first
+    assert states[round(9.5e-6 / SAMPLE)] == second
+    assert len(bench.switch_times(time, up, -down)) == 2
+
+
+@pytest.mark.parametrize("edge, start, late", [(5e-6, 15.1e-6, 1), (5e-6, 14.9e-6, 0), (12e-6, 7.1e-6, 1),
+                                               (12e-6, 6.9e-6, 0)])
+def test_drive_late_in_a_hold(tmp_path, edge, start, late):
+    # Holds end at the edge and at the end of the run (20 us)
+    time = samples(20e-6)
+    up = pulses(time, [(start, start + 0.5e-6)], 1e-6)
+    found = bench.drive(drive_folder(tmp_path, up, np.zeros(len(time)), time), [(edge, edge + 0.01e-6)], time[-1])
+    print(f"bench: a pull at {start * 1e6:g} us gives {found}")
+    assert found["drive_late_switchings"] == late
+
+
+def test_drive_holds_between_two_edges(tmp_path):
+    time = samples(112e-6)
+    up = pulses(time, [(57e-6, 57.5e-6), (100e-6, 100.5e-6)], 1e-6)
+    found = bench.drive(drive_folder(tmp_path, up, np.zeros(len(time)), time), [(10e-6, 11e-6), (61e-6, 62e-6)],
+                        time[-1])
+    print(f"bench: pulls at 57 and 100 us between edges at 10 and 61 us give {found}")
+    assert found == {"drive_switchings": 2.0, "drive_late_switchings": 1.0}
+
+
+def test_drive_missing_or_short(tmp_path):
+    time = samples(20e-6)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.drive(tmp_path, [(5e-6, 5.01e-6)], time[-1])
+    short = time[time < 10e-6]
+    drive_folder(tmp_path, np.zeros(len(short)), np.zeros(len(short)), short)
+    with pytest.raises(bench.BenchError, match="do not cover"):
+        bench.drive(tmp_path, [(5e-6, 5.01e-6)], time[-1])
+    (tmp_path / "drive.txt").write_text("0 1e-9 0 garbled\n")
+    with pytest.raises(bench.BenchError):
+        bench.drive(tmp_path, [(5e-6, 5.01e-6)], time[-1])

@@ -112,3 +112,64 @@ def test_output_capacitor_edges_pass(tmp_path):
 def test_no_output_capacitor(tmp_path):
     with pytest.raises(design.DesignError, match=r"no \[cout\] table"):
         design.output_capacitor(design.load(write(tmp_path, GOOD)))
+
+
+# The drive on V_GA
+
+DRIVE = {
+    "ea": {
+        "drive": {"sense_width_um": 10.0, "threshold_ratio": 1.15, "mirror_width_um": 2.0, "mirror_length_um": 2.0,
+                  "output_width_um": 5.0, "output_length_um": 0.5, "up_ratio": 20.0, "down_ratio": 10.0,
+                  "hold_width_um": 2.0},
+        "bleeder": {"fingers": 4, "length_um": 1.0},
+    }
+}
+
+
+def with_value(table, key, value):
+    data = {"ea": {"drive": dict(DRIVE["ea"]["drive"]), "bleeder": dict(DRIVE["ea"]["bleeder"])}}
+    if value is None:
+        del data["ea"][table][key]
+    else:
+        data["ea"][table][key] = value
+    return data
+
+
+def test_project_drive():
+    found = design.drive(design.load("design/hldo.toml"))
+    print(f"design: drive {found}")
+    assert found.threshold > 1
+    assert found.bleeder_fingers >= 1
+
+
+@pytest.mark.parametrize("table, key, value, message", [
+    ("drive", "threshold_ratio", 1.0, "must be above 1"),
+    ("drive", "threshold_ratio", 1.001, None),
+    ("drive", "output_length_um", 0.49, "0.5 um minimum"),
+    ("drive", "output_length_um", 0.5, None),
+    ("drive", "mirror_length_um", 0.49, "0.5 um minimum"),
+    ("bleeder", "length_um", 0.49, "0.5 um minimum"),
+    ("drive", "hold_width_um", 0.41, "0.42 um minimum"),
+    ("drive", "hold_width_um", 0.42, None),
+    ("drive", "up_ratio", None, "has no up_ratio"),
+    ("drive", "down_ratio", "ten", "not a number"),
+    ("bleeder", "fingers", 2.5, "whole number"),
+])
+def test_drive_limits(table, key, value, message):
+    data = with_value(table, key, value)
+    print(f"design: [ea.{table}] {key} = {value!r}, expecting {message or 'acceptance'}")
+    if message is None:
+        design.drive(data)
+    else:
+        with pytest.raises(design.DesignError, match=message):
+            design.drive(data)
+
+
+@pytest.mark.parametrize("data, message", [
+    ({}, r"no \[ea.drive\]"),
+    ({"ea": {"drive": DRIVE["ea"]["drive"]}}, r"no \[ea.bleeder\]"),
+    ({"ea": {"drive": "garbled", "bleeder": DRIVE["ea"]["bleeder"]}}, r"no \[ea.drive\]"),
+])
+def test_drive_tables_missing(data, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.drive(data)

@@ -1,5 +1,6 @@
 """Equation model of the loop"""
 
+import copy
 import dataclasses
 import math
 import re
@@ -123,7 +124,7 @@ def test_loop_gain_against_ngspice(which, request, tmp_path):
     else:
         analysed = request.getfixturevalue(which)
         e = analysed.point.elements
-        result = dict(dc=analysed.dc_gain, ugf=analysed.ugf, margin=analysed.phase_margin)
+        result = dict(dc=analysed.dc_gain, ugf=analysed.ugf_v1, margin=analysed.phase_margin_v1)
     values = spice_loop(e, tmp_path)
     adc, ugf, phase = spice.need(values, "adc", "ugf", "phase_at_ugf")
     margin = 180 + phase
@@ -205,6 +206,21 @@ def test_probe_gain_of_a_single_loop_meets_loop_gain():
     e = dataclasses.replace(ROUND, gm3=1e-12, gm3_out=1e-15, cm1=1e-18, gm4=1e-12, cm3=1e-18)
     frequency = np.logspace(0, 6, 13)
     assert np.allclose(model.probe_gain(e, frequency) / model.loop_gain(e, frequency), 1, rtol=0.01, atol=0)
+
+
+@pytest.mark.parametrize("which", ["light", "heavy"])
+def test_headline_is_the_probe_crossing(which, request):
+    analysed = request.getfixturevalue(which)
+    e = analysed.point.elements
+    probed, broken = model.crossing(e, model.probe_gain), model.crossing(e, model.loop_gain)
+    print(f"model: {which}: headline {analysed.phase_margin:.2f} deg at {analysed.ugf:.4g} Hz, probe at VOUT "
+          f"{probed.phase_margin:.2f} deg, break at v1 {analysed.phase_margin_v1:.2f} deg against {broken.phase_margin:.2f}")
+    assert analysed.phase_margin == pytest.approx(probed.phase_margin, abs=0)
+    assert analysed.ugf == pytest.approx(probed.ugf, abs=0)
+    assert analysed.crossings == probed.crossings
+    assert analysed.flat == pytest.approx(probed.flat, abs=0)
+    assert analysed.phase_margin_v1 == pytest.approx(broken.phase_margin, abs=0)
+    assert analysed.ugf_v1 == pytest.approx(broken.ugf, abs=0)
 
 
 def test_divider_noise_against_ngspice(heavy, tmp_path):
@@ -494,7 +510,7 @@ def test_ci1_counts_its_miller_term():
 
 def test_assumptions_report_on_the_design(light):
     text = model.report(light, DESIGN)
-    assert "| A_DC |" in text and "| phase margin |" in text
+    assert "| A_DC |" in text and "| phase margin at VOUT |" in text
     for name in (*model.POLES, *model.ZEROS):
         assert f"| {name} |" in text
     broken = [item.name for item in light.assumptions if not item.holds]
@@ -502,6 +518,22 @@ def test_assumptions_report_on_the_design(light):
     assert "transconductance from VOUT into the buffer near Gm3/2" in broken
     for name in broken:
         assert name in text
+
+
+def test_report_prints_both_breaks(light):
+    # At ss_hot and 0.1 mA the break at v1 shows far more margin than the probe at VOUT
+    text = model.report(light, DESIGN)
+    print(text)
+    headline = f"{light.phase_margin:.1f} deg"
+    second = f"{light.phase_margin_v1:.1f} deg"
+    assert headline != second
+    assert light.phase_margin < light.phase_margin_v1
+    assert f"| UGF at VOUT | | {model.engineering(light.ugf, 'Hz')} |" in text
+    assert f"| phase margin at VOUT | | {headline} |" in text
+    line = next(line for line in text.splitlines() if "(v1)" in line)
+    assert line == (f"Break at the first stage's output (v1): UGF {model.engineering(light.ugf_v1, 'Hz')}, "
+                    f"phase margin {second}")
+    assert text.index("| phase margin at VOUT |") < text.index(line)
 
 
 def point_with(mirror_error: float, least_vds: float, least: str = "pullup") -> model.Point:
@@ -562,17 +594,24 @@ def test_mirror_error_counts_m12_at_its_own_vds(data):
 
 # Worst case, unequal values in both orders
 
-def fake(margin, noise):
-    return model.Result(None, {}, 1.0, 1.0, margin, 1, (1.0, 1.0), np.array([]), np.array([]), {}, noise, [])
+def fake(margin, noise, margin_v1=90.0):
+    return model.Result(point=None, formulas={}, dc_gain=1.0, ugf=1.0, phase_margin=margin, crossings=1, flat=(1.0, 1.0),
+                        ugf_v1=1.0, phase_margin_v1=margin_v1, poles=np.array([]), zeros=np.array([]), noise={},
+                        noise_total=noise, assumptions=[])
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_in_both_orders(order):
-    results = [fake(40.0, 2e-5), fake(60.0, 1e-5)]
-    results = [results[index] for index in order]
-    assert model.worst(results, "phase_margin", "min").phase_margin == 40.0
-    assert model.worst(results, "phase_margin", "max").phase_margin == 60.0
-    assert model.worst(results, "noise_total", "max").noise_total == 2e-5
+    # The break at v1 ranks the two the other way round, so a pick by it would show
+    low, high = fake(40.0, 2e-5, margin_v1=95.0), fake(60.0, 1e-5, margin_v1=70.0)
+    results = [[low, high][index] for index in order]
+    print(f"model: worst of margins {[item.phase_margin for item in results]} deg at VOUT, "
+          f"{[item.phase_margin_v1 for item in results]} deg at v1")
+    assert model.worst(results, "phase_margin", "min") is low
+    assert model.worst(results, "phase_margin", "min").phase_margin == pytest.approx(40.0, abs=0)
+    assert model.worst(results, "phase_margin", "max") is high
+    assert model.worst(results, "phase_margin_v1", "min") is high
+    assert model.worst(results, "noise_total", "max").noise_total == pytest.approx(2e-5, abs=0)
 
 
 def test_worst_refuses_bad_input():
@@ -722,14 +761,23 @@ def test_cli_table(capsys):
     print(out)
     assert status == 0
     assert "at ss_hot, VIN 3 V, load 100 uA" in out
-    assert re.search(r"\| UGF \| \| [\d.]+ [kM]?Hz \|", out)
+    assert re.search(r"\| UGF at VOUT \| \| [\d.]+ [kM]?Hz \|", out)
+    assert re.search(r"\| phase margin at VOUT \| \| [\d.]+ deg \|", out)
+    assert re.search(r"^Break at the first stage's output \(v1\): UGF [\d.]+ [kM]?Hz, phase margin [\d.]+ deg$", out, re.M)
     assert "Assumptions that do not hold:" in out or "Every assumption holds." in out
 
 
 def test_cli_worst_and_plots(capsys, tmp_path):
     status, out, _ = run_cli(capsys, DESIGN, "--corner", "tt", "ff_cold", "--iload", "0.1m", "--plot", tmp_path)
     assert status == 0
-    assert "least phase margin:" in out and "most output noise:" in out
+    assert "least phase margin at VOUT:" in out and "most output noise:" in out
+
+    # Check that the least margin is the least headline, not the least break at v1
+    headlines = [float(value) for value in re.findall(r"\| phase margin at VOUT \| \| ([\d.]+) deg \|", out)]
+    least = float(re.search(r"least phase margin at VOUT: ([\d.]+) deg", out).group(1))
+    print(f"model: margins at VOUT {headlines} deg, least printed {least} deg")
+    assert len(headlines) == 2
+    assert least == pytest.approx(min(headlines), abs=0)
     assert sorted(path.name for path in tmp_path.iterdir()) == [
         "bode_ff_cold_100uA.png", "bode_tt_100uA.png", "noise_ff_cold_100uA.png", "noise_tt_100uA.png"]
 
@@ -793,12 +841,11 @@ NOISE = {"tt": 31.4, "ss_hot": 37.0, "ff_cold": 27.0}
 @pytest.mark.parametrize("corner, load, least", CASES)
 def test_hand_sizing_phase_margin(data, corner, load, least):
     result = model.analyse(model.operating_point(data, corner, load))
-    probe = model.crossing(result.point.elements, model.probe_gain)
     broken, probed = MARGINS[(corner, load)]
-    print(f"model: {corner}, {load:g} A: margin {result.phase_margin:.1f} deg broken at v1, "
-          f"{probe.phase_margin:.1f} deg probed at VOUT (row {least:g} deg), UGF {result.ugf:.4g} Hz")
-    assert result.phase_margin == pytest.approx(broken, rel=0.2, abs=0)
-    assert probe.phase_margin == pytest.approx(probed, rel=0.2, abs=0)
+    print(f"model: {corner}, {load:g} A: margin {result.phase_margin:.1f} deg probed at VOUT (row {least:g} deg), "
+          f"{result.phase_margin_v1:.1f} deg broken at v1, UGF {result.ugf:.4g} Hz at VOUT, {result.ugf_v1:.4g} Hz at v1")
+    assert result.phase_margin == pytest.approx(probed, rel=0.2, abs=0)
+    assert result.phase_margin_v1 == pytest.approx(broken, rel=0.2, abs=0)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -808,3 +855,37 @@ def test_hand_sizing_noise(data, corner):
     print(f"model: {corner}, 10 mA: {result.noise_total * 1e6:.1f} uVrms")
     assert result.noise_total * 1e6 == pytest.approx(NOISE[corner], rel=0.2, abs=0)
     assert result.noise_total * 1e6 <= NOISE_LIMIT
+
+
+# The drive and the bleeder of the committed design
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_bleeder_current_in_mpa_at_zero_load(corner):
+    committed = design.load(model.ROOT / "design/hldo.toml")
+    point = model.operating_point(committed, corner, 0.0, units=False)
+    e = point.elements
+    bleeder = point.biases["bleeder"].current
+    divider = 1.8 / (e.r1 + e.r2)
+    print(f"model: at {corner} the bleeder carries {bleeder * 1e6:.2f} uA, MPA {point.mpa_current * 1e6:.2f} uA")
+    assert point.mpa_current == pytest.approx(divider + bleeder, rel=1e-9, abs=0)
+
+    # The plan's line for a bleeder
+    assert 5e-6 < bleeder <= 25e-6
+
+
+def test_drive_adds_only_capacitance_at_balance():
+    committed = design.load(model.ROOT / "design/hldo.toml")
+    bare = copy.deepcopy(committed)
+    del bare["ea"]["drive"], bare["ea"]["bleeder"]
+    with_drive = model.operating_point(committed, "tt", 10e-3, units=False).elements
+    without = model.operating_point(bare, "tt", 10e-3, units=False).elements
+    changed = {name for name in vars(without) if getattr(with_drive, name) != getattr(without, name)}
+    print(f"model: the drive and the bleeder change {sorted(changed)}; co1 {without.co1 * 1e15:.1f} to "
+          f"{with_drive.co1 * 1e15:.1f} fF, co2 {without.co2 * 1e12:.3f} to {with_drive.co2 * 1e12:.3f} pF")
+    assert with_drive.co1 > without.co1
+    assert with_drive.co2 > without.co2
+
+    # The bleeder's 10 to 25 uA beside 10 mA moves MPA's figures by a few percent at most
+    assert with_drive.gm1 == without.gm1
+    assert with_drive.gm2 == pytest.approx(without.gm2, rel=0.01, abs=0)
+    assert with_drive.gmp == pytest.approx(without.gmp, rel=0.03, abs=0)

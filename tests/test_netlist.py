@@ -45,7 +45,12 @@ HAND = "tests/cases/model/hand_sizing.toml"
 
 
 def amplifier(path=HAND):
-    return netlist.render("hldo_ea", design.load(path))
+    # The hand sizing predates the drive, so it takes the committed design's
+    data = design.load(path)
+    committed = design.load("design/hldo.toml")
+    for table in ("drive", "bleeder"):
+        data["ea"].setdefault(table, committed["ea"][table])
+    return netlist.render("hldo_ea", data)
 
 
 def devices(text):
@@ -59,7 +64,7 @@ def devices(text):
 
 def test_amplifier_ports():
     header = next(line for line in amplifier().splitlines() if line.startswith(".subckt"))
-    assert header.split()[1:] == ["hldo_ea", "vin", "vss", "vref", "vfb", "vout", "ga", "ibias"]
+    assert header.split()[1:] == ["hldo_ea", "vin", "vss", "vref", "vfb", "vout", "ga", "ibias", "bias_ok"]
 
 
 def test_amplifier_input_pair_in_halves():
@@ -145,11 +150,11 @@ def top(cell):
 def test_top_cell_holds_every_unit_off():
     ports, found = top("hldo")
     print(f"netlist: hldo ports {ports[1:]}")
-    assert ports == ["hldo", "vin", "vss", "vout", "vref", "ibias"]
+    assert ports == ["hldo", "vin", "vss", "vout", "vref", "ibias", "bias_ok"]
     assert sorted(found) == ["XCOUT", "XEA", "XFB", "XPASS"]
     assert found["XPASS"][:4] == ["vin", "vout", "vss", "ga"]
     assert found["XPASS"][4:] == ["vin"] * 30 + ["hldo_pass"]
-    assert found["XEA"] == ["vin", "vss", "vref", "vfb", "vout", "ga", "ibias", "hldo_ea"]
+    assert found["XEA"] == ["vin", "vss", "vref", "vfb", "vout", "ga", "ibias", "bias_ok", "hldo_ea"]
     assert found["XFB"] == ["vout", "vfb", "vss", "hldo_fb"]
     assert found["XCOUT"] == ["vout", "vss", "hldo_cout"]
 
@@ -166,3 +171,28 @@ def test_open_top_cell_differs_only_in_the_sense_net():
             assert changed == [("vout", "vsense")]
         else:
             assert changed == []
+
+
+# The drive on V_GA and the bleeder
+
+def test_drive_devices_follow_the_design():
+    data = design.load(DESIGN)
+    drive = design.drive(data)
+    found = devices(netlist.render("hldo_ea", data))
+    load_length = data["ea"]["load"]["length_um"]
+    print(f"netlist: drive of {drive}")
+
+    # Sense devices mirror the first stage's loads at their length
+    assert found["XMU1"] == ["ns", "v1a", "vin", "vin", netlist.PFET, f"w={drive.sense_width:g}", f"l={load_length:g}"]
+    assert found["XMN1"][:2] == ["d", "v1b"]
+    assert found["XMU2"][5] == f"w={drive.sense_width * drive.threshold:g}"
+    assert found["XMN2"][5] == f"w={drive.mirror_width * drive.threshold:g}"
+
+    # Output devices in their ratios, and the hold and bleeder devices
+    assert found["XMU4"][:2] == ["ga", "u"] and found["XMU4"][5] == f"w={drive.output_width * drive.up_ratio:g}"
+    assert found["XMN4"][:2] == ["ga", "d"] and found["XMN4"][5] == f"w={drive.output_width * drive.down_ratio:g}"
+    assert found["XMPO"][:4] == ["ga", "bias_ok", "vin", "vin"]
+    assert found["XMXS"][:2] == ["x", "bias_okb"]
+    assert found["XMBL"][:4] == ["vout", "ibias", "vss", "vss"]
+    assert found["XMBL"][5:] == [f"w={drive.bleeder_fingers * 10:g}", f"l={drive.bleeder_length:g}",
+                                 f"nf={drive.bleeder_fingers}"]

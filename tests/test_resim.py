@@ -401,7 +401,9 @@ def test_loop_bench_opens_the_top_cell_and_nothing_else(data):
     assert ".subckt" not in text.lower()
     assert "hldo_open" in resim.CELLS
     nets = re.search(r"^xdut (.*) hldo_open$", text, re.M).group(1).split()
-    assert dict(zip(opened_ports, nets, strict=True)) == {port: "0" if port == "vss" else port for port in opened_ports}
+    # The bench ties bias_ok to VIN, the bias being valid from the start
+    tied = {"vss": "0", "bias_ok": "vin"}
+    assert dict(zip(opened_ports, nets, strict=True)) == {port: tied.get(port, port) for port in opened_ports}
 
 
 def test_regulated_start_of_the_committed_design(data):

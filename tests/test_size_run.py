@@ -60,10 +60,13 @@ def test_a_noise_row_that_cannot_be_met(tmp_path):
 
 @pytest.fixture(scope="module")
 def hand_resim(tmp_path_factory):
-    # The hand sizing has no output capacitor, so it takes the committed design's
+    # The hand sizing has no output capacitor, drive or bleeder, so it takes the committed design's
     data = design.load(HAND)
-    assert "cout" not in data
-    data["cout"] = copy.deepcopy(design.load(DESIGN)["cout"])
+    assert "cout" not in data and "drive" not in data["ea"]
+    committed = design.load(DESIGN)
+    data["cout"] = copy.deepcopy(committed["cout"])
+    for table in ("drive", "bleeder"):
+        data["ea"][table] = copy.deepcopy(committed["ea"][table])
     bench = resim.Bench((0.0,), 10e-3, (0.0,))
     return data, resim.run(data, ["tt"], bench, tmp_path_factory.mktemp("resim"))["tt"]
 

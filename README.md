@@ -71,25 +71,32 @@ the settling of MPA's own load steps. It writes `design/hldo.toml` with the
 model's and ngspice's figures side by side. How the search works and what it
 checks is described in [doc/size.md](doc/size.md).
 
-The amplifier as built cannot move V_GA in a large-signal event, so the
-command on the committed specification now ends with exit status 2 and names
-the rows that no candidate met, and `design/hldo.toml` stays as it was written
-by the last passing run. The amplifier's repair is the next step.
+The search sizes the class-A main path only. The dead-band drive on V_GA and
+the bleeder at VOUT (`[ea.drive]`, `[ea.bleeder]`) are sized by hand, as
+described in [doc/hldo_ea.md](doc/hldo_ea.md), and the search keeps them from
+the base design. No candidate of the committed specification passes the
+line step, so the command ends with exit status 2 and names the rows that no
+candidate met, and `design/hldo.toml` keeps the main path of the last passing
+run with the drive and bleeder added by hand.
 
 The benchmark `scripts/benchmark_size.py [--cores 0,1]` runs the command into
-a scratch file and reports its model evaluations, ngspice runs and wall time.
+a scratch file and reports its model evaluations, ngspice runs and wall time,
+also when no sizing passes.
 
-| Command | Model evaluations | ngspice runs | Wall time |
-|---|---|---|---|
-| `python3 scripts/benchmark_size.py` (8 cores) | 912 | 3 | 182 s |
-| `python3 scripts/benchmark_size.py --cores 2,3` (2 cores) | 912 | 3 | 201 s |
+| Command | Model evaluations | ngspice runs | Wall time | Outcome |
+|---|---|---|---|---|
+| `python3 scripts/benchmark_size.py` (8 cores) | 912 | 3 | 182 s | passed |
+| `python3 scripts/benchmark_size.py --cores 2,3` (2 cores) | 912 | 3 | 201 s | passed |
+| `python3 -m cuyrail size specs/hldo.toml --jobs 3` (8 shared cores) | not printed | 120 | 652 s | exit 2 |
 
-Both rows are runs of 2026-12-22 on this machine with `specs/hldo.toml` as
-committed then (seed 1, 60 trials), before the re-simulation ran the bench
-decks, while other jobs shared the machine. An ngspice run was then one
-corner's whole deck; it is now one bench deck at one load, ten for each corner.
-The search itself is serial, so two cores cost little. The benchmark reports
-a failed run as such, which is what the committed specification gives now.
+The first two rows are runs of 2026-12-22 with `specs/hldo.toml` as committed
+then (seed 1, 60 trials), before the re-simulation ran the bench decks. An
+ngspice run was then one corner's whole deck. The last row is the run of
+2026-12-22 on the design with the drive and the bleeder: four candidates, each
+re-simulated with ten decks at three corners, none passing. That version of
+the command printed its counts only for a passing run, so the model
+evaluations were not recorded; the command now prints them in both cases. The
+search itself is serial, so two cores cost little.
 
 ## Benches
 
@@ -97,8 +104,8 @@ The decks in `benches/` measure the proportional loop on the schematic of the
 top cell `hldo` (hldo_ea, hldo_fb, hldo_pass and hldo_cout, with every unit
 off) at every corner: loop gain, static VOUT over the load with 16 mismatch
 samples at tt, noise, supply rejection, the line step, the start-up and MPA's
-own load steps. The amplifier's reference current comes from a bench source
-until hldo_bias exists. The benches, their figures and their solver aids are
+own load steps. The amplifier's reference current and its bias_ok flag come
+from the bench until hldo_bias exists. The benches, their figures and their solver aids are
 described in [doc/benches.md](doc/benches.md).
 
 ## Sign-off
@@ -135,7 +142,7 @@ fault not built yet, each with its reason.
 | device tables | gm/ID tables of both 5 V devices at five corners, with their lookup |
 | equation model | the proportional loop's small-signal model and noise, checked in lcapy and ngspice |
 | sizing search | `cuyrail size`, with its re-simulation of the proportional loop in ngspice |
-| hldo_ea, hldo_fb | netlist templates, sized by `cuyrail size`; no layout yet |
+| hldo_ea, hldo_fb | netlist templates; the amplifier's class-A main path and the divider's capacitors sized by `cuyrail size`, its dead-band drive on V_GA and its bleeder at VOUT by hand ([doc/hldo_ea.md](doc/hldo_ea.md)); no layout yet |
 | hldo_cout | netlist template, 36 tiles of 5 V nFET gate capacitance with a MIM capacitor above each, 150 pF at tt until the fast path's model sizes it; no layout yet |
 | hldo, hldo_open | the top cell as built, with every unit held off, and the same cell with a sense port for the loop bench; the proportional loop's benches and rows on the schematic (see `signoff/pending` for what they miss); faults "Cm1 cut to a quarter" and "input pair area cut by 16" |
 | hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |

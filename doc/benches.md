@@ -9,10 +9,24 @@ until the unit drivers exist, so MPA alone carries the load. Each bench puts
 100 pF on VOUT and feeds VREF from an ideal 1.2 V source.
 
 The amplifier takes its bias as a reference current of 1 uA at the `ibias`
-port of `hldo`. Until hldo_bias exists, every bench feeds that port from an
-ideal current source, which is a bench element and not part of any cell. The
-current must equal `[ea.bias] current_ua` of the design file, and a test
-checks that it does.
+port of `hldo`, and a flag at the `bias_ok` port that is high once the bias is
+valid. Until hldo_bias exists, every bench feeds the current from an ideal
+current source and ties bias_ok to VIN, which are bench elements and not part
+of any cell. The startup bench starts the current at VIN 1.8 V and raises
+bias_ok at VIN 1.9 V. The current must equal `[ea.bias] current_ua` of the
+design file, and a test checks that it does.
+
+## Switchings of the drive
+
+The line, step_mpa and release_mpa benches save the currents of the drive's
+two output devices (XMU4 pulling V_GA up, XMN4 pulling it down) and print how
+often the drive starts to pull after the first edge (drive_switchings). The
+drive counts as pulling above 0.5 uA and as resting again below 0.25 uA, and
+a change of direction counts as a new pull. drive_late_switchings counts the
+pulls that start in the last 5 us before each edge and before the run ends,
+and the rows `line_drive_rest`, `step_mpa_drive_rest` and
+`release_mpa_drive_rest` hold it at zero, because a drive that still pulls
+there limit-cycles.
 
 ## Benches and figures
 
@@ -22,10 +36,10 @@ checks that it does.
 | static | `hldo_static.sp` | vout_min_v, vout_max_v | DC sweep of the load from 0 to 50 mA in 0.5 mA steps |
 | noise | `hldo_noise.sp` | vn_uvrms | `.noise` at 10 mA, integrated from 10 Hz to 100 kHz |
 | psrr | `hldo_psrr.sp` | psrr_10k_db | `.ac` on VIN at 10 mA, read at 10 kHz |
-| line | `hldo_line.sp` | deviation_mv | VIN from 3.0 to 3.6 V in 1 us at 10 us and back in 1 us at 61 us, at 10 mA |
+| line | `hldo_line.sp` | deviation_mv, drive_switchings, drive_late_switchings | VIN from 3.0 to 3.6 V in 1 us at 10 us and back in 1 us at 61 us, at 10 mA |
 | startup | `hldo_startup.sp` | overshoot_pct, settle_us | VIN from 0 to the corner's supply in 10 us at zero load, with a late bias |
-| step_mpa | `hldo_step_mpa.sp` | deviation_mv, settle_us | load from 0.1 to 2.5 mA in 10 ns at 5 us |
-| release_mpa | `hldo_release_mpa.sp` | deviation_mv, settle_us | load from 2.5 to 0.1 mA in 10 ns at 5 us |
+| step_mpa | `hldo_step_mpa.sp` | deviation_mv, settle_us, drive_switchings, drive_late_switchings | load from 0.1 to 2.5 mA in 10 ns at 5 us |
+| release_mpa | `hldo_release_mpa.sp` | deviation_mv, settle_us, drive_switchings, drive_late_switchings | load from 2.5 to 0.1 mA in 10 ns at 5 us |
 
 The loop bench cannot break the loop inside `hldo`, so it builds the same cells
 into a stand-in subcircuit, `hldo_open`, with the sense side of the amplifier

@@ -5,7 +5,7 @@ loop (the error amplifier, MPA and the feedback divider) from the device
 tables and a design file. It gives A_DC, the poles and zeros of eqs. (2) to
 (11) of "A Bandwidth-Boosted Hybrid LDO With Spike-To-Time Converter for
 Near-Threshold Regulation" (Section II-C), the unity-gain frequency and phase
-margin of the whole loop gain, and the output noise from 10 Hz to 100 kHz. It
+margin of the loop gain at VOUT, and the output noise from 10 Hz to 100 kHz. It
 also lists every assumption of the reference that the sizing breaks. The
 optimiser will search with it, and the proof tests will compare it with .ac
 and .noise on the extracted block.
@@ -19,10 +19,21 @@ cuyrail model design/hldo.toml --corner all --iload 0 0.1m 10m 50m --plot build/
 and fs) or `all`. Each corner runs at the supply and with the resistor and
 capacitor corner of the specification (`signoff/hldo.limits.toml`), and sf and
 fs run at 3.3 V with typical passives. `--iload` takes currents in amperes with
-an SI suffix. With more than one case, the last lines name the case with the
-least phase margin and the one with the most output noise. `--plot` writes a
-Bode plot, with eq. (1) from the formulas beside the whole network, and the
-output noise density split by source.
+an SI suffix.
+
+Each case prints a table of A_DC and the formulas' poles and zeros, and the UGF
+and phase margin of the loop gain at VOUT, which is what the loop bench
+measures. The first line below the table gives the UGF and phase margin with the
+loop broken at the first stage's output (v1) for comparison. That break leaves
+the buffer's local loop closed, so at 0.1 mA and above it shows a far lower UGF
+and more margin than the loop has. The figures at VOUT are the ones to trust,
+and `cuyrail size` searches on them. The poles and zeros of the whole network,
+the noise by source and the assumptions that do not hold follow.
+
+With more than one case, the last lines name the case with the least phase
+margin at VOUT and the one with the most output noise. `--plot` writes a Bode
+plot of the loop gain at VOUT, with the break at v1 and eq. (1) from the
+formulas beside it, and the output noise density split by source.
 
 ## The amplifier
 
@@ -112,8 +123,15 @@ systematic offset that the bias checks report.
 The load is shared between MPA and the units as after a slow rise. The
 controller adds one unit while MPA carries more than I_hi, so MPA ends between
 I_hi less one unit and I_hi. At zero load MPA carries the divider current
-only. With `array=False` (a keyword of `share` and of `operating_point`) the
+and the bleeder's. With `array=False` (a keyword of `share` and of `operating_point`) the
 array stays off and MPA carries the whole load.
+
+When the design has `[ea.drive]`, the bleeder MBL is biased at MB's VGS with
+VOUT on its drain, and its current, gds and drain capacitance join MPA's
+current, Ro and Co. The dead-band drive rests at balance, so it enters only as
+capacitance: its three sense gates, half each, on the first stage's output
+(Co1), and the idle drains of XMU4, XMN4 and the hold device XMPO on V_GA
+(Co2). Its large-signal current is in the amplifier's guide, not in the model.
 
 ## Passives
 
@@ -141,15 +159,18 @@ the first stage's gain, which is the Miller term of Ci1 in design review B5. An
 earlier break at the input pair's own transconductance left a positive loop
 through Cgd1 in the open network, with right-half-plane poles (design review
 M3). This break leaves the buffer's local loop (VOUT to x through MC2, to V_GA
-through Cm1, and back through MPA) closed. The report's UGF and phase margin
-come from it.
+through Cm1, and back through MPA) closed. Its UGF and phase margin are
+`Result.ugf_v1` and `Result.phase_margin_v1`, which the report prints below the
+table.
 
 `model.probe_gain(e, frequency)` gives the loop gain as a probe at VOUT
 measures it, by Middlebrook's double injection. The probe sits between VOUT,
 which carries the pass devices and the load, and a sense node that feeds R1,
 Cm2 and both followers (`model.SENSING`). Every loop, the local one included,
-runs through it, so its margin is the one to compare with the loop bench. You
-get that margin with `model.crossing(point.elements, model.probe_gain)`. At DC
+runs through it, so its margin is the one to compare with the loop bench. The
+report's UGF and phase margin in the table (`Result.ugf` and
+`Result.phase_margin`) come from it, and you get them alone with
+`model.crossing(point.elements, model.probe_gain)`. At DC
 only the loop through VOUT is left, and both breaks give the same gain.
 
 The unity-gain frequency is the last crossing of 0 dB between 0.1 mHz and
@@ -257,9 +278,10 @@ every corner, and `cuyrail size` sizes the amplifier that meets it
 ([sizing](size.md)). At 0.1 mA and above, the probe at VOUT shows far less margin
 than the break at v1, because MC2's gm is 7 to 9 times Gm3/2 and the buffer's
 local loop is closed in the one and broken in the other. A_DC ranges from
-60 dB (ss_hot, 50 mA) to 86 dB (ff_cold, 0.1 mA). At 10 mA and 50 mA the loop
-gain stays within 3 dB of 0 dB over more than a decade, so the UGF there is
-poorly defined and the report says so.
+60 dB (ss_hot, 50 mA) to 86 dB (ff_cold, 0.1 mA). The break at v1 stays within
+3 dB of 0 dB over more than a decade at 10 mA, and at 50 mA at tt and ff_cold,
+so its UGF is poorly defined there. The loop gain at VOUT crosses steeply in
+every case, and the report warns of a flat crossing only at VOUT.
 
 The output noise at 10 mA is 31.4 uVrms at tt, 37.0 uVrms at ss_hot and
 27.0 uVrms at ff_cold. The divider and the second stage give most of it. The

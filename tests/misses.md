@@ -12,12 +12,15 @@ that have no passing test yet. A miss here does not fail CI.
 | Device tables at the grid's lengths | `tests/accuracy_study.py` (run of 2026-12-22, 341 off-grid bias points at the grid's lengths): gds misses 2 % at 41 points (largest 12.4 %) and thermal noise misses 1 dB at 37 points (largest 5.3 dB). ID and gm are within 2 % everywhere (largest 0.2 % and 0.6 %). | The study does not print where its worst points lie. An earlier comparison on the first tables (design review, T3) found the worst gds errors near the edge of saturation. The study is a score, run by hand, and not a CI gate. |
 | Elements the equation model leaves out | The model has no gate-to-drain transcapacitance of the input pair (Cdg, 1.1 pF for the hand sizing's 200/8 um device, a right-half-plane zero near 10 MHz in the first stage), no pole at the second stage's mirror (M10 to M12), no capacitance on the follower's output and no gate-drain capacitance of the second stage, and its noise has no bias cell and no V_ON replica (25 and 13 uVrms at the input in the plan's budget). At tt on the hand sizing its margin at VOUT is 9 degrees above ngspice's at 0.1 mA and 30 degrees above at 50 mA (design review P4). | The device tables do not store Cdg; a new sweep can add it. The search asks the model for 5 degrees more than each row and writes only a sizing that ngspice passes, so the error costs search trials, not a wrong sizing. |
 | Model noise above ngspice | The model's output noise at tt and 10 mA is 38 % above ngspice's .noise on the hand sizing (design review P6). | No source of the difference has been found; it errs on the safe side. |
-| No ring amplifier | The amplifier has no dead-zone devices M05 to M08 and no CMFB M13 to M20. Its first stage is a differential pair with diode loads, whose common mode the loads set, and whose second stage idles at a mirror ratio of the loads' current. | The plan's ring amplifier could not be drawn with an nFET input at VREF = 1.2 V in the time of this step. The pair with diode loads is what the equation model solves and the search sizes. |
-| Pull-up of a dead amplifier | The default pull-up MPU is a mirror of the reference side's load. It holds V_GA at VIN while the pair cannot steer, but with no current in the amplifier at all (bias cell off) it is off too, and V_GA floats. The startup bench, with the bench's bias starting at VIN 1.8 V, takes VOUT to 3.30 V at tt (83 % overshoot) and to 100 % at ff_cold, and VOUT is still outside 2 % 70 us after the ramp (sign-off run on the schematic, listed in `signoff/pending`). | The amplifier's repair adds bias_ok and the drive on V_GA, and hldo_bias sets when the amplifier's current starts. |
+| No ring amplifier | The amplifier has no dead-zone devices M05 to M08 and no CMFB M13 to M20. Its first stage is a differential pair with diode loads into a class-A second stage, and its nonlinear drive is a dead-band drive beside that main path (doc/hldo_ea.md). | The plan allows either form. The ring amplifier was not drawn, so whether it meets the line step is not known. |
 | Amplifier bias from the bench | Every re-simulation feeds `ibias` from an ideal current source, so the bias cell's noise, its start-up and its supply dependence are not in any figure. | hldo_bias is not drawn yet. |
 | MPA's share above I_hi | `cuyrail model` takes the units on after a slow rise, so MPA carries between I_hi less one unit and I_hi. After a step the count that the controller settles to can leave MPA anywhere in its window, down to I_lo, with a lower gm. No case runs the model at I_lo. | The settled count needs the controller, which is not built yet. |
 | Clamps after extraction | `benches/hldo_clamps.spice` names the resistor body nodes of the schematic (`xdut.xfb.xrK.t1`). An extracted divider has other node names, and a diode on a name that is not there lands on a floating node of its own and clamps nothing, so the false DC solutions could return without any message. | The top cell has no layout yet. The layout step must clamp the extracted names or show that the extracted divider needs no clamp. |
 | Static sweep between its points | The static bench samples VOUT every 0.5 mA from 0 to 50 mA. A narrow excursion of VOUT between two points would not be seen. | The sweep is a DC transfer curve of a loop that has no such feature in the model; a finer step costs time at 32 mismatch runs. |
-| Input pair fault not caught | "Input pair area cut by 16" (`tests/faults/pair_area.patch`) raises the noise to 76.1 uVrms at tt, 95.7 at ss_hot and 84.5 at ff_cold on the schematic, below the 150 uVrms row, so the sign-off run does not catch it. Listed as `hldo:faults:pair_area`. | The as-built pair of 80/2 um is far quieter than the plan's noise budget. The design is not made noisier so that the fault is caught. |
-| Cm1 fault not caught | "Cm1 cut to a quarter" (`tests/faults/cm1_quarter.patch`) takes the zero-load margin from 34.0 to 19.5 degrees at tt, but that item already fails, and 0.1 and 50 mA keep 74.4 and 111.5 degrees. Listed as `hldo:faults:cm1_quarter`. | Caught once the zero-load row is met. |
+| Input pair fault not caught | "Input pair area cut by 16" (`tests/faults/pair_area.patch`) raises the noise to 84.6 uVrms at tt, 95.1 at ss_hot and 76.3 at ff_cold on the schematic, below the 150 uVrms row, so the sign-off run does not catch it. Listed as `hldo:faults:pair_area`. | The as-built pair of 80/2 um is far quieter than the plan's noise budget. The design is not made noisier so that the fault is caught. |
+| Line step | `line_step_fixed_vin/schematic` (sign-off run of 2026-12-22): 235 mV at tt, 233 mV at ss_hot and 266 mV at ff_cold against 60 mV. Listed in `signoff/pending`. | The dead-band drive gives the 7 uA that V_GA needs on the 0.6 V/us edge only with the first stage fully switched, and a steeper drive limit-cycles. Three recorded attempts with this drive missed (doc/hldo_ea.md, Line step); a faster sense path or the ring amplifier was not tried. |
+| Settling of MPA's own steps | `step_mpa_settling/schematic` 2.71 us at ss_hot, and `release_mpa_settling/schematic` 2.49, 3.01 and 2.14 us at tt, ss_hot and ff_cold, against 2 us (sign-off run of 2026-12-22). Listed in `signoff/pending`. | After the release the drive pulls V_GA once each way before VOUT settles inside the dead band, and the class-A path closes the last 1 % at its own speed. |
+| Drive at 10 uA | `scripts/drive_study.py` (run of 2026-12-22, `doc/drive_study_tables.md`): after a 30 mV step on VFB the drive never reaches 10 uA at any corner (largest 1.3 to 3.2 uA), and at 100 mV it gives 4.2 to 4.9 uA pulling up and 6.0 to 9.6 uA pulling down, against the about 10 uA that the line step needs from the start of its edge. | The drive's current is bounded by the first stage's 2 uA tail times its output ratios, and larger ratios limit-cycle. |
+| Drive currents after extraction | The line, step_mpa and release_mpa decks read the drive's currents from `@m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id]` and its nFET twin, the schematic's instance names. An extracted hldo_ea has other names, and the decks would stop with an error on the save. | The amplifier has no layout yet. The layout step must name the devices the same way or read the currents another way. |
+| bias_ok in the startup bench | The startup bench raises bias_ok at VIN 1.9 V, 0.3 us after the bias current. An earlier bias_ok, while the bias line is still charging, was not run. | hldo_bias is not drawn yet; its own start-up bench must show that bias_ok rises only once the currents are valid. |
 | Thermal noise reference of the direct deck | `tests/direct.py` reads the thermal noise from the total output at 10 GHz. At the nfet, tt, L 2 um, VGS 0.987 V, VDS 0.613 V the tables' thermal figure misses it by 4.2 dB at VSB 0.9 V and 9.3 dB at VSB 1.2 V, where VSB is on the grid; read at 10 MHz or 100 MHz, the direct run agrees with the tables within 0.03 dB at VSB 0, 0.6 and 1.2 V. The new body-bias cases therefore judge ID, gm and gds only. | The 10 GHz reading is the deck's, and changing it moves the figures of the existing cases and of the accuracy study, which may explain part of its 37 thermal misses. Not yet changed or rerun. |
