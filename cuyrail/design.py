@@ -128,9 +128,13 @@ def output_capacitor(design: dict) -> OutputCapacitor:
 
 @dataclass(frozen=True)
 class Drive:
-    """The dead-band drive on V_GA and the bleeder at VOUT, beside the amplifier's class-A path."""
+    """The dead-band drive on V_GA and the bleeder at VOUT, beside the amplifier's class-A path.
 
-    sense_width: float
+    The sense devices are a share of the first stage's load and the bleeder
+    takes the bias device's length, so that a sizing keeps their ratios.
+    """
+
+    sense_share: float
     threshold: float
     mirror_width: float
     mirror_length: float
@@ -140,7 +144,6 @@ class Drive:
     down_ratio: float
     hold_width: float
     bleeder_fingers: int
-    bleeder_length: float
 
 
 def drive(design: dict) -> Drive:
@@ -152,7 +155,7 @@ def drive(design: dict) -> Drive:
     if not isinstance(bleeder, dict):
         raise DesignError("design has no [ea.bleeder] table")
     result = Drive(
-        sense_width=number(table, "sense_width_um", "ea.drive"),
+        sense_share=number(table, "sense_share", "ea.drive"),
         threshold=number(table, "threshold_ratio", "ea.drive"),
         mirror_width=number(table, "mirror_width_um", "ea.drive"),
         mirror_length=number(table, "mirror_length_um", "ea.drive"),
@@ -162,16 +165,17 @@ def drive(design: dict) -> Drive:
         down_ratio=number(table, "down_ratio", "ea.drive"),
         hold_width=number(table, "hold_width_um", "ea.drive"),
         bleeder_fingers=number(bleeder, "fingers", "ea.bleeder", int),
-        bleeder_length=number(bleeder, "length_um", "ea.bleeder"),
     )
+    if "length_um" in bleeder:
+        raise DesignError("[ea.bleeder] takes the bias device's length; remove its length_um")
+    if result.sense_share > 1:
+        raise DesignError(f"[ea.drive] sense_share = {result.sense_share} is above 1, a sense device wider than the load")
     if result.threshold <= 1:
         raise DesignError(f"[ea.drive] threshold_ratio = {result.threshold} must be above 1, or the drive acts at balance")
     for key, length in (("mirror_length_um", result.mirror_length), ("output_length_um", result.output_length)):
         if length < 0.5:
             raise DesignError(f"[ea.drive] {key} = {length} is below the 0.5 um minimum")
-    if result.bleeder_length < 0.5:
-        raise DesignError(f"[ea.bleeder] length_um = {result.bleeder_length} is below the 0.5 um minimum")
-    for key, width in (("sense_width_um", result.sense_width), ("mirror_width_um", result.mirror_width),
+    for key, width in (("mirror_width_um", result.mirror_width),
                        ("output_width_um", result.output_width), ("hold_width_um", result.hold_width)):
         if width < 0.42:
             raise DesignError(f"[ea.drive] {key} = {width} is below the 0.42 um minimum width")

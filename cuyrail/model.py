@@ -809,6 +809,7 @@ class Point:
     mpa_current: float
     units_on: int
     mirror_error: float = 0.0
+    drive_current: float = 0.0
 
 
 def share(sizing: Loop, iload: float, divider_current: float, array: bool = True) -> tuple[float, int]:
@@ -867,7 +868,7 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
     drive = sizing.drive
     bleeder = None
     if drive:
-        bleeder = bias(nfet, drive.bleeder_fingers * device["bias"].finger, drive.bleeder_length, 0.0, vout,
+        bleeder = bias(nfet, drive.bleeder_fingers * device["bias"].finger, device["bias"].length, 0.0, vout,
                        vgs=reference.vgs)
 
     # Pass devices: MPA takes the rest of the load, and each unit on its share
@@ -933,10 +934,11 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
 
     # The drive rests at balance, so it adds only its sense gates on v1 and its
     # idle output devices on V_GA, and the bleeder its drain at VOUT
-    sense_cgg = drive_cdd = 0.0
+    sense_cgg = drive_cdd = drive_current = 0.0
     if drive:
-        sense = bias(pfet, drive.sense_width, load.length, 0.0, load.vgs, vgs=load.vgs)
+        sense = bias(pfet, drive.sense_share * device["load"].width, load.length, 0.0, load.vgs, vgs=load.vgs)
         sense_cgg = (2 + drive.threshold) * sense["cgg"] / 2
+        drive_current = (2 + drive.threshold) * sense.current
         up = bias(pfet, drive.output_width * drive.up_ratio, drive.output_length, 0.0, vin - vga, vgs=0.0)
         down = bias(nfet, drive.output_width * drive.down_ratio, drive.output_length, 0.0, vga, vgs=0.0)
         hold = bias(pfet, drive.hold_width, 0.5, 0.0, vin - vga, vgs=0.0)
@@ -995,7 +997,7 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
               "pullup": pullup, "buffer": buffer, "buffer_follower": buffer_follower, "buffer_sink": buffer_sink,
               "follower": follower, "follower_bias": follower_bias}
     return Point(corner.name, iload, vin, elements, tuple(sources), biases, mpa_current, units_on,
-                 mirror_error)
+                 mirror_error, drive_current)
 
 
 # Results

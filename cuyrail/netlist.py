@@ -48,27 +48,30 @@ def hldo_ea_values(design: dict) -> dict:
         "input_half": _size(device["input"], device["input"].fingers // 2),
     }
     values.update({name: _size(part) for name, part in device.items()})
-    values.update(drive_values(designs.drive(design), device["load"].length, device["bias"].finger))
+    values.update(drive_values(designs.drive(design), device["load"], device["bias"]))
     values.update({f"{name}_side": f"{side:g}" for name, side in sizing.capacitors.items()})
     return values
 
 
-def drive_values(drive: designs.Drive, sense_length: float, finger: float) -> dict:
-    """The drive's sense devices take the first stage's load length, so that they mirror its branches."""
+def drive_values(drive: designs.Drive, load, bias) -> dict:
+    """The drive's sense devices are a share of the first stage's load at its length, so that they mirror its branches."""
     def size(width, length):
         return f"w={width:g} l={length:g}"
 
+    sense = drive.sense_share * load.width
+    if sense < MIN_WIDTH - 1e-9:
+        raise designs.DesignError(f"the drive's sense devices of {sense:g} um are below the {MIN_WIDTH:g} um minimum width")
     return {
         "threshold": f"{drive.threshold:g}",
-        "sense": size(drive.sense_width, sense_length),
-        "sense_threshold": size(drive.sense_width * drive.threshold, sense_length),
+        "sense": size(sense, load.length),
+        "sense_threshold": size(sense * drive.threshold, load.length),
         "mirror": size(drive.mirror_width, drive.mirror_length),
         "mirror_threshold": size(drive.mirror_width * drive.threshold, drive.mirror_length),
         "output": size(drive.output_width, drive.output_length),
         "output_up": size(drive.output_width * drive.up_ratio, drive.output_length),
         "output_down": size(drive.output_width * drive.down_ratio, drive.output_length),
         "hold_width": f"{drive.hold_width:g}",
-        "bleeder": f"w={drive.bleeder_fingers * finger:g} l={drive.bleeder_length:g} nf={drive.bleeder_fingers}",
+        "bleeder": f"w={drive.bleeder_fingers * bias.finger:g} l={bias.length:g} nf={drive.bleeder_fingers}",
     }
 
 

@@ -268,10 +268,10 @@ def area(data: dict) -> float:
 
 
 def supply(point: model.Point) -> float:
-    """The amplifier's current from VIN at an operating point, A; the bench's reference is counted too."""
+    """The amplifier's current from VIN at an operating point, A; the bench's reference and the drive's sense mirrors are counted too."""
     bias = point.biases
     return (bias["bias"].current + bias["tail"].current + 2 * bias["second"].current + bias["pullup"].current
-            + bias["buffer_sink"].current + bias["follower_bias"].current)
+            + bias["buffer_sink"].current + bias["follower_bias"].current + point.drive_current)
 
 
 # Evaluation on the model

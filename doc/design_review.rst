@@ -603,10 +603,10 @@ repair's figures from the sign-off run on the schematic.
        it. MPA's own steps must settle to 1 % within 2 us, and their
        deviation is printed.
      - The step_mpa and release_mpa benches at tt, ss_hot and ff_cold in the
-       sign-off run of 2026-12-22 on the schematic: step settling 0.48 to
-       2.71 us (``step_mpa_settling``, missed at ss_hot), release settling
-       2.14 to 3.01 us (``release_mpa_settling``, missed at every corner),
-       deviation 220 to 473 mV (printed). Both misses are listed in
+       sign-off run of 2026-12-22 on the schematic: step settling 0.49 to
+       2.81 us (``step_mpa_settling``, missed at ss_hot), release settling
+       2.14 to 2.97 us (``release_mpa_settling``, missed at every corner),
+       deviation 224 to 472 mV (printed). Both misses are listed in
        ``signoff/pending`` and ``tests/misses.md``.
    * - E2
      - At 0.33 V/us of VIN during start-up, V_GA must follow VIN with 4.2 uA
@@ -618,9 +618,9 @@ repair's figures from the sign-off run on the schematic.
        every sizing includes the line step and the start-up. The pull-up
        holds V_GA at VIN while bias_ok is low.
      - The line and startup benches at tt, ss_hot and ff_cold in the sign-off
-       run of 2026-12-22 on the schematic: line step 233 to 266 mV (row
-       ``line_step_fixed_vin``, missed and listed), start-up overshoot 0.37
-       to 2.52 % and settling 2.2 to 6.4 us (both met).
+       run of 2026-12-22 on the schematic: line step 234 to 262 mV (row
+       ``line_step_fixed_vin``, missed and listed), start-up overshoot 0.98
+       to 1.91 % and settling 1.6 to 6.0 us (both met).
    * - E3
      - On a falling VOUT the sink on V_GA is at most MCB's 12 uA, so in the
        10 ns ramp MPA gains under 1 pC of the undershoot budget's 5 pC. A
@@ -675,9 +675,9 @@ repair's figures from the sign-off run on the schematic.
        amplifier's bias.
      - The loop bench at 0, 0.1 and 50 mA at VIN 3.0 and 3.6 V in the
        sign-off run of 2026-12-22 on the schematic (row
-       ``phase_margin_supply``): 68.7 to 88.3 deg, met. The bleeder carries
-       13 to 23 uA over the corners in the model. Cm1 cut to a quarter now
-       fails the zero-load row (39.0 to 42.0 deg), so that fault is caught.
+       ``phase_margin_supply``): 70.3 to 88.2 deg, met. The bleeder carries
+       16.2 uA at every corner in the model. Cm1 cut to a quarter now
+       fails the zero-load row (38.2 to 40.9 deg), so that fault is caught.
    * - F3
      - With no bias current the first-stage outputs float near VIN, so the
        push-pull's nFET turns on from VIN near 1.6 V and sinks about 25 uA at
@@ -689,8 +689,8 @@ repair's figures from the sign-off run on the schematic.
        bias_ok is low, and the bias cell starts below VIN = 1.8 V at every
        corner and crossing.
      - The startup bench with the bias current starting at VIN 1.8 V and
-       bias_ok rising at 1.9 V: overshoot 0.37 to 2.52 % and settling 2.2 to
-       6.4 us. An earlier bias_ok was not run (listed in
+       bias_ok rising at 1.9 V: overshoot 0.98 to 1.91 % and settling 1.6 to
+       6.0 us. An earlier bias_ok was not run (listed in
        ``tests/misses.md``).
    * - F4
      - Every re-fire of the down staircase waits for 2 mA of surplus and

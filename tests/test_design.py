@@ -118,10 +118,10 @@ def test_no_output_capacitor(tmp_path):
 
 DRIVE = {
     "ea": {
-        "drive": {"sense_width_um": 10.0, "threshold_ratio": 1.15, "mirror_width_um": 2.0, "mirror_length_um": 2.0,
+        "drive": {"sense_share": 0.25, "threshold_ratio": 1.25, "mirror_width_um": 2.0, "mirror_length_um": 4.0,
                   "output_width_um": 5.0, "output_length_um": 0.5, "up_ratio": 20.0, "down_ratio": 10.0,
                   "hold_width_um": 2.0},
-        "bleeder": {"fingers": 4, "length_um": 1.0},
+        "bleeder": {"fingers": 16},
     }
 }
 
@@ -148,7 +148,10 @@ def test_project_drive():
     ("drive", "output_length_um", 0.49, "0.5 um minimum"),
     ("drive", "output_length_um", 0.5, None),
     ("drive", "mirror_length_um", 0.49, "0.5 um minimum"),
-    ("bleeder", "length_um", 0.49, "0.5 um minimum"),
+    ("bleeder", "length_um", 4.0, "takes the bias device's length"),
+    ("drive", "sense_share", 1.01, "above 1"),
+    ("drive", "sense_share", 1.0, None),
+    ("drive", "sense_share", 0.0, "must be above 0"),
     ("drive", "hold_width_um", 0.41, "0.42 um minimum"),
     ("drive", "hold_width_um", 0.42, None),
     ("drive", "up_ratio", None, "has no up_ratio"),

@@ -180,12 +180,14 @@ def test_drive_devices_follow_the_design():
     drive = design.drive(data)
     found = devices(netlist.render("hldo_ea", data))
     load_length = data["ea"]["load"]["length_um"]
-    print(f"netlist: drive of {drive}")
+    sense = drive.sense_share * data["ea"]["load"]["fingers"] * data["ea"]["finger_um"]
+    bias_length = data["ea"]["bias"]["length_um"]
+    print(f"netlist: drive of {drive}, sense devices {sense:g} um wide")
 
     # Sense devices mirror the first stage's loads at their length
-    assert found["XMU1"] == ["ns", "v1a", "vin", "vin", netlist.PFET, f"w={drive.sense_width:g}", f"l={load_length:g}"]
+    assert found["XMU1"] == ["ns", "v1a", "vin", "vin", netlist.PFET, f"w={sense:g}", f"l={load_length:g}"]
     assert found["XMN1"][:2] == ["d", "v1b"]
-    assert found["XMU2"][5] == f"w={drive.sense_width * drive.threshold:g}"
+    assert found["XMU2"][5] == f"w={sense * drive.threshold:g}"
     assert found["XMN2"][5] == f"w={drive.mirror_width * drive.threshold:g}"
 
     # Output devices in their ratios, and the hold and bleeder devices
@@ -194,5 +196,16 @@ def test_drive_devices_follow_the_design():
     assert found["XMPO"][:4] == ["ga", "bias_ok", "vin", "vin"]
     assert found["XMXS"][:2] == ["x", "bias_okb"]
     assert found["XMBL"][:4] == ["vout", "ibias", "vss", "vss"]
-    assert found["XMBL"][5:] == [f"w={drive.bleeder_fingers * 10:g}", f"l={drive.bleeder_length:g}",
+    assert found["XMBL"][5:] == [f"w={drive.bleeder_fingers * 10:g}", f"l={bias_length:g}",
                                  f"nf={drive.bleeder_fingers}"]
+
+
+def test_drive_sense_device_too_narrow():
+    data = design.load(DESIGN)
+    data["ea"]["drive"]["sense_share"] = 0.04
+    data["ea"]["load"]["fingers"] = 1
+    print("netlist: a sense share of 0.04 of a 10 um load")
+    with pytest.raises(design.DesignError, match="below the 0.42 um minimum width"):
+        netlist.render("hldo_ea", data)
+    data["ea"]["drive"]["sense_share"] = 0.042
+    netlist.render("hldo_ea", data)

@@ -30,6 +30,8 @@ sized by hand from the runs below.
 
 Each side of the drive mirrors both branch currents of the first stage and
 passes only what one branch carries beyond `threshold_ratio` times the other.
+The sense devices are `sense_share` of the load's width at its length, so the
+drive keeps its ratios when the search resizes the first stage.
 The pull-up side sinks a copy of the feedback branch (XMU1, XMU5, XMU6) against
 `threshold_ratio` times a copy of the reference branch (XMU2) at node u. When
 the feedback branch wins, the diode XMU3 takes the difference and XMU4 mirrors
@@ -63,12 +65,14 @@ XMIN gives the inverted bias_ok.
 
 ## The bleeder
 
-XMBL mirrors the bias diode MB at VOUT, 16.7 uA at tt, 13.2 uA at ss_hot and
-22.9 uA at ff_cold (`cuyrail model`), within the plan's 25 uA. MPA then carries
-about 15 to 25 uA at zero load instead of the divider's 1.5 uA, so the output
-pole at zero load rises about tenfold. It takes the zero-load margin from 34
-degrees to 60 to 84 degrees. Its length is 1 um, so it adds little gate
-capacitance to the bias line, which the bias must charge at start-up.
+XMBL mirrors the bias diode MB at VOUT, at MB's length and `[ea.bleeder]
+fingers` times its width, 16.2 uA at every corner (`cuyrail model`), within
+the plan's 25 uA. MPA then carries about 17.5 to 18 uA at zero load instead of
+the divider's 1.5 uA, so the output pole at zero load rises about tenfold. It
+takes the zero-load margin from 34 degrees to 70 to 72 degrees. A first
+bleeder at 1 um length added less gate capacitance to the bias line, but its
+current depended on the bias device's length, which the search chooses (16.7
+uA with MB at 4 um, 34 uA at 8 um), so the bleeder now takes MB's length.
 
 ## Why this form
 
@@ -101,7 +105,8 @@ loop at VIN 3.0 and 3.6 V.
 | ratios 20 up, 10 down, Cm1 side 40 um | 206 to 214 | 9.0 to 13.8 | 70 (not settled) | 3.4 to 7.3 | 20 (not settled) | 43 to 46 |
 | ratios 20 up, 10 down, threshold 1.25 | 223 to 251 | 0 to 2.3 | 2.0 to 4.4 | 0.4 to 2.4 | 2.1 to 2.9 | not run |
 | ratios 20 up, 10 down, threshold 1.15, mirrors at L 2 um | 214 to 243 | 0.9 to 2.5 | 2.0 to 69 | 0.3 to 1.3 | 2.0 to 2.7 | -4 at ss_hot and VIN 3.6 V |
-| ratios 20 up, 10 down, threshold 1.25, mirrors at L 4 um (committed) | 233 to 266 | 0.4 to 2.5 | 2.2 to 6.4 | 0.5 to 2.7 | 2.1 to 3.0 | 69 to 75 (69 to 88 at VIN 3.0 and 3.6 V) |
+| ratios 20 up, 10 down, threshold 1.25, mirrors at L 4 um, bleeder at 1 um | 233 to 266 | 0.4 to 2.5 | 2.2 to 6.4 | 0.5 to 2.7 | 2.1 to 3.0 | 69 to 75 (69 to 88 at VIN 3.0 and 3.6 V) |
+| the same with the bleeder at MB's length (committed) | 234 to 262 | 1.0 to 1.9 | 1.6 to 6.0 | 0.5 to 2.8 | 2.1 to 3.0 | 70 to 72 (70 to 88 at VIN 3.0 and 3.6 V) |
 
 A drive that idles at balance (first row) gives the smallest line step, but it
 adds transconductance to the main path at balance and the loop is unstable at
@@ -124,7 +129,7 @@ The line step misses its 60 mV row. On the 0.6 V/us edge, V_GA must follow
 VIN to within a few millivolts, because MPA's intrinsic gain near 36 at 10 mA
 turns each millivolt of V_GA error into tens of millivolts at VOUT. Cm1 and
 MPA's gate need about 7 uA for that. The drive gives 7 uA only with the pair
-fully switched, at 130 to 160 mV above VREF at VFB, so VOUT rises 233 to 266
+fully switched, at 130 to 160 mV above VREF at VFB, so VOUT rises 234 to 262
 mV during the edge (sign-off run on the schematic). The runs above are three attempts with this form that did
 not reach the row. They do not show the row out of reach for the plan: a drive
 with a faster sense path than the first stage, or the ring amplifier, was not
