@@ -92,7 +92,8 @@ also when no sizing passes.
 The first two rows are runs of 2026-12-22 with `specs/hldo.toml` as committed
 then (seed 1, 60 trials), before the re-simulation ran the bench decks. An
 ngspice run was then one corner's whole deck. The last row is the run of
-2026-12-22 on the design with the drive and the bleeder: four candidates, each
+2026-12-22 on the design with the drive and the bleeder (the bleeder then at
+1 um length): four candidates, each
 re-simulated with ten decks at three corners, none passing. That version of
 the command printed its counts only for a passing run, so the model
 evaluations were not recorded; the command now prints them in both cases. The

@@ -97,14 +97,14 @@ loop at VIN 3.0 and 3.6 V.
 
 | Drive | Line step (mV) | Start-up overshoot (%) | Start-up settling (us) | step_mpa settling (us) | release_mpa settling (us) | Zero-load margin (deg) |
 |---|---|---|---|---|---|---|
-| mirrors at L 0.5 um, both sides idling near 2.7 uA | 61 to 110 | 3.0 to 6.4 | 70 at two corners | 2.7 to 20 | 20 (not settled) | -17 to -4 |
+| mirrors at L 0.5 um, both sides idling near 2.7 uA | 61 to 110 | 3.0 to 6.4 | 69.5 to 70 (not settled at tt and ff_cold) | 2.7 to 20 (not settled at ff_cold) | 20 (not settled) | -17 to -4 |
 | mirrors at L 2 um, both ratios 20, threshold 1.25 | 229 to 252 | 3.4 to 6.5 | 35 to 70 | 0.6 to 1.0 | 3.9 to 4.6 | 71 to 78 |
 | both ratios 50 | 368 to 577 | 19 to 21 | 70 (not settled) | 1.3 to 2.1 | 20 (not settled) | 62 to 80 |
 | both ratios 100 | 786 to 1399 | 45 to 58 | 70 (not settled) | 4.8 to 5.5 | 20 (not settled) | -1 to 83 |
 | ratios 20 up, 10 down, Cm1 side 55 um | 214 to 221 | 5.3 to 7.6 | 70 (not settled) | 1.4 to 2.0 | 20 (not settled) | 58 to 63 |
 | ratios 20 up, 10 down, Cm1 side 40 um | 206 to 214 | 9.0 to 13.8 | 70 (not settled) | 3.4 to 7.3 | 20 (not settled) | 43 to 46 |
 | ratios 20 up, 10 down, threshold 1.25 | 223 to 251 | 0 to 2.3 | 2.0 to 4.4 | 0.4 to 2.4 | 2.1 to 2.9 | not run |
-| ratios 20 up, 10 down, threshold 1.15, mirrors at L 2 um | 214 to 243 | 0.9 to 2.5 | 2.0 to 69 | 0.3 to 1.3 | 2.0 to 2.7 | -4 at ss_hot and VIN 3.6 V |
+| ratios 20 up, 10 down, threshold 1.15, mirrors at L 2 um, bleeder at 1 um (first sign-off run) | 214 to 243 | 0.9 to 2.5 | 2.0 to 69 | 0.3 to 1.3 | 2.0 to 2.7 | 54 to 81, and -4 at ss_hot and VIN 3.6 V |
 | ratios 20 up, 10 down, threshold 1.25, mirrors at L 4 um, bleeder at 1 um | 233 to 266 | 0.4 to 2.5 | 2.2 to 6.4 | 0.5 to 2.7 | 2.1 to 3.0 | 69 to 75 (69 to 88 at VIN 3.0 and 3.6 V) |
 | the same with the bleeder at MB's length (committed) | 234 to 262 | 1.0 to 1.9 | 1.6 to 6.0 | 0.5 to 2.8 | 2.1 to 3.0 | 70 to 72 (70 to 88 at VIN 3.0 and 3.6 V) |
 
@@ -113,8 +113,8 @@ adds transconductance to the main path at balance and the loop is unstable at
 0 and 0.1 mA, as the plan's bound on the gain-transconductance product says.
 A steeper drive limit-cycles: its own loop, from VFB through the first stage
 and the drive onto V_GA and through MPA to VOUT, crosses unity near the first
-stage's pole (about 3 MHz), and at zero load the bleeder can pull VOUT down by
-only about 90 mV/us, so a drive that overshoots is caught only by the opposite
+stage's pole (a hand estimate puts it near 3 MHz), and at zero load the bleeder can pull VOUT down by
+only about 70 mV/us (17.5 uA into 250 pF), so a drive that overshoots is caught only by the opposite
 drive. A smaller Cm1 needs less current on the edge but lowers the zero-load
 margin and keeps the same drive loop. With mirrors at L 2 um and a threshold
 of 1.15, the pull-up side's margin over balance shrank to 2 % at ss_hot and
@@ -125,15 +125,33 @@ keep it resting there.
 
 ## Line step
 
-The line step misses its 60 mV row. On the 0.6 V/us edge, V_GA must follow
-VIN to within a few millivolts, because MPA's intrinsic gain near 36 at 10 mA
-turns each millivolt of V_GA error into tens of millivolts at VOUT. Cm1 and
-MPA's gate need about 7 uA for that. The drive gives 7 uA only with the pair
-fully switched, at 130 to 160 mV above VREF at VFB, so VOUT rises 234 to 262
-mV during the edge (sign-off run on the schematic). The runs above are three attempts with this form that did
-not reach the row. They do not show the row out of reach for the plan: a drive
-with a faster sense path than the first stage, or the ring amplifier, was not
-tried. The row stays open in `signoff/pending` with its best figure, and
+The line step misses its 60 mV row. VOUT reaches its peak in the first 0.2
+to 0.3 us of the 0.6 V/us edge, before the drive carries any current. At rest
+node u sits within about 0.1 V of VIN, and the small difference of the branch
+currents that the edge produces has to pull it down by about 0.7 V before
+XMU4 conducts. Until then V_GA follows VIN only through MPA's gate-source
+capacitance and through Cm1 from a rising VOUT, and with MPA near 10 mA each
+millivolt that V_GA lags adds about 0.15 mA into the 250 pF at VOUT. Once the
+drive is on, it holds VOUT within about 50 mV of its level for the rest of
+the edge when Cm1 is small. A drive whose nodes rest nearer their conduction
+edge would act sooner, but that brings back the gain at balance that made
+the loop unstable in the first row of the table above.
+
+These further runs, made the same way, did not reach the row either:
+
+| Change to the committed drive | Line step (mV) | Other effect |
+|---|---|---|
+| a 1 pF MIM capacitor (22 um side) from VIN onto the drive's mirror node ns, output devices 2 um wide | 121 to 146 | release_mpa settling 1.1 to 4.0 us |
+| the same capacitor at 30 um side | 127 to 189 | release_mpa settling 1.1 to 4.5 us |
+| the same capacitor at 40 um side | 198 to 2948 | the drive limit-cycles after the edge at ss_hot |
+| output devices 1 um wide, no capacitor | 437 to 577 | start-up overshoot up to 22.6 % at ff_cold |
+| a MIM capacitor of 55 to 110 um side from VIN onto V_GA | 238 to 285 | step deviations up to 2.3 V, release settling 4 to 12 us, zero-load margin 57 to 67 deg |
+| second stage of 2 or 3 fingers | 209 to 228 | zero-load margin 46 to 59 deg |
+
+With the runs in the table above, these are more than three recorded attempts
+with this form of drive. They do not show the row out of reach for the plan:
+a drive with its own fast sense path, or the ring amplifier, was not tried.
+The row stays open in `signoff/pending` with its best figure, and
 `tests/misses.md` lists it.
 
 ## Drive study

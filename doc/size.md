@@ -151,6 +151,25 @@ no candidate passed the re-simulation in ngspice; rows that no candidate met: li
 | start-up settling | more than 70 us | more than 70 us | more than 70 us |
 | MPA's steps, settling | more than 20 us | more than 20 us | more than 20 us |
 
-`design/hldo.toml` is left as the last passing run wrote it, with the
-`[cout]` table added by hand. The amplifier's repair adds a drive on V_GA so
-that these rows can be met.
+That run was made before the amplifier had its drive on V_GA.
+
+## The committed specification with the drive
+
+With the dead-band drive and the bleeder of `[ea.drive]` and `[ea.bleeder]`
+in the base design, the search keeps both and sizes the main path as before.
+The run `cuyrail size specs/hldo.toml --jobs 3` of 2026-12-22 took 652 s on 8
+shared cores. Four candidates met every row on the model, each was
+re-simulated with ten decks at three corners, and none passed:
+
+```
+no candidate passed the re-simulation in ngspice; rows that no candidate met: line_step, phase_margin_zero_load, release_mpa_settling, startup_overshoot, startup_time
+```
+
+The candidates are the search's cheapest in area and current, with smaller
+main paths than the committed one, and they miss more rows than it does: line
+steps of 154 to 302 mV, start-up overshoots of 12 to 32 %, and zero-load
+margins as low as 39 degrees. The run was made with the bleeder still at 1 um
+length (4 fingers, 13 to 23 uA), before it took MB's length. `design/hldo.toml` therefore keeps
+the main path of the last passing run, with the `[cout]`, `[ea.drive]` and
+`[ea.bleeder]` tables added by hand. The amplifier's guide gives the figures
+of that design.
