@@ -527,11 +527,13 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        zero-load margin falls from 49.3 degrees without it to 34.0 degrees at
        tt in the loop bench (35.4 degrees in the equation model).
      - critical
-     - None in this step. The amplifier's repair raises the output pole with
-       the bleeder at VOUT and resizes the main path. The model carries
-       hldo_cout's capacitance, measured per tile in the passives run.
+     - None in the step that found it. The amplifier's repair added a bleeder
+       at VOUT (16.2 uA), which raises the output pole at zero load about
+       tenfold. The model carries hldo_cout's capacitance, measured per tile
+       in the passives run, and the bleeder's current in MPA.
      - ``phase_margin_zero_load/schematic`` and
-       ``phase_margin_supply/schematic``, listed in ``signoff/pending``.
+       ``phase_margin_supply/schematic``, met in the sign-off run of
+       2026-12-22 at 70.3 to 71.9 deg at zero load.
    * - Q3
      - A loop bench that builds the cells itself holds the laid-out
        hldo_pass, so the sign-off command ran it on the pass array's
@@ -557,10 +559,11 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        50 mA stay at 74 and 112 degrees. The fault therefore turns no passing
        item into a failing one.
      - major
-     - None: the design is not weakened so that the fault is caught. It is
-       caught once the amplifier's repair meets the zero-load row.
-     - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``, listed in
-       ``signoff/pending`` with its figures.
+     - None: the design was not weakened so that the fault is caught. The
+       amplifier's repair meets the zero-load row, and the fault now takes it
+       to 38.2 to 40.9 deg.
+     - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``, caught in the
+       sign-off run of 2026-12-22.
 
 The error amplifier's drive
 ---------------------------
