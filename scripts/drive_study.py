@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cuyrail import resim, spice  # noqa: E402
+from cuyrail import bench, resim, spice  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 JOBS = 3
@@ -69,32 +69,6 @@ def say(text: str) -> None:
 
 
 # Figures of the sampled runs
-
-def read_vectors(text: str, count: int, name: str = "data") -> tuple[np.ndarray, list[np.ndarray]]:
-    """Scale and count vectors of a wrdata file, which repeats the scale before every vector."""
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            row = [float(word) for word in words]
-        except ValueError as error:
-            raise StudyError(f"{name} line {number} is not a row of numbers: {line.strip()!r}") from error
-        if len(row) != 2 * count:
-            raise StudyError(f"{name} line {number} has {len(row)} columns, not {2 * count}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise StudyError(f"{name} holds fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise StudyError(f"{name} holds a value that is not finite")
-    scale = table[:, 0]
-    for column in range(2, 2 * count, 2):
-        if not np.array_equal(table[:, column], scale):
-            raise StudyError(f"{name} holds vectors on different scales")
-    return scale, [table[:, column] for column in range(1, 2 * count, 2)]
-
 
 def vector(values, name: str) -> np.ndarray:
     try:
@@ -284,12 +258,15 @@ class Result:
 
 
 def read_run_file(folder: Path, name: str, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
-    path = folder / name
+    """Scale and count vectors of a wrdata file in the run folder; a DC sweep's scale may fall."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise StudyError(f"ngspice wrote no {path}: {error.strerror}") from error
-    return read_vectors(text, count, str(path))
+        rows = bench.read_columns(folder / name, 2 * count)
+    except bench.BenchError as error:
+        raise StudyError(str(error)) from error
+    scale = rows[:, 0]
+    if any(not np.array_equal(rows[:, column], scale) for column in range(2, 2 * count, 2)):
+        raise StudyError(f"{folder / name} holds vectors on different scales")
+    return scale, [rows[:, column] for column in range(1, 2 * count, 2)]
 
 
 def run_deck(deck: str, folder: Path) -> dict[str, float]:

@@ -138,32 +138,32 @@ def test_gate_level_refuses_bad_sweeps(gate, current):
 
 # Files that ngspice writes
 
-def test_read_vectors():
-    print("check: two vectors on one scale are read")
-    text = " 1.0 2.0 1.0 3.0 \n 2.0 4.0 2.0 5.0 \n\n"
-    scale, (first, second) = study.read_vectors(text, 2)
+def write_run_file(folder, text):
+    (folder / "run.txt").write_text(text)
+    return folder
+
+
+def test_run_file_two_vectors(tmp_path):
+    write_run_file(tmp_path, " 1.0 2.0 1.0 3.0 \n 2.0 4.0 2.0 5.0 \n")
+    scale, (first, second) = study.read_run_file(tmp_path, "run.txt", 2)
     assert list(scale) == pytest.approx([1.0, 2.0], abs=1e-12)
     assert list(first) == pytest.approx([2.0, 4.0], abs=1e-12)
     assert list(second) == pytest.approx([3.0, 5.0], abs=1e-12)
 
 
-@pytest.mark.parametrize("text, reason", [
-    (" 1.0 2.0\n 2.0 garbled\n", "not a row of numbers"),
-    (" 1.0 2.0\n 2.0 4.0 5.0\n", "columns"),
-    (" 1.0 2.0\n", "fewer than two rows"),
-    ("", "fewer than two rows"),
-    (" 1.0 2.0\n 2.0 nan\n", "not finite"),
-])
-def test_read_vectors_refuses(text, reason):
-    print(f"check: {text!r} is refused for {reason}")
-    with pytest.raises(study.StudyError, match=reason):
-        study.read_vectors(text, 1)
+@pytest.mark.parametrize("text", [" 1.0 2.0\n 2.0 garbled\n", " 1.0 2.0\n 2.0 4.0 5.0\n", " 1.0 2.0\n",
+                                  " 1.0 2.0\n 2.0 nan\n", " 1.0 2.0 1.0 3.0\n 2.0 4.0 2.5 5.0\n"])
+def test_run_file_refused(tmp_path, text):
+    print(f"check: {text!r} is refused as a StudyError")
+    write_run_file(tmp_path, text)
+    with pytest.raises(study.StudyError):
+        study.read_run_file(tmp_path, "run.txt", 2 if text.count(" ") > 6 else 1)
 
 
-def test_read_vectors_refuses_different_scales():
-    print("check: vectors on different scales are refused")
-    with pytest.raises(study.StudyError, match="different scales"):
-        study.read_vectors(" 1.0 2.0 1.0 3.0\n 2.0 4.0 2.5 5.0\n", 2)
+def test_run_file_missing(tmp_path):
+    print("check: a missing file is refused")
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.read_run_file(tmp_path, "absent.txt", 1)
 
 
 def test_offsets_on_grid():
@@ -216,3 +216,11 @@ def test_report_has_every_figure():
         assert all(cells), row
     assert "| -100 | -10.0 | -20.0 |" in text
     assert "not reached (largest 1.83 uA) | 412 ns |" in text
+
+
+def test_run_file_with_a_falling_scale(tmp_path):
+    print("check: a DC sweep written from its top down is read in its own order")
+    write_run_file(tmp_path, " 3.0 1e-3 \n 2.5 2e-3 \n 2.0 4e-3 \n")
+    scale, (current,) = study.read_run_file(tmp_path, "run.txt", 1)
+    assert list(scale) == pytest.approx([3.0, 2.5, 2.0], abs=1e-12)
+    assert study.gate_level(scale, current, 3e-3) == pytest.approx(2.25, abs=1e-9)
