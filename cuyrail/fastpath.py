@@ -1,0 +1,719 @@
+"""Fast path model"""
+
+import itertools
+import math
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import design as designs
+from . import model, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+LATENCY = ROOT / "tables/hldo_stc_latency.toml"
+DRIVE = ROOT / "tables/hldo_ea_drive.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Limits of the cases, V, A and s
+UNDERSHOOT = 0.250
+UNDERSHOOT_AIM = 0.200
+PEAK = 1.98
+OVERSHOOT = 0.180
+SETTLE_BAND = 0.01
+SETTLE = 2e-6
+LAST_STEP = 40e-9
+JUDGED = 2e-6
+
+# Controller and cells
+CLOCK = 4.0e-9
+UNITS = 30
+STEP_UNITS = 4
+QUIET_CYCLES = 7
+RVG_ACTIVE_CYCLES = 15
+RVG_REFIRE_CYCLES = 7
+RVG_QUIET_CYCLES = 16
+HOLD_SLOPE = 3.0
+GATE_TIME = 0.15e-9
+COMPARATOR_WINDOW = 0.005
+CUT_CURRENT = 2e-3
+
+# Time steps
+FINE = 10e-12
+COARSE = 0.5e-9
+
+
+class FastPathError(Exception):
+    pass
+
+
+# Tables from transistor-level runs
+
+@dataclass(frozen=True)
+class Detector:
+    """Threshold and latency of one direction of the STC at one corner, mV/ns and ns."""
+
+    threshold: float
+    overdrive: np.ndarray
+    latency: np.ndarray
+    release: float
+
+    def delay(self, overdrive: float) -> float:
+        """Latency at an overdrive, flat beyond the measured ends."""
+        return float(np.interp(overdrive, self.overdrive, self.latency))
+
+
+def _array(section: dict, key: str, where: str) -> np.ndarray:
+    values = section.get(key)
+    if not isinstance(values, list) or len(values) < 2:
+        raise FastPathError(f"{where}: {key} must be a list of at least two numbers")
+    try:
+        result = np.array([float(item) for item in values])
+    except (TypeError, ValueError) as error:
+        raise FastPathError(f"{where}: {key} holds a value that is not a number") from error
+    if not np.all(np.isfinite(result)):
+        raise FastPathError(f"{where}: {key} holds a value that is not finite")
+    return result
+
+
+def _positive(section: dict, key: str, where: str) -> float:
+    value = section.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise FastPathError(f"{where}: {key} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def _load_toml(path: Path, what: str) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise FastPathError(f"cannot read the {what} {path}: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise FastPathError(f"the {what} {path} is not TOML: {error}") from error
+
+
+def detectors(path: Path = LATENCY) -> dict[str, dict[str, Detector]]:
+    """The STC's falling and rising detectors at each corner of the latency table."""
+    data = _load_toml(path, "latency table")
+    corners = data.get("corner")
+    if not isinstance(corners, dict) or not corners:
+        raise FastPathError(f"{path}: no [corner.NAME] sections")
+    result = {}
+    for name, section in corners.items():
+        where = f"{path} [corner.{name}]"
+        found = {}
+        for direction in ("falling", "rising"):
+            overdrive = _array(section, f"{direction}_overdrive_mv_ns", where)
+            latency = _array(section, f"{direction}_latency_ns", where)
+            if len(overdrive) != len(latency):
+                raise FastPathError(f"{where}: {direction} overdrive and latency lists differ in length")
+            if np.any(np.diff(overdrive) <= 0) or overdrive[0] <= 0:
+                raise FastPathError(f"{where}: {direction}_overdrive_mv_ns must rise from above 0")
+            if np.any(latency <= 0):
+                raise FastPathError(f"{where}: {direction}_latency_ns must be positive")
+            found[direction] = Detector(
+                threshold=_positive(section, f"{direction}_threshold_mv_ns", where),
+                overdrive=overdrive,
+                latency=latency,
+                release=_positive(section, f"{direction}_release_ns", where),
+            )
+        result[name] = found
+    return result
+
+
+@dataclass(frozen=True)
+class DriveCurve:
+    """The amplifier's dead-band drive into V_GA against VFB - VREF, V and A."""
+
+    offset: np.ndarray
+    current: np.ndarray
+
+    def at(self, offset: float) -> float:
+        return float(np.interp(offset, self.offset, self.current))
+
+
+def drive_curves(path: Path = DRIVE) -> dict[str, DriveCurve]:
+    """The drive's current at MPA's light point, for each corner of the drive study's table."""
+    data = _load_toml(path, "drive table")
+    corners = data.get("corner")
+    if not isinstance(corners, dict) or not corners:
+        raise FastPathError(f"{path}: no [corner.NAME] sections")
+    result = {}
+    for name, section in corners.items():
+        where = f"{path} [corner.{name}]"
+        offset = _array(section, "offset_mv", where)
+        current = _array(section, "drive_light_ua", where)
+        if len(offset) != len(current):
+            raise FastPathError(f"{where}: offset_mv and drive_light_ua differ in length")
+        if np.any(np.diff(offset) <= 0):
+            raise FastPathError(f"{where}: offset_mv must rise")
+        result[name] = DriveCurve(offset * 1e-3, current * 1e-6)
+    return result
+
+
+# Settings that the model sizes
+
+@dataclass(frozen=True)
+class Window:
+    low: float
+    high: float
+
+    def __post_init__(self):
+        if not (math.isfinite(self.low) and math.isfinite(self.high)) or not 0 < self.low <= self.high:
+            raise FastPathError(f"a window must have 0 < low <= high, got {self.low!r} to {self.high!r}")
+
+    def end(self, which: str) -> float:
+        return self.low if which == "low" else self.high
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Step current per +4 (A), step period (s), threshold (mV/ns), hldo_cout (F), counter width, reversals, cut level (A)."""
+
+    step: Window
+    period: Window
+    threshold: Window
+    cout: float
+    width: int
+    reversals: int
+    cut_level: float
+
+    def __post_init__(self):
+        if self.width < 1 or self.reversals < 1 or self.cout < 0 or self.cut_level <= 0:
+            raise FastPathError(f"a setting needs width and reversals of at least 1, cout >= 0 and a positive cut level: {self}")
+
+
+def setting(data: dict) -> Setting:
+    """The [fastpath] table of a design file."""
+    section = data.get("fastpath")
+    if not isinstance(section, dict):
+        raise designs.DesignError("design has no [fastpath] table")
+
+    def pair(key, scale):
+        values = section.get(key)
+        if not isinstance(values, list) or len(values) != 2:
+            raise designs.DesignError(f"[fastpath] {key} must be a pair [low, high]")
+        try:
+            return Window(float(values[0]) * scale, float(values[1]) * scale)
+        except (TypeError, ValueError, FastPathError) as error:
+            raise designs.DesignError(f"[fastpath] {key}: {error}") from error
+
+    return Setting(
+        step=pair("step_ma", 1e-3),
+        period=pair("period_ns", 1e-9),
+        threshold=pair("threshold_mv_ns", 1.0),
+        cout=designs.number(section, "cout_pf", "fastpath") * 1e-12,
+        width=designs.number(section, "counter_bits", "fastpath", int),
+        reversals=designs.number(section, "reversals", "fastpath", int),
+        cut_level=designs.number(section, "cut_level_ma", "fastpath") * 1e-3,
+    )
+
+
+# Ends of the spreads: every spread at its slow side, or every one at its fast side
+ENDS = {
+    "slow": {"step": "low", "period": "high", "threshold": "high"},
+    "fast": {"step": "high", "period": "low", "threshold": "low"},
+}
+
+
+# Cases
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    points: tuple            # load (time s, current A) corners of a piecewise linear load
+    count: int = 0            # units on at the start
+    mpa: str = "load"         # MPA's start: the load's rest, I_lo or I_hi
+    end: float = 2.2e-6
+    event: float = 20e-9
+
+
+def cases(window: tuple[float, float], unit: float) -> dict[str, Case]:
+    """The cases for a window I_lo, I_hi and a unit current."""
+    i_lo, i_hi = window
+    light_count = int((50e-3 - i_lo) // unit)
+    heavy_count = max(0, math.ceil((50e-3 - i_hi) / unit - 1e-9))
+    walk = 20e-3
+    return {
+        "undershoot": Case("undershoot", ((0, 0.1e-3), (20e-9, 0.1e-3), (30e-9, 50e-3))),
+        "light": Case("light", ((0, 0.1e-3), (20e-9, 0.1e-3), (21e-9, 5e-3))),
+        "release_lo": Case("release_lo", ((0, 50e-3), (20e-9, 50e-3), (30e-9, 0.1e-3)), count=light_count),
+        "release_hi": Case("release_hi", ((0, 50e-3), (20e-9, 50e-3), (30e-9, 0.1e-3)), count=heavy_count),
+        "slow_release": Case("slow_release", ((0, 0.1e-3), (20e-9, 0.1e-3), (10.02e-6, 50e-3), (10.5e-6, 50e-3),
+                                               (10.51e-6, 0.1e-3)), end=12.6e-6, event=10.5e-6),
+        "walk_step": Case("walk_step", ((0, walk), (40e-9, walk), (50e-9, 50e-3)), event=40e-9),
+    }
+
+
+# The linear network of the amplifier
+
+NODES = model.NODES
+NONLINEAR = ("gmp", "ro", "gm2")
+
+
+def network(e: model.Elements, cout_change: float):
+    """Conductance and capacitance of the closed loop without MPA and the class-A stage's output."""
+    index = {node: number for number, node in enumerate(NODES)}
+    size = len(NODES)
+    conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+    for item in model.branches(e, closed=True):
+        if item.name in NONLINEAR:
+            continue
+        value = item.value + (cout_change if item.name == "co" else 0.0)
+        if item.kind == "R":
+            model._stamp(conductance, index, item.node, item.other, 1 / value)
+        elif item.kind == "C":
+            model._stamp(capacitance, index, item.node, item.other, value)
+        else:
+            conductance[index[item.node], index[item.other]] -= value
+
+    # Give a node without capacitance a small one, so that every node has a state
+    for number in range(size):
+        if capacitance[number, number] <= 0:
+            capacitance[number, number] = 1e-15
+    return conductance, capacitance
+
+
+# Devices at a corner
+
+@dataclass
+class Devices:
+    vin: float
+    vout: float
+    vga: np.ndarray           # grid of V_GA
+    vouts: np.ndarray         # grid of VOUT
+    mpa: np.ndarray           # MPA's current on the grid, [vout, vga]
+    unit_vout: np.ndarray
+    unit: np.ndarray          # one unit's current at V_ON against VOUT, for 1 A at VOUT nominal
+
+    def mpa_current(self, vga: float, vout: float) -> tuple[float, float, float]:
+        """MPA's current and its slopes against V_GA and VOUT."""
+        i = min(max(np.searchsorted(self.vga, vga) - 1, 0), len(self.vga) - 2)
+        j = min(max(np.searchsorted(self.vouts, vout) - 1, 0), len(self.vouts) - 2)
+        a = (vga - self.vga[i]) / (self.vga[i + 1] - self.vga[i])
+        b = (vout - self.vouts[j]) / (self.vouts[j + 1] - self.vouts[j])
+        a, b = min(max(a, 0.0), 1.0), min(max(b, 0.0), 1.0)
+        m = self.mpa
+        low = m[j, i] + a * (m[j, i + 1] - m[j, i])
+        high = m[j + 1, i] + a * (m[j + 1, i + 1] - m[j + 1, i])
+        current = low + b * (high - low)
+        slope_ga = ((1 - b) * (m[j, i + 1] - m[j, i]) + b * (m[j + 1, i + 1] - m[j + 1, i])) / (self.vga[i + 1] - self.vga[i])
+        slope_out = (high - low) / (self.vouts[j + 1] - self.vouts[j])
+        return current, slope_ga, slope_out
+
+    def vga_for(self, current: float, vout: float) -> float:
+        """V_GA at which MPA carries a current."""
+        low, high = float(self.vga[0]), float(self.vga[-1])
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if self.mpa_current(middle, vout)[0] > current:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def unit_ratio(self, vout: float) -> float:
+        return float(np.interp(vout, self.unit_vout, self.unit))
+
+
+_devices: dict = {}
+
+
+def devices(data: dict, corner: model.Corner, folder: Path = tables.TABLES) -> Devices:
+    array = designs.pass_array(data)
+    vout = model.loop(data).vout
+    key = (corner.name, array, vout, str(folder))
+    if key in _devices:
+        return _devices[key]
+    pfet = model._table("pfet", corner.name, folder)
+    scale = array.mpa_width / pfet.width
+    vin = corner.vdd
+    vga = np.linspace(vin - 2.5, vin - 0.3, 221)
+    vouts = np.linspace(1.2, min(2.6, vin - 0.2), 29)
+    grid = np.array([[float(model.lookup.value(pfet, "id", array.length, vin - g, vin - v)) * scale for g in vga]
+                     for v in vouts])
+
+    # A unit at V_ON: its current against VOUT, relative to the nominal VOUT
+    unit_scale = array.unit_width / pfet.width
+    on = model.lookup.vgs_for_id(pfet, 2.5e-3 / unit_scale, array.length, vin - vout)
+    unit = np.array([float(model.lookup.value(pfet, "id", array.length, on, vin - v)) for v in vouts])
+    unit = unit / float(np.interp(vout, vouts, unit))
+    found = Devices(vin, vout, vga, vouts, grid, vouts, unit)
+    _devices[key] = found
+    return found
+
+
+# State of the digital parts
+
+@dataclass
+class Unit:
+    valid: bool = False
+    value: bool = False
+    bank: int = 0
+
+
+@dataclass
+class Trace:
+    time: list = field(default_factory=list)
+    vout: list = field(default_factory=list)
+    vga: list = field(default_factory=list)
+    mpa: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+    load: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    case: str
+    corner: str
+    end: str
+    undershoot: float
+    peak: float
+    overshoot: float
+    settle: float
+    last_step: float
+    steps: int
+    largest_bank: int
+    overflow: bool
+    vga_peak_over_off: float
+    failures: tuple
+
+
+def judge(case: Case, corner: str, end: str, trace: Trace, vout0: float, steps: list[float], largest_bank: int,
+          width: int, overflow: bool, vga_over: float) -> Outcome:
+    """Figures and failed limits of one run."""
+    time = np.array(trace.time)
+    vout = np.array(trace.vout)
+    after = time >= case.event
+    if not np.any(after):
+        raise FastPathError(f"{case.name} at {corner}: the run ends before its event")
+    undershoot = vout0 - float(vout[after].min())
+    peak = float(vout[after].max())
+    overshoot = peak - vout0
+    outside = after & (np.abs(vout - vout0) > SETTLE_BAND * vout0)
+    settle = float(time[outside][-1] - case.event) if np.any(outside) else 0.0
+    late = [t - case.event for t in steps if t >= case.event]
+    last_step = max(late) if late else 0.0
+    failures = []
+    if time[-1] - case.event < JUDGED:
+        failures.append(f"judged over {(time[-1] - case.event) * 1e6:.2f} us, less than 2 us")
+    if undershoot > UNDERSHOOT:
+        failures.append(f"undershoot {undershoot * 1e3:.1f} mV > {UNDERSHOOT * 1e3:.0f} mV")
+    if peak > PEAK:
+        failures.append(f"peak {peak:.4f} V > {PEAK:.2f} V")
+    if overshoot > OVERSHOOT:
+        failures.append(f"overshoot {overshoot * 1e3:.1f} mV > {OVERSHOOT * 1e3:.0f} mV")
+    if settle > SETTLE:
+        failures.append(f"settling {settle * 1e6:.2f} us > 2 us")
+    if last_step > LAST_STEP:
+        failures.append(f"step at {last_step * 1e9:.1f} ns > 40 ns after the event")
+    if overflow:
+        failures.append(f"a bank reached {2 ** width - 1} steps, its {width}-bit counter's top")
+    if vga_over > 0:
+        failures.append(f"V_GA {vga_over * 1e3:.1f} mV above V_OFF")
+    return Outcome(case.name, corner, end, undershoot, peak, overshoot, settle, last_step, len(steps), largest_bank,
+                   overflow, vga_over, tuple(failures))
+
+
+# The time-step model
+
+@dataclass
+class Inputs:
+    """What one run needs beside the setting."""
+
+    data: dict
+    corner: model.Corner
+    detector: dict[str, Detector]
+    drive: DriveCurve
+    folder: Path = tables.TABLES
+    work: Path = ROOT / "build/model"
+
+
+def load_current(points: tuple, time: float) -> float:
+    times = [p[0] for p in points]
+    return float(np.interp(time, times, [p[1] for p in points]))
+
+
+def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0):
+    """Run one case at one end of the spreads and return its outcome and trace."""
+    sides = ENDS[end]
+    step_current = chosen.step.end(sides["step"])
+    period = chosen.period.end(sides["period"])
+    threshold_shift = chosen.threshold.end(sides["threshold"])
+    unit = step_current / STEP_UNITS
+
+    sizing = model.loop(inputs.data)
+    i_lo, i_hi = sizing.i_lo, sizing.i_hi
+    start_load = load_current(case.points, 0.0)
+    point = model.operating_point(inputs.data, inputs.corner.name, start_load, folder=inputs.folder,
+                                  work=inputs.work, units=False)
+    design_cout = model.passives(sizing, inputs.corner, inputs.work)["cout"]
+    conductance, capacitance = network(point.elements, chosen.cout - design_cout)
+    gate = devices(inputs.data, inputs.corner, inputs.folder)
+    index = {node: number for number, node in enumerate(NODES)}
+    out, ga, fb, v1 = index["out"], index["ga"], index["fb"], index["v1"]
+    vout0 = gate.vout
+    bleeder = point.biases["bleeder"].current if "bleeder" in point.biases else 0.0
+
+    # Operating point: MPA carries the load less the units, plus the divider and bleeder
+    divider = vout0 / (point.elements.r1 + point.elements.r2)
+    start_mpa = start_load + divider + bleeder - case.count * unit
+    if start_mpa <= 0:
+        raise FastPathError(f"{case.name}: {case.count} units of {unit * 1e3:.2f} mA exceed the load")
+    vga0 = gate.vga_for(start_mpa, vout0)
+    v_off = gate.vga_for(chosen.cut_level, vout0)
+    gm2 = point.elements.gm2
+    second_limit = point.biases["second_load"].current
+    falling, rising = inputs.detector["falling"], inputs.detector["rising"]
+    thresholds = {"falling": threshold_shift, "rising": threshold_shift}
+
+    # States
+    x = np.zeros(len(NODES))
+    units = [Unit() for _ in range(UNITS)]
+    gates = np.zeros(UNITS)
+    count = case.count
+    banks = [[0, 0], [0, 0]]
+    bank = 0
+    full = 2 ** chosen.width - 1
+    overflow = False
+    largest_bank = 0
+    progress = {"falling": 0.0, "rising": 0.0}
+    output = {"falling": False, "rising": False}
+    below_hold = {"falling": 0.0, "rising": 0.0}
+    last_step = {"up": -1.0, "dn": -1.0}
+    step_times: list[float] = []
+    cut_until = -1.0
+    reversals = 0
+    last_direction = None
+
+    # Controller states
+    clock_on = False
+    next_edge = math.inf
+    sync = [False, False]
+    phase = 0                # 0 idle, 1 bank toggled, 2 committed
+    frozen = 0
+    rvg = enb = True
+    quiet = 0
+    rvg_quiet = 0
+    active_cycles = 0
+    since_stc = math.inf
+    vcmp_last = None
+    arm_hold = {"up": 0, "dn": 0}
+    cycles_since_action = 0
+    vga_over = 0.0
+
+    gates[:count] = 1.0
+    net_step = 0.5 * threshold_shift * 1e6 * capacitance[out, out]
+
+    trace = Trace()
+    time = 0.0
+    vout_last = vout0
+    slope = 0.0
+    next_trace = 0.0
+    quiet_fine_until = case.event + 60e-9
+
+    while time < case.end:
+        vout = vout0 + x[out]
+        vga = vga0 + x[ga]
+        vfb_error = x[fb]
+        load = load_current(case.points, time)
+
+        def on(k):
+            state = units[k]
+            return state.value if state.valid else k < count
+
+        wanted = np.array([1.0 if on(k) else 0.0 for k in range(UNITS)])
+        loading = abs(load_current(case.points, time + FINE) - load) > 1e-6 * FINE / 1e-9
+        busy = (clock_on or output["falling"] or output["rising"] or progress["falling"] > 0 or progress["rising"] > 0
+                or loading or time < quiet_fine_until or np.any(np.abs(wanted - gates) > 1e-3) or time < cut_until
+                or abs(slope) > 0.5 * HOLD_SLOPE)
+        dt = FINE if busy else COARSE
+        if clock_on:
+            dt = min(dt, max(next_edge - time, 1e-13))
+        upcoming = [p[0] for p in case.points if p[0] > time + 1e-15]
+        if upcoming:
+            dt = min(dt, upcoming[0] - time)
+
+        # Pass devices and units
+        gates += (wanted - gates) * (1 - math.exp(-dt / GATE_TIME))
+        ratio = gate.unit_ratio(vout)
+        units_current = float(gates.sum()) * unit * ratio
+        mpa, slope_ga, slope_out = gate.mpa_current(vga, vout)
+
+        # Injections into the network's nodes
+        injection = np.zeros(len(NODES))
+        # MPA and units feed VOUT, the load, the divider's rest and the bleeder leave it
+        injection[out] = mpa + units_current - load - divider - bleeder
+        second = max(-second_limit, min(second_limit, -gm2 * x[v1]))
+        injection[ga] += second + inputs.drive.at(vfb_error)
+        if time < cut_until and vga < v_off:
+            injection[ga] += CUT_CURRENT
+
+        # Implicit step with MPA linearised at the present point
+        jacobian = np.zeros_like(conductance)
+        jacobian[out, ga] = slope_ga
+        jacobian[out, out] = slope_out
+        system = capacitance / dt + conductance - jacobian
+        right = capacitance @ x / dt + injection - jacobian @ x
+        x = np.linalg.solve(system, right)
+
+        # The cut pulls only while V_GA is below V_OFF, so V_GA above it shows a missing clamp
+        if time < cut_until:
+            vga_over = max(vga_over, vga0 + x[ga] - v_off)
+        time += dt
+
+        # Detector, mV/ns
+        vout_new = vout0 + x[out]
+        slope = (vout_new - vout_last) / dt * 1e-6
+        vout_last = vout_new
+        for direction, sign, detector in (("falling", -1.0, falling), ("rising", 1.0, rising)):
+            overdrive = sign * slope - thresholds[direction]
+            if not output[direction]:
+                if overdrive > 0:
+                    progress[direction] += dt * 1e9 / detector.delay(overdrive)
+                    if progress[direction] >= 1.0:
+                        output[direction] = True
+                        progress[direction] = 0.0
+                        below_hold[direction] = 0.0
+                else:
+                    progress[direction] = 0.0
+            elif sign * slope < HOLD_SLOPE:
+                below_hold[direction] += dt
+                if below_hold[direction] * 1e9 >= detector.release:
+                    output[direction] = False
+            else:
+                below_hold[direction] = 0.0
+
+        # Sequencer
+        unabsorbed_up = banks[0][0] + banks[1][0] > 0
+        unabsorbed_dn = banks[0][1] + banks[1][1] > 0
+        arm_up = rvg and count < UNITS and arm_hold["up"] == 0
+        arm_dn = rvg and count > 0 and arm_hold["dn"] == 0
+        exception = reversals < chosen.reversals
+        below = vfb_error < 0
+        for direction, fires, level, armed, other in (
+            ("up", output["falling"], below, arm_up, unabsorbed_dn),
+            ("dn", output["rising"], not below, arm_dn, unabsorbed_up),
+        ):
+            if not (fires and level and (armed or (other and exception))):
+                continue
+            if last_step[direction] >= 0 and time - last_step[direction] < period:
+                continue
+            column = 0 if direction == "up" else 1
+            if banks[bank][column] >= full:
+                overflow = True
+                last_step[direction] = time
+                continue
+            states = [on(k) for k in range(UNITS)]
+            if direction == "up":
+                chosen_units = [k for k in range(UNITS) if not states[k]][:STEP_UNITS]
+            else:
+                chosen_units = [k for k in reversed(range(UNITS)) if states[k]][:STEP_UNITS]
+            last_step[direction] = time
+            if not chosen_units:
+                if direction == "dn":
+                    cut_until = time + period
+                continue
+            for k in chosen_units:
+                units[k] = Unit(True, direction == "up", bank)
+            banks[bank][column] += 1
+            largest_bank = max(largest_bank, banks[bank][column])
+            overflow = overflow or banks[bank][column] >= full
+            step_times.append(time)
+            if last_direction and last_direction != direction:
+                reversals += 1
+            last_direction = direction
+            if not clock_on:
+                clock_on, next_edge = True, time + CLOCK
+        for direction in ("up", "dn"):
+            if last_step[direction] >= 0 and not (output["falling" if direction == "up" else "rising"]):
+                last_step[direction] = -1.0
+
+        # Oscillator enable from raw inputs that can act
+        forced = any(banks[0]) or any(banks[1])
+        cmpl = vfb_error < -COMPARATOR_WINDOW
+        cmph = vfb_error > COMPARATOR_WINDOW
+        eal = mpa > i_hi
+        eah = mpa < i_lo
+        can_act = forced or ((cmpl or eal) and count < UNITS) or ((output["rising"] or cmph or eah) and count > 0)
+        if not clock_on and can_act:
+            clock_on, next_edge = True, time + CLOCK
+
+        # Controller edge
+        if clock_on and time >= next_edge - 1e-15:
+            next_edge = time + CLOCK
+            seen = sync[1]
+            sync = [forced, sync[0]]
+            stc = output["falling"] or output["rising"]
+            acted = False
+            arm_hold = {"up": 0, "dn": 0}
+            if phase == 0 and seen:
+                frozen, bank, phase = bank, 1 - bank, 1
+                acted = True
+            elif phase == 1:
+                up, dn = banks[frozen]
+                count = max(0, min(UNITS, count + STEP_UNITS * (up - dn)))
+                phase, acted = 2, True
+            elif phase == 2:
+                for k in range(UNITS):
+                    if units[k].valid and units[k].bank == frozen:
+                        units[k] = Unit()
+                banks[frozen] = [0, 0]
+                phase, acted = 0, True
+            elif not seen and phase == 0:
+                plus = (cmpl and enb or eal) and count < UNITS
+                minus = (cmph and enb or eah) and count > 0
+                if plus:
+                    count += 1
+                    target = max(chosen.cut_level, mpa - (unit * ratio - net_step))
+                    x[ga] = gate.vga_for(target, vout_new) - vga0
+                    arm_hold["dn"] = 1
+                    acted = True
+                elif minus:
+                    count -= 1
+                    x[ga] = gate.vga_for(mpa + unit * ratio - net_step, vout_new) - vga0
+                    arm_hold["up"] = 1
+                    acted = True
+
+            # Hold-off of the STC
+            if stc:
+                active_cycles += 1
+                if active_cycles > RVG_ACTIVE_CYCLES or (since_stc < RVG_REFIRE_CYCLES and since_stc > 0):
+                    rvg = False
+                since_stc = 0
+            else:
+                if active_cycles:
+                    since_stc = 1
+                elif since_stc < math.inf:
+                    since_stc += 1
+                active_cycles = 0
+            vcmp = below
+            if not rvg and vcmp_last is not None and vcmp != vcmp_last:
+                enb = False
+            vcmp_last = vcmp
+            if not rvg:
+                rvg_quiet = 0 if stc or forced else rvg_quiet + 1
+                if rvg_quiet >= RVG_QUIET_CYCLES:
+                    rvg = enb = True
+
+            # Run and the oscillator's stop
+            cycles_since_action = 0 if (acted or stc or forced) else cycles_since_action + 1
+            run = (not rvg) or (not enb) or forced or phase != 0 or cycles_since_action < QUIET_CYCLES
+            if not run and not can_act:
+                clock_on, next_edge = False, math.inf
+                reversals, last_direction = 0, None
+
+        # Record
+        if time >= next_trace:
+            trace.time.append(time)
+            trace.vout.append(vout_new)
+            trace.vga.append(vga0 + x[ga])
+            trace.mpa.append(mpa)
+            trace.units.append(float(gates.sum()) * unit * ratio)
+            trace.load.append(load)
+            next_trace = time + trace_every
+
+    outcome = judge(case, inputs.corner.name, end, trace, vout0, step_times, largest_bank, chosen.width, overflow,
+                    vga_over)
+    return outcome, trace
