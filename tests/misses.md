@@ -24,4 +24,4 @@ that have no passing test yet. A miss here does not fail CI.
 | Drive currents after extraction | The line, step_mpa and release_mpa decks read the drive's currents from `@m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id]` and its nFET twin, the schematic's instance names. An extracted hldo_ea has other names, and the decks would stop with an error on the save. | The amplifier has no layout yet. The layout step must name the devices the same way or read the currents another way. |
 | bias_ok in the startup bench | The startup bench raises bias_ok at VIN 1.9 V, 0.3 us after the bias current. An earlier bias_ok, while the bias line is still charging, was not run. | hldo_bias is not drawn yet; its own start-up bench must show that bias_ok rises only once the currents are valid. |
 | Thermal noise reference of the direct deck | `tests/direct.py` reads the thermal noise from the total output at 10 GHz. At the nfet, tt, L 2 um, VGS 0.987 V, VDS 0.613 V the tables' thermal figure misses it by 4.2 dB at VSB 0.9 V and 9.3 dB at VSB 1.2 V, where VSB is on the grid; read at 10 MHz or 100 MHz, the direct run agrees with the tables within 0.03 dB at VSB 0, 0.6 and 1.2 V. The new body-bias cases therefore judge ID, gm and gds only. | The 10 GHz reading is the deck's, and changing it moves the figures of the existing cases and of the accuracy study, which may explain part of its 37 thermal misses. Not yet changed or rerun. |
-| Fast path model not yet sized | A first run of `cuyrail/fastpath.py` at tt on the test latency table of `tests/cases/fastpath/` (slow end: 9 mA steps, 1.3 ns period, 16 mV/ns threshold, 150 pF inside) gave 273 mV of undershoot, 1.997 V peak and a step 52 ns after the event, and neither it nor the light step settled within 2 us. Listed as `cuyrail:fastpath` in `signoff/pending`. | The latency table is written here, not measured on hldo_stc, and no setting has been swept. The model also stays on its fine time step after the event, so a case takes 16 to 22 s. |
+| Fast path model not yet sized | A first run of `cuyrail/fastpath.py` at tt on the test latency table of `tests/cases/fastpath/` (slow end: 9 mA steps, 1.3 ns period, 16 mV/ns threshold, 150 pF inside) gave 273 mV of undershoot, 1.997 V peak and a step 52 ns after the event, and neither it nor the light step settled within 2 us. Listed under `cuyrail:netlists` in `signoff/pending`. | The latency table is written here, not measured on hldo_stc, and no setting has been swept. The model also stays on its fine time step after the event, so a case takes 16 to 22 s. |
