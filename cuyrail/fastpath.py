@@ -1,9 +1,8 @@
 """Fast path model"""
 
-import itertools
 import math
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,6 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Limits of the cases, V, A and s
 UNDERSHOOT = 0.250
-UNDERSHOOT_AIM = 0.200
 PEAK = 1.98
 OVERSHOOT = 0.180
 SETTLE_BAND = 0.01
@@ -84,21 +82,23 @@ def _positive(section: dict, key: str, where: str) -> float:
     return float(value)
 
 
-def _load_toml(path: Path, what: str) -> dict:
+def _corner_sections(path: Path, what: str) -> dict:
+    """The [corner.NAME] sections of a generated table."""
     try:
-        return tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise FastPathError(f"cannot read the {what} {path}: {error}") from error
     except tomllib.TOMLDecodeError as error:
         raise FastPathError(f"the {what} {path} is not TOML: {error}") from error
+    corners = data.get("corner")
+    if not isinstance(corners, dict) or not corners:
+        raise FastPathError(f"{path}: no [corner.NAME] sections")
+    return corners
 
 
 def detectors(path: Path = LATENCY) -> dict[str, dict[str, Detector]]:
     """The STC's falling and rising detectors at each corner of the latency table."""
-    data = _load_toml(path, "latency table")
-    corners = data.get("corner")
-    if not isinstance(corners, dict) or not corners:
-        raise FastPathError(f"{path}: no [corner.NAME] sections")
+    corners = _corner_sections(path, "latency table")
     result = {}
     for name, section in corners.items():
         where = f"{path} [corner.{name}]"
@@ -135,10 +135,7 @@ class DriveCurve:
 
 def drive_curves(path: Path = DRIVE) -> dict[str, DriveCurve]:
     """The drive's current at MPA's light point, for each corner of the drive study's table."""
-    data = _load_toml(path, "drive table")
-    corners = data.get("corner")
-    if not isinstance(corners, dict) or not corners:
-        raise FastPathError(f"{path}: no [corner.NAME] sections")
+    corners = _corner_sections(path, "drive table")
     result = {}
     for name, section in corners.items():
         where = f"{path} [corner.{name}]"

@@ -122,3 +122,12 @@ def test_settling_and_counter_limits():
     short = fastpath.judge(replace(case, end=1e-6), "tt", "slow", fastpath.Trace(list(time[:1000]), list(vout[:1000])),
                            1.8, [], 0, 5, False, 0.0)
     assert any("judged over" in text for text in short.failures)
+
+
+def test_tables_without_corners_fail(tmp_path):
+    print("tables without corner sections")
+    path = tmp_path / "empty.toml"
+    path.write_text("# nothing\n")
+    for reader in (fastpath.detectors, fastpath.drive_curves):
+        with pytest.raises(fastpath.FastPathError, match="no \\[corner.NAME\\]"):
+            reader(path)
