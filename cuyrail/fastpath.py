@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bench
 from . import design as designs
 from . import model, tables
 
@@ -19,13 +20,11 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 UNDERSHOOT = 0.250
 PEAK = 1.98
 OVERSHOOT = 0.180
-SETTLE_BAND = 0.01
 SETTLE = 2e-6
 LAST_STEP = 40e-9
 JUDGED = 2e-6
 
 # Controller and cells
-CLOCK = 4.0e-9
 UNITS = 30
 STEP_UNITS = 4
 QUIET_CYCLES = 7
@@ -36,10 +35,15 @@ HOLD_SLOPE = 3.0
 GATE_TIME = 0.15e-9
 COMPARATOR_WINDOW = 0.005
 CUT_CURRENT = 2e-3
+SYNC_DEPTH = 2
 
-# Time steps
+# Time steps: the fine one while anything switches, the middle one while VOUT's slope nears a threshold,
+# and the coarse one between
 FINE = 10e-12
-COARSE = 0.5e-9
+MIDDLE = 0.1e-9
+COARSE = 2e-9
+NEAR_THRESHOLD = 0.3
+SETTLE_AFTER_ACTION = 3e-9
 
 
 class FastPathError(Exception):
@@ -161,24 +165,39 @@ class Window:
             raise FastPathError(f"a window must have 0 < low <= high, got {self.low!r} to {self.high!r}")
 
     def end(self, which: str) -> float:
+        if which == "middle":
+            return 0.5 * (self.low + self.high)
         return self.low if which == "low" else self.high
+
+
+# The controller is timed at 4.0 ns, so no oscillator period may be shorter
+CLOCK_FLOOR = 4.0e-9
 
 
 @dataclass(frozen=True)
 class Setting:
-    """Step current per +4 (A), step period (s), threshold (mV/ns), hldo_cout (F), counter width, reversals, cut level (A)."""
+    """Step current per +4 (A), step period (s), threshold (mV/ns), oscillator period (s), hldo_cout (F),
+    counter width, reversals that end the exception for unabsorbed steps, and the cut's level (A)."""
 
     step: Window
     period: Window
     threshold: Window
+    clock: Window
     cout: float
     width: int
     reversals: int
+    fine_after: int
     cut_level: float
 
     def __post_init__(self):
-        if self.width < 1 or self.reversals < 1 or self.cout < 0 or self.cut_level <= 0:
+        if self.width < 1 or self.reversals < 1 or self.fine_after < 1 or self.cout < 0 or self.cut_level <= 0:
             raise FastPathError(f"a setting needs width and reversals of at least 1, cout >= 0 and a positive cut level: {self}")
+        if self.clock.low < CLOCK_FLOOR * (1 - 1e-9):
+            raise FastPathError(f"the oscillator period {self.clock.low * 1e9:g} ns is below the controller's 4.0 ns")
+
+
+KEYS = ("step_ma", "period_ns", "threshold_mv_ns", "clock_ns", "cout_pf", "counter_bits", "reversals",
+        "fine_after_reversals", "cut_level_ma")
 
 
 def setting(data: dict) -> Setting:
@@ -196,21 +215,28 @@ def setting(data: dict) -> Setting:
         except (TypeError, ValueError, FastPathError) as error:
             raise designs.DesignError(f"[fastpath] {key}: {error}") from error
 
-    return Setting(
-        step=pair("step_ma", 1e-3),
-        period=pair("period_ns", 1e-9),
-        threshold=pair("threshold_mv_ns", 1.0),
-        cout=designs.number(section, "cout_pf", "fastpath") * 1e-12,
-        width=designs.number(section, "counter_bits", "fastpath", int),
-        reversals=designs.number(section, "reversals", "fastpath", int),
-        cut_level=designs.number(section, "cut_level_ma", "fastpath") * 1e-3,
-    )
+    try:
+        return Setting(
+            step=pair("step_ma", 1e-3),
+            period=pair("period_ns", 1e-9),
+            threshold=pair("threshold_mv_ns", 1.0),
+            clock=pair("clock_ns", 1e-9),
+            cout=designs.number(section, "cout_pf", "fastpath") * 1e-12,
+            width=designs.number(section, "counter_bits", "fastpath", int),
+            reversals=designs.number(section, "reversals", "fastpath", int),
+            fine_after=designs.number(section, "fine_after_reversals", "fastpath", int),
+            cut_level=designs.number(section, "cut_level_ma", "fastpath") * 1e-3,
+        )
+    except FastPathError as error:
+        raise designs.DesignError(f"[fastpath]: {error}") from error
 
 
-# Ends of the spreads: every spread at its slow side, or every one at its fast side
+# Ends of the spreads: every spread at its slow side, every one at its fast side, or the STC as measured
+# with the step current, period and clock in the middle of their windows
 ENDS = {
-    "slow": {"step": "low", "period": "high", "threshold": "high"},
-    "fast": {"step": "high", "period": "low", "threshold": "low"},
+    "slow": {"step": "low", "period": "high", "threshold": "high", "clock": "high"},
+    "fast": {"step": "high", "period": "low", "threshold": "low", "clock": "low"},
+    "cell": {"step": "middle", "period": "middle", "threshold": "cell", "clock": "middle"},
 }
 
 
@@ -220,27 +246,40 @@ ENDS = {
 class Case:
     name: str
     points: tuple            # load (time s, current A) corners of a piecewise linear load
-    count: int = 0            # units on at the start
-    mpa: str = "load"         # MPA's start: the load's rest, I_lo or I_hi
-    end: float = 2.2e-6
+    count: int = 0            # units on at the start when MPA starts at the load's rest
+    mpa: str = "load"         # MPA's start: the load less the units ("load"), or the count that puts it nearest I_lo or I_hi
+    end: float = 3.02e-6
     event: float = 20e-9
 
+    def __post_init__(self):
+        if self.mpa not in ("load", "i_lo", "i_hi"):
+            raise FastPathError(f"case {self.name}: MPA starts at the load, i_lo or i_hi, not {self.mpa!r}")
 
-def cases(window: tuple[float, float], unit: float) -> dict[str, Case]:
-    """The cases for a window I_lo, I_hi and a unit current."""
-    i_lo, i_hi = window
-    light_count = int((50e-3 - i_lo) // unit)
-    heavy_count = max(0, math.ceil((50e-3 - i_hi) / unit - 1e-9))
+
+def cases() -> dict[str, Case]:
+    """The cases every setting must pass."""
     walk = 20e-3
     return {
         "undershoot": Case("undershoot", ((0, 0.1e-3), (20e-9, 0.1e-3), (30e-9, 50e-3))),
         "light": Case("light", ((0, 0.1e-3), (20e-9, 0.1e-3), (21e-9, 5e-3))),
-        "release_lo": Case("release_lo", ((0, 50e-3), (20e-9, 50e-3), (30e-9, 0.1e-3)), count=light_count),
-        "release_hi": Case("release_hi", ((0, 50e-3), (20e-9, 50e-3), (30e-9, 0.1e-3)), count=heavy_count),
+        "release_lo": Case("release_lo", ((0, 50e-3), (20e-9, 50e-3), (30e-9, 0.1e-3)), mpa="i_lo"),
+        "release_hi": Case("release_hi", ((0, 50e-3), (20e-9, 50e-3), (30e-9, 0.1e-3)), mpa="i_hi"),
         "slow_release": Case("slow_release", ((0, 0.1e-3), (20e-9, 0.1e-3), (10.02e-6, 50e-3), (10.5e-6, 50e-3),
-                                               (10.51e-6, 0.1e-3)), end=12.6e-6, event=10.5e-6),
-        "walk_step": Case("walk_step", ((0, walk), (40e-9, walk), (50e-9, 50e-3)), event=40e-9),
+                                               (10.51e-6, 0.1e-3)), end=13.5e-6, event=10.5e-6),
+        "walk_step": Case("walk_step", ((0, walk), (40e-9, walk), (50e-9, 50e-3)), event=40e-9, end=3.04e-6),
     }
+
+
+def start_count(case: Case, load: float, rest: float, unit: float, window: tuple[float, float]) -> int:
+    """Units on at the start: the case's count, or the count that leaves MPA nearest I_lo from above or I_hi from below."""
+    if case.mpa == "load":
+        return case.count
+    i_lo, i_hi = window
+    if case.mpa == "i_lo":
+        count = math.floor((load + rest - i_lo) / unit + 1e-9)
+    else:
+        count = math.ceil((load + rest - i_hi) / unit - 1e-9)
+    return min(max(count, 0), UNITS)
 
 
 # The linear network of the amplifier
@@ -272,7 +311,7 @@ def network(e: model.Elements, cout_change: float):
     return conductance, capacitance
 
 
-# Devices at a corner
+# Devices at a corner and supply
 
 @dataclass
 class Devices:
@@ -281,8 +320,7 @@ class Devices:
     vga: np.ndarray           # grid of V_GA
     vouts: np.ndarray         # grid of VOUT
     mpa: np.ndarray           # MPA's current on the grid, [vout, vga]
-    unit_vout: np.ndarray
-    unit: np.ndarray          # one unit's current at V_ON against VOUT, for 1 A at VOUT nominal
+    unit: np.ndarray          # one unit's current at V_ON against the VOUT grid, for 1 A at VOUT nominal
 
     def mpa_current(self, vga: float, vout: float) -> tuple[float, float, float]:
         """MPA's current and its slopes against V_GA and VOUT."""
@@ -300,7 +338,7 @@ class Devices:
         return current, slope_ga, slope_out
 
     def vga_for(self, current: float, vout: float) -> float:
-        """V_GA at which MPA carries a current."""
+        """V_GA at which MPA carries a current, held to the grid."""
         low, high = float(self.vga[0]), float(self.vga[-1])
         for _ in range(50):
             middle = 0.5 * (low + high)
@@ -311,34 +349,46 @@ class Devices:
         return 0.5 * (low + high)
 
     def unit_ratio(self, vout: float) -> float:
-        return float(np.interp(vout, self.unit_vout, self.unit))
+        return float(np.interp(vout, self.vouts, self.unit))
 
 
 _devices: dict = {}
 
 
 def devices(data: dict, corner: model.Corner, folder: Path = tables.TABLES) -> Devices:
+    """MPA and a unit at V_ON from the pfet tables, at the corner's process, temperature and supply."""
     array = designs.pass_array(data)
     vout = model.loop(data).vout
-    key = (corner.name, array, vout, str(folder))
+    vin = corner.vdd
+    key = (corner.name, vin, array, vout, str(Path(folder).resolve()))
     if key in _devices:
         return _devices[key]
     pfet = model._table("pfet", corner.name, folder)
     scale = array.mpa_width / pfet.width
-    vin = corner.vdd
     vga = np.linspace(vin - 2.5, vin - 0.3, 221)
     vouts = np.linspace(1.2, min(2.6, vin - 0.2), 29)
-    grid = np.array([[float(model.lookup.value(pfet, "id", array.length, vin - g, vin - v)) * scale for g in vga]
-                     for v in vouts])
+    gates, outputs = np.meshgrid(vga, vouts)
+    grid = np.asarray(model.lookup.value(pfet, "id", array.length, vin - gates, vin - outputs)) * scale
 
     # A unit at V_ON: its current against VOUT, relative to the nominal VOUT
     unit_scale = array.unit_width / pfet.width
     on = model.lookup.vgs_for_id(pfet, 2.5e-3 / unit_scale, array.length, vin - vout)
-    unit = np.array([float(model.lookup.value(pfet, "id", array.length, on, vin - v)) for v in vouts])
+    unit = np.asarray(model.lookup.value(pfet, "id", array.length, on, vin - vouts))
     unit = unit / float(np.interp(vout, vouts, unit))
-    found = Devices(vin, vout, vga, vouts, grid, vouts, unit)
+    found = Devices(vin, vout, vga, vouts, grid, unit)
     _devices[key] = found
     return found
+
+
+def compensated(mpa: float, change: float, cut_level: float) -> float:
+    """MPA's current after a compensator pulse that moves it by change.
+
+    cdn adds to MPA's current. cup takes from it, but stops at the cut's
+    level and never raises a current that is already below it.
+    """
+    if change >= 0:
+        return mpa + change
+    return max(mpa + change, min(mpa, cut_level))
 
 
 # State of the digital parts
@@ -358,38 +408,60 @@ class Trace:
     mpa: list = field(default_factory=list)
     units: list = field(default_factory=list)
     load: list = field(default_factory=list)
+    steps_up: list = field(default_factory=list)
+    steps_dn: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
 class Outcome:
     case: str
     corner: str
+    vdd: float
     end: str
     undershoot: float
     peak: float
     overshoot: float
     settle: float
+    settled: bool
     last_step: float
     steps: int
     largest_bank: int
     overflow: bool
     vga_peak_over_off: float
+    cuts: int
+    empty_rounds: int
+    start_mpa: float
+    start_count: int
+    clock: float
+    capacitance: float
     failures: tuple
 
 
-def judge(case: Case, corner: str, end: str, trace: Trace, vout0: float, steps: list[float], largest_bank: int,
-          width: int, overflow: bool, vga_over: float) -> Outcome:
-    """Figures and failed limits of one run."""
-    time = np.array(trace.time)
-    vout = np.array(trace.vout)
-    after = time >= case.event
-    if not np.any(after):
+def judge(case: Case, corner: str, end: str, time, vout, vout0: float, steps: list[float], largest_bank: int,
+          width: int, overflow: bool, vga_over: float, **more) -> Outcome:
+    """Figures and failed limits of one run, from VOUT at every time step.
+
+    Undershoot and peak count over the whole run. Settling is judged as in
+    the load bench: from the event until VOUT stays within 1 % of 1.8 V
+    around the level it settles to, which the last fifth of the run must
+    hold flat.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(time) != len(vout) or len(time) < 2 or not np.all(np.isfinite(vout)):
+        raise FastPathError(f"{case.name} at {corner}: the run left no usable VOUT record")
+    if time[-1] <= case.event:
         raise FastPathError(f"{case.name} at {corner}: the run ends before its event")
-    undershoot = vout0 - float(vout[after].min())
-    peak = float(vout[after].max())
+    undershoot = vout0 - float(vout.min())
+    peak = float(vout.max())
     overshoot = peak - vout0
-    outside = after & (np.abs(vout - vout0) > SETTLE_BAND * vout0)
-    settle = float(time[outside][-1] - case.event) if np.any(outside) else 0.0
+    band = bench.STEP_BAND * bench.TARGET
+    final = bench.settled_level(time, vout, case.event, band)
+    if final is None:
+        settle, settled = float(time[-1] - case.event), False
+    else:
+        found = bench.settling(time, vout, case.event, final, band)
+        settle, settled = found.seconds, found.settled
     late = [t - case.event for t in steps if t >= case.event]
     last_step = max(late) if late else 0.0
     failures = []
@@ -401,7 +473,9 @@ def judge(case: Case, corner: str, end: str, trace: Trace, vout0: float, steps: 
         failures.append(f"peak {peak:.4f} V > {PEAK:.2f} V")
     if overshoot > OVERSHOOT:
         failures.append(f"overshoot {overshoot * 1e3:.1f} mV > {OVERSHOOT * 1e3:.0f} mV")
-    if settle > SETTLE:
+    if not settled:
+        failures.append(f"not settled {settle * 1e6:.2f} us after the event")
+    elif settle > SETTLE:
         failures.append(f"settling {settle * 1e6:.2f} us > 2 us")
     if last_step > LAST_STEP:
         failures.append(f"step at {last_step * 1e9:.1f} ns > 40 ns after the event")
@@ -409,15 +483,18 @@ def judge(case: Case, corner: str, end: str, trace: Trace, vout0: float, steps: 
         failures.append(f"a bank reached {2 ** width - 1} steps, its {width}-bit counter's top")
     if vga_over > 0:
         failures.append(f"V_GA {vga_over * 1e3:.1f} mV above V_OFF")
-    return Outcome(case.name, corner, end, undershoot, peak, overshoot, settle, last_step, len(steps), largest_bank,
-                   overflow, vga_over, tuple(failures))
+    values = {"vdd": 0.0, "cuts": 0, "empty_rounds": 0, "start_mpa": 0.0, "start_count": 0, "clock": 0.0,
+              "capacitance": 0.0, **more}
+    return Outcome(case.name, corner, values["vdd"], end, undershoot, peak, overshoot, settle, settled, last_step,
+                   len(steps), largest_bank, overflow, vga_over, values["cuts"], values["empty_rounds"],
+                   values["start_mpa"], values["start_count"], values["clock"], values["capacitance"], tuple(failures))
 
 
 # The time-step model
 
 @dataclass
 class Inputs:
-    """What one run needs beside the setting."""
+    """What one run needs beside the setting; corner.vdd is the run's supply."""
 
     data: dict
     corner: model.Corner
@@ -432,22 +509,39 @@ def load_current(points: tuple, time: float) -> float:
     return float(np.interp(time, times, [p[1] for p in points]))
 
 
-def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0):
-    """Run one case at one end of the spreads and return its outcome and trace."""
+def _ramps(points: tuple) -> list[tuple[float, float]]:
+    """Spans of the load in which it changes."""
+    return [(a[0], b[0]) for a, b in zip(points, points[1:]) if a[1] != b[1]]
+
+
+def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0,
+             watch=None):
+    """Run one case at one end of the spreads and return its outcome and trace.
+
+    The trace is thinned to trace_every for plots; the judged figures come
+    from every time step.
+    """
     sides = ENDS[end]
     step_current = chosen.step.end(sides["step"])
     period = chosen.period.end(sides["period"])
-    threshold_shift = chosen.threshold.end(sides["threshold"])
+    clock = chosen.clock.end(sides["clock"])
     unit = step_current / STEP_UNITS
+    falling, rising = inputs.detector["falling"], inputs.detector["rising"]
+    if sides["threshold"] == "cell":
+        thresholds = {"falling": falling.threshold, "rising": rising.threshold}
+    else:
+        level = chosen.threshold.end(sides["threshold"])
+        thresholds = {"falling": level, "rising": level}
 
     sizing = model.loop(inputs.data)
     i_lo, i_hi = sizing.i_lo, sizing.i_hi
     start_load = load_current(case.points, 0.0)
-    point = model.operating_point(inputs.data, inputs.corner.name, start_load, folder=inputs.folder,
-                                  work=inputs.work, units=False)
-    design_cout = model.passives(sizing, inputs.corner, inputs.work)["cout"]
+    corner = inputs.corner
+    point = model.operating_point(inputs.data, corner.name, start_load, folder=inputs.folder,
+                                  work=inputs.work, units=False, vdd=corner.vdd)
+    design_cout = model.passives(sizing, corner, inputs.work)["cout"]
     conductance, capacitance = network(point.elements, chosen.cout - design_cout)
-    gate = devices(inputs.data, inputs.corner, inputs.folder)
+    gate = devices(inputs.data, corner, inputs.folder)
     index = {node: number for number, node in enumerate(NODES)}
     out, ga, fb, v1 = index["out"], index["ga"], index["fb"], index["v1"]
     vout0 = gate.vout
@@ -455,21 +549,25 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
 
     # Operating point: MPA carries the load less the units, plus the divider and bleeder
     divider = vout0 / (point.elements.r1 + point.elements.r2)
-    start_mpa = start_load + divider + bleeder - case.count * unit
+    count = start_count(case, start_load, divider + bleeder, unit, (i_lo, i_hi))
+    initial_count = count
+    start_mpa = start_load + divider + bleeder - count * unit
     if start_mpa <= 0:
-        raise FastPathError(f"{case.name}: {case.count} units of {unit * 1e3:.2f} mA exceed the load")
+        raise FastPathError(f"{case.name}: {count} units of {unit * 1e3:.2f} mA exceed the load")
     vga0 = gate.vga_for(start_mpa, vout0)
     v_off = gate.vga_for(chosen.cut_level, vout0)
     gm2 = point.elements.gm2
     second_limit = point.biases["second_load"].current
-    falling, rising = inputs.detector["falling"], inputs.detector["rising"]
-    thresholds = {"falling": threshold_shift, "rising": threshold_shift}
+
+    # A charge into V_GA moves every node by this column, per volt at V_GA
+    pulse = np.linalg.solve(capacitance, np.eye(len(NODES))[ga])
+    pulse = pulse / pulse[ga]
 
     # States
     x = np.zeros(len(NODES))
     units = [Unit() for _ in range(UNITS)]
     gates = np.zeros(UNITS)
-    count = case.count
+    wanted = np.zeros(UNITS)
     banks = [[0, 0], [0, 0]]
     bank = 0
     full = 2 ** chosen.width - 1
@@ -481,6 +579,7 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
     last_step = {"up": -1.0, "dn": -1.0}
     step_times: list[float] = []
     cut_until = -1.0
+    cuts = 0
     reversals = 0
     last_direction = None
 
@@ -488,10 +587,11 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
     clock_on = False
     next_edge = math.inf
     sync = [False, False]
+    blank = 0
     phase = 0                # 0 idle, 1 bank toggled, 2 committed
     frozen = 0
+    empty_rounds = 0
     rvg = enb = True
-    quiet = 0
     rvg_quiet = 0
     active_cycles = 0
     since_stc = math.inf
@@ -500,37 +600,53 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
     cycles_since_action = 0
     vga_over = 0.0
 
-    gates[:count] = 1.0
-    net_step = 0.5 * threshold_shift * 1e6 * capacitance[out, out]
+    def refresh():
+        for k in range(UNITS):
+            state = units[k]
+            wanted[k] = 1.0 if (state.value if state.valid else k < count) else 0.0
+
+    def is_on(k):
+        state = units[k]
+        return state.value if state.valid else k < count
+
+    refresh()
+    gates[:] = wanted
+    net_step = 0.5 * min(thresholds.values()) * 1e6 * capacitance[out, out]
+    ramps = _ramps(case.points)
+    upcoming = sorted(p[0] for p in case.points)
+    near = min(thresholds.values())
 
     trace = Trace()
+    times, vouts = [0.0], [vout0]
     time = 0.0
     vout_last = vout0
     slope = 0.0
     next_trace = 0.0
-    quiet_fine_until = case.event + 60e-9
+    fine_until = 0.0
 
-    while time < case.end:
+    while time < case.end - 1e-15:
         vout = vout0 + x[out]
         vga = vga0 + x[ga]
         vfb_error = x[fb]
         load = load_current(case.points, time)
 
-        def on(k):
-            state = units[k]
-            return state.value if state.valid else k < count
-
-        wanted = np.array([1.0 if on(k) else 0.0 for k in range(UNITS)])
-        loading = abs(load_current(case.points, time + FINE) - load) > 1e-6 * FINE / 1e-9
-        busy = (clock_on or output["falling"] or output["rising"] or progress["falling"] > 0 or progress["rising"] > 0
-                or loading or time < quiet_fine_until or np.any(np.abs(wanted - gates) > 1e-3) or time < cut_until
-                or abs(slope) > 0.5 * HOLD_SLOPE)
-        dt = FINE if busy else COARSE
+        # Step size
+        while upcoming and upcoming[0] <= time + 1e-15:
+            upcoming.pop(0)
+        loading = any(a - 1e-15 <= time < b for a, b in ramps)
+        busy = (loading or time < fine_until or time < cut_until or output["falling"] or output["rising"]
+                or progress["falling"] > 0 or progress["rising"] > 0 or np.any(np.abs(wanted - gates) > 1e-3))
+        if busy:
+            dt = FINE
+        elif abs(slope) > NEAR_THRESHOLD * near:
+            dt = MIDDLE
+        else:
+            dt = COARSE
         if clock_on:
             dt = min(dt, max(next_edge - time, 1e-13))
-        upcoming = [p[0] for p in case.points if p[0] > time + 1e-15]
         if upcoming:
             dt = min(dt, upcoming[0] - time)
+        dt = min(dt, case.end - time)
 
         # Pass devices and units
         gates += (wanted - gates) * (1 - math.exp(-dt / GATE_TIME))
@@ -538,14 +654,11 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         units_current = float(gates.sum()) * unit * ratio
         mpa, slope_ga, slope_out = gate.mpa_current(vga, vout)
 
-        # Injections into the network's nodes
+        # Injections into the network's nodes: MPA and units feed VOUT, the load, the divider's rest and the bleeder leave it
         injection = np.zeros(len(NODES))
-        # MPA and units feed VOUT, the load, the divider's rest and the bleeder leave it
         injection[out] = mpa + units_current - load - divider - bleeder
         second = max(-second_limit, min(second_limit, -gm2 * x[v1]))
         injection[ga] += second + inputs.drive.at(vfb_error)
-        if time < cut_until and vga < v_off:
-            injection[ga] += CUT_CURRENT
 
         # Implicit step with MPA linearised at the present point
         jacobian = np.zeros_like(conductance)
@@ -553,17 +666,25 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         jacobian[out, out] = slope_out
         system = capacitance / dt + conductance - jacobian
         right = capacitance @ x / dt + injection - jacobian @ x
-        x = np.linalg.solve(system, right)
+        x_new = np.linalg.solve(system, right)
 
-        # The cut pulls only while V_GA is below V_OFF, so V_GA above it shows a missing clamp
+        # The cut lifts V_GA towards V_OFF and stops there, so its current is cut short in the step that reaches it
         if time < cut_until:
-            vga_over = max(vga_over, vga0 + x[ga] - v_off)
+            reach = np.linalg.solve(system, np.eye(len(NODES))[ga])
+            room = v_off - (vga0 + x_new[ga])
+            injected = min(CUT_CURRENT, max(0.0, room / reach[ga]))
+            if injected > 0:
+                x_new = x_new + injected * reach
+                vga_over = max(vga_over, vga0 + x_new[ga] - v_off)
+        x = x_new
         time += dt
 
         # Detector, mV/ns
         vout_new = vout0 + x[out]
         slope = (vout_new - vout_last) / dt * 1e-6
         vout_last = vout_new
+        times.append(time)
+        vouts.append(vout_new)
         for direction, sign, detector in (("falling", -1.0, falling), ("rising", 1.0, rising)):
             overdrive = sign * slope - thresholds[direction]
             if not output[direction]:
@@ -589,40 +710,43 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         arm_dn = rvg and count > 0 and arm_hold["dn"] == 0
         exception = reversals < chosen.reversals
         below = vfb_error < 0
-        for direction, fires, level, armed, other in (
+        for direction, fires, level_ok, armed, other in (
             ("up", output["falling"], below, arm_up, unabsorbed_dn),
             ("dn", output["rising"], not below, arm_dn, unabsorbed_up),
         ):
-            if not (fires and level and (armed or (other and exception))):
+            if not (fires and level_ok and (armed or (other and exception))):
                 continue
             if last_step[direction] >= 0 and time - last_step[direction] < period:
                 continue
             column = 0 if direction == "up" else 1
-            if banks[bank][column] >= full:
+            size = 1 if reversals >= chosen.fine_after else STEP_UNITS
+            if banks[bank][column] + size > full:
                 overflow = True
                 last_step[direction] = time
                 continue
-            states = [on(k) for k in range(UNITS)]
+            states = [is_on(k) for k in range(UNITS)]
             if direction == "up":
-                chosen_units = [k for k in range(UNITS) if not states[k]][:STEP_UNITS]
+                moved = [k for k in range(UNITS) if not states[k]][:size]
             else:
-                chosen_units = [k for k in reversed(range(UNITS)) if states[k]][:STEP_UNITS]
+                moved = [k for k in reversed(range(UNITS)) if states[k]][:size]
             last_step[direction] = time
-            if not chosen_units:
+            if not moved:
                 if direction == "dn":
                     cut_until = time + period
+                    cuts += 1
                 continue
-            for k in chosen_units:
+            for k in moved:
                 units[k] = Unit(True, direction == "up", bank)
-            banks[bank][column] += 1
+            refresh()
+            banks[bank][column] += len(moved)
             largest_bank = max(largest_bank, banks[bank][column])
-            overflow = overflow or banks[bank][column] >= full
             step_times.append(time)
+            (trace.steps_up if direction == "up" else trace.steps_dn).append(time)
             if last_direction and last_direction != direction:
                 reversals += 1
             last_direction = direction
             if not clock_on:
-                clock_on, next_edge = True, time + CLOCK
+                clock_on, next_edge = True, time + clock
         for direction in ("up", "dn"):
             if last_step[direction] >= 0 and not (output["falling" if direction == "up" else "rising"]):
                 last_step[direction] = -1.0
@@ -635,12 +759,13 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         eah = mpa < i_lo
         can_act = forced or ((cmpl or eal) and count < UNITS) or ((output["rising"] or cmph or eah) and count > 0)
         if not clock_on and can_act:
-            clock_on, next_edge = True, time + CLOCK
+            clock_on, next_edge = True, time + clock
 
-        # Controller edge
+        # Controller edge; the synchroniser still shows the forced flag for two edges after a clear, so those are ignored
         if clock_on and time >= next_edge - 1e-15:
-            next_edge = time + CLOCK
-            seen = sync[1]
+            next_edge = time + clock
+            seen = sync[1] and blank == 0
+            blank = max(0, blank - 1)
             sync = [forced, sync[0]]
             stc = output["falling"] or output["rising"]
             acted = False
@@ -650,27 +775,36 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
                 acted = True
             elif phase == 1:
                 up, dn = banks[frozen]
-                count = max(0, min(UNITS, count + STEP_UNITS * (up - dn)))
+                if up == 0 and dn == 0:
+                    empty_rounds += 1
+                count = max(0, min(UNITS, count + up - dn))
+                refresh()
                 phase, acted = 2, True
             elif phase == 2:
                 for k in range(UNITS):
                     if units[k].valid and units[k].bank == frozen:
                         units[k] = Unit()
+                refresh()
                 banks[frozen] = [0, 0]
                 phase, acted = 0, True
-            elif not seen and phase == 0:
-                plus = (cmpl and enb or eal) and count < UNITS
-                minus = (cmph and enb or eah) and count > 0
+                blank = SYNC_DEPTH
+            elif not seen:
+                plus = (cmpl and enb or eal and not cmph) and count < UNITS
+                minus = (cmph and enb or eah and not cmpl) and count > 0
+                change = 0.0
                 if plus:
                     count += 1
-                    target = max(chosen.cut_level, mpa - (unit * ratio - net_step))
-                    x[ga] = gate.vga_for(target, vout_new) - vga0
+                    change = -(unit * ratio - net_step)
                     arm_hold["dn"] = 1
-                    acted = True
                 elif minus:
                     count -= 1
-                    x[ga] = gate.vga_for(mpa + unit * ratio - net_step, vout_new) - vga0
+                    change = unit * ratio - net_step
                     arm_hold["up"] = 1
+                if plus or minus:
+                    refresh()
+                    target = compensated(mpa, change, chosen.cut_level)
+                    x = x + (gate.vga_for(target, vout_new) - (vga0 + x[ga])) * pulse
+                    fine_until = time + SETTLE_AFTER_ACTION
                     acted = True
 
             # Hold-off of the STC
@@ -701,7 +835,7 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
                 clock_on, next_edge = False, math.inf
                 reversals, last_direction = 0, None
 
-        # Record
+        # Record for plots
         if time >= next_trace:
             trace.time.append(time)
             trace.vout.append(vout_new)
@@ -710,7 +844,10 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
             trace.units.append(float(gates.sum()) * unit * ratio)
             trace.load.append(load)
             next_trace = time + trace_every
+        if watch is not None:
+            watch(time)
 
-    outcome = judge(case, inputs.corner.name, end, trace, vout0, step_times, largest_bank, chosen.width, overflow,
-                    vga_over)
+    outcome = judge(case, corner.name, end, times, vouts, vout0, step_times, largest_bank, chosen.width, overflow,
+                    vga_over, vdd=corner.vdd, cuts=cuts, empty_rounds=empty_rounds, start_mpa=start_mpa,
+                    start_count=initial_count, clock=clock, capacitance=float(capacitance[out, out]))
     return outcome, trace

@@ -3,7 +3,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -828,12 +828,15 @@ def share(sizing: Loop, iload: float, divider_current: float, array: bool = True
 
 
 def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path = tables.TABLES,
-                    limits: Path = LIMITS, work: Path = ROOT / "build/model", units: bool = True) -> Point:
-    """Small-signal elements and noise sources of the loop at a corner and load."""
+                    limits: Path = LIMITS, work: Path = ROOT / "build/model", units: bool = True,
+                    vdd: float | None = None) -> Point:
+    """Small-signal elements and noise sources of the loop at a corner and load, at the corner's supply or at vdd."""
     known = corners(limits)
     if corner_name not in known:
         raise TableError(f"corner {corner_name!r} has no device tables; the tables hold {', '.join(known)}")
     corner = known[corner_name]
+    if vdd is not None:
+        corner = replace(corner, vdd=vdd)
     sizing = loop(data)
     array = designs.pass_array(data)
     nfet = _table("nfet", corner.name, folder)
