@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import design, guard, layout, model, netlist, resim, size, spice, tables
+from . import design, fastpath, guard, layout, model, netlist, resim, size, spice, tables
 
 
 def _netlist(args) -> int:
@@ -87,6 +87,35 @@ def _size(args) -> int:
     return 0
 
 
+def _fastpath(args) -> int:
+    data = design.load(args.design)
+    known = model.corners()
+    runs = fastpath.plan(args.corner, args.case, args.end, known)
+    if args.sweep:
+        print(f"fastpath: sweeping {len(fastpath.candidates())} settings on {args.design}")
+        found = fastpath.sweep(data, runs, args.latency, args.work, args.jobs)
+        values, outcomes = found.values, found.outcomes
+        fastpath.write(args.out or args.design, found, args.latency)
+        print(f"fastpath: wrote the [fastpath] tables of {fastpath.describe(values)} into {args.out or args.design}")
+    else:
+        values = data.get("fastpath")
+        fastpath.setting(data)
+        values = {key: values[key] for key in fastpath.KEYS}
+        outcomes = fastpath.evaluate(data, values, runs, args.latency, args.work, args.jobs)
+    if args.plot:
+        for run in runs:
+            outcome, trace = fastpath.trace_run(data, values, run, args.latency, args.work)
+            print(f"fastpath: wrote {fastpath.plot(run, outcome, trace, args.plot)}")
+    for figure in ("undershoot", "peak", "settle", "last_step", "largest_bank"):
+        found_run = runs[outcomes.index(fastpath.worst(outcomes, figure))]
+        print(f"fastpath: worst {figure}: {found_run.label()}")
+    failed = [(run, outcome) for run, outcome in zip(runs, outcomes) if outcome.failures]
+    print(f"fastpath: {len(runs) - len(failed)} of {len(runs)} runs pass")
+    for run, outcome in failed:
+        print(f"fastpath: unmet: {run.label()}: {'; '.join(outcome.failures)}")
+    return 1 if failed else 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="cuyrail", description=__doc__)
     steps = top.add_subparsers(dest="step", required=True)
@@ -120,6 +149,19 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--jobs", type=int, default=1, help="corners re-simulated at once")
     step.set_defaults(run=_size)
 
+    step = steps.add_parser("fastpath", help="simulate the hybrid loop's fast path, or size it with --sweep")
+    step.add_argument("design", type=Path)
+    step.add_argument("--corner", nargs="+", default=list(fastpath.CORNERS))
+    step.add_argument("--case", nargs="+", default=list(fastpath.cases()))
+    step.add_argument("--end", nargs="+", default=list(fastpath.ENDS), help="ends of the spreads")
+    step.add_argument("--latency", type=Path, default=fastpath.LATENCY, help="the STC's latency table")
+    step.add_argument("--work", type=Path, default=Path("build/fastpath"), help="run folders")
+    step.add_argument("--jobs", type=int, default=1, help="runs at once")
+    step.add_argument("--sweep", action="store_true", help="size the setting and write it into the design file")
+    step.add_argument("--out", type=Path, help="design file that --sweep writes (default: the one read)")
+    step.add_argument("--plot", type=Path, help="write a plot of every run here")
+    step.set_defaults(run=_fastpath)
+
     step = steps.add_parser("netlist", help="render cell netlists from a design file")
     step.add_argument("cells", nargs="*", default=["hldo_pass"])
     step.add_argument("--design", type=Path, default=Path("design/hldo.toml"))
@@ -147,6 +189,6 @@ def main(argv=None) -> int:
     try:
         return args.run(args)
     except (design.DesignError, layout.LayoutError, guard.GuardError, tables.TableError, spice.SpiceError, model.ModelError,
-            resim.ResimError, size.SizeError) as error:
+            resim.ResimError, size.SizeError, fastpath.FastPathError) as error:
         print(f"cuyrail {args.step}: error: {error}", file=sys.stderr)
         return 2

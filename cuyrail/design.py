@@ -180,3 +180,63 @@ def drive(design: dict) -> Drive:
         if width < 0.42:
             raise DesignError(f"[ea.drive] {key} = {width} is below the 0.42 um minimum width")
     return result
+
+
+@dataclass(frozen=True)
+class SpikeConverter:
+    """hldo_stc: mirror units of the reference current, common-gate sense stages and their boosters."""
+
+    unit_width: float
+    unit_length: float
+    capacitor_side: float
+    sense_units: int
+    hold_units: int
+    fire_units: int
+    boost_units: int
+    gate_nfet_width: float
+    gate_pfet_width: float
+    gate_length: float
+    booster_nfet_width: float
+    booster_pfet_width: float
+    booster_length: float
+    damping_width: float
+    damping_length: float
+    stage_nfet_width: float
+    stage_pfet_width: float
+    stage_length: float
+
+
+# The narrowest res_xhigh_po that the kit draws, um
+RESISTOR_WIDTH_MIN = 0.35
+
+
+def spike_converter(design: dict) -> SpikeConverter:
+    table = design.get("stc")
+    if not isinstance(table, dict):
+        raise DesignError("design has no [stc] table")
+    whole = ("sense_units", "hold_units", "fire_units", "boost_units")
+    values = {}
+    for field_name in SpikeConverter.__dataclass_fields__:
+        if field_name in whole:
+            values[field_name] = number(table, field_name, "stc", int)
+        else:
+            key = field_name.replace("gate_", "common_gate_") + "_um"
+            values[field_name] = number(table, key, "stc")
+    result = SpikeConverter(**values)
+    for name in ("unit_length", "gate_length", "booster_length", "stage_length"):
+        length = getattr(result, name)
+        if length < 0.5:
+            raise DesignError(f"[stc] {name.replace('gate_', 'common_gate_')}_um = {length} is below the 0.5 um minimum")
+    for name in ("unit_width", "gate_nfet_width", "gate_pfet_width", "booster_nfet_width", "booster_pfet_width",
+                 "stage_nfet_width", "stage_pfet_width"):
+        width = getattr(result, name)
+        if width < 0.42:
+            raise DesignError(f"[stc] {name.replace('gate_', 'common_gate_')}_um = {width} is below the 0.42 um minimum width")
+    if result.damping_width < RESISTOR_WIDTH_MIN:
+        raise DesignError(f"[stc] damping_width_um = {result.damping_width} is below the resistor's {RESISTOR_WIDTH_MIN:g} um")
+    if result.capacitor_side > MIM_SIDE_MAX:
+        raise DesignError(f"[stc] capacitor_side_um = {result.capacitor_side} is above the MIM capacitor's {MIM_SIDE_MAX:g} um")
+    if result.hold_units <= result.sense_units:
+        raise DesignError(f"[stc] hold_units = {result.hold_units} must exceed sense_units = {result.sense_units}, "
+                          "or a fired output never releases")
+    return result

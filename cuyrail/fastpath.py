@@ -1,8 +1,10 @@
 """Fast path model"""
 
 import math
+import re
 import tomllib
-from dataclasses import dataclass, field
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -539,8 +541,10 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
     corner = inputs.corner
     point = model.operating_point(inputs.data, corner.name, start_load, folder=inputs.folder,
                                   work=inputs.work, units=False, vdd=corner.vdd)
+    # hldo_cout is sized at tt and tracks the drawn capacitor's spread at the other corners
     design_cout = model.passives(sizing, corner, inputs.work)["cout"]
-    conductance, capacitance = network(point.elements, chosen.cout - design_cout)
+    typical_cout = model.passives(sizing, model.corners()["tt"], inputs.work)["cout"]
+    conductance, capacitance = network(point.elements, chosen.cout * design_cout / typical_cout - design_cout)
     gate = devices(inputs.data, corner, inputs.folder)
     index = {node: number for number, node in enumerate(NODES)}
     out, ga, fb, v1 = index["out"], index["ga"], index["fb"], index["v1"]
@@ -851,3 +855,280 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
                     vga_over, vdd=corner.vdd, cuts=cuts, empty_rounds=empty_rounds, start_mpa=start_mpa,
                     start_count=initial_count, clock=clock, capacitance=float(capacitance[out, out]))
     return outcome, trace
+
+
+# Runs over corners, supplies, cases and ends
+
+@dataclass(frozen=True)
+class Run:
+    case: str
+    corner: str
+    vdd: float
+    end: str
+
+    def label(self) -> str:
+        return f"{self.case} at {self.corner}, {self.vdd:g} V, {self.end} end"
+
+
+SUPPLY_RANGE = (3.0, 3.6)
+
+
+def supplies(corner: model.Corner) -> tuple[float, ...]:
+    """VIN 3.0 and 3.6 V, except at a corner whose specification fixes one end of the range."""
+    for end in SUPPLY_RANGE:
+        if math.isclose(corner.vdd, end):
+            return (end,)
+    return SUPPLY_RANGE
+
+
+def plan(corner_names, case_names, end_names, known: dict[str, model.Corner]) -> list[Run]:
+    unknown = [name for name in corner_names if name not in known]
+    if unknown:
+        raise FastPathError(f"no corner {', '.join(unknown)}; the tables hold {', '.join(known)}")
+    every = cases()
+    missing = [name for name in case_names if name not in every]
+    if missing:
+        raise FastPathError(f"no case {', '.join(missing)}; the cases are {', '.join(every)}")
+    wrong = [name for name in end_names if name not in ENDS]
+    if wrong:
+        raise FastPathError(f"no end {', '.join(wrong)}; the ends are {', '.join(ENDS)}")
+    return [Run(case, name, vdd, end) for name in corner_names for vdd in supplies(known[name])
+            for case in case_names for end in end_names]
+
+
+def _one(job) -> Outcome:
+    data, values, run, latency, work = job
+    chosen = setting({"fastpath": values})
+    corner = replace(model.corners()[run.corner], vdd=run.vdd)
+    found = detectors(latency)
+    if run.corner not in found:
+        raise FastPathError(f"the latency table {latency} has no corner {run.corner}")
+    drives = drive_curves()
+    if run.corner not in drives:
+        raise FastPathError(f"the drive table has no corner {run.corner}")
+    inputs = Inputs(data, corner, found[run.corner], drives[run.corner],
+                    work=Path(work) / f"{run.corner}_{run.vdd:g}_{run.case}_{run.end}")
+    outcome, _ = simulate(cases()[run.case], inputs, chosen, run.end)
+    return outcome
+
+
+def evaluate(data: dict, values: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1,
+             report=print) -> list[Outcome]:
+    """Every run of one setting, each in its own run folder, with a line as each ends."""
+    tasks = [(data, values, run, latency, work) for run in runs]
+    outcomes = []
+    if jobs <= 1:
+        results = map(_one, tasks)
+    else:
+        pool = ProcessPoolExecutor(jobs)
+        results = pool.map(_one, tasks)
+    try:
+        for number, (run, outcome) in enumerate(zip(runs, results), 1):
+            outcomes.append(outcome)
+            report(f"fastpath: {number}/{len(runs)} {run.label()}: {line(outcome)}")
+    finally:
+        if jobs > 1:
+            pool.shutdown(cancel_futures=True)
+    return outcomes
+
+
+def line(outcome: Outcome) -> str:
+    figures = (f"undershoot {outcome.undershoot * 1e3:.1f} mV, peak {outcome.peak:.3f} V, "
+               f"settling {outcome.settle * 1e6:.2f} us{'' if outcome.settled else ' (not settled)'}, "
+               f"last step {outcome.last_step * 1e9:.1f} ns, largest bank {outcome.largest_bank}")
+    return f"{figures}: " + ("pass" if not outcome.failures else "FAIL " + "; ".join(outcome.failures))
+
+
+# Worst runs: the sense says whether a figure's worst is its greatest or its least
+FIGURES = {
+    "undershoot": ("max", UNDERSHOOT),
+    "peak": ("max", PEAK),
+    "overshoot": ("max", OVERSHOOT),
+    "settle": ("max", SETTLE),
+    "last_step": ("max", LAST_STEP),
+    "largest_bank": ("max", None),
+}
+
+
+def worst(outcomes: list[Outcome], figure: str) -> Outcome:
+    if not outcomes:
+        raise FastPathError("no runs to pick a worst from")
+    sense, _ = FIGURES[figure]
+    pick = max if sense == "max" else min
+    return pick(outcomes, key=lambda outcome: getattr(outcome, figure))
+
+
+def excess(outcomes: list[Outcome]) -> float:
+    """How far the worst figure passes its limit, as a share of the limit; negative while every one is inside."""
+    shares = []
+    for figure, (_, limit) in FIGURES.items():
+        if limit is None:
+            continue
+        found = worst(outcomes, figure)
+        value = getattr(found, figure) - (1.8 if figure == "peak" else 0.0)
+        shares.append(value / (limit - (1.8 if figure == "peak" else 0.0)) - 1)
+    return max(shares)
+
+
+# Sweep of the settings
+
+SWEEP = {
+    "step_ma": ([8.0, 10.5], [9.0, 12.0]),
+    "period_ns": ([1.0, 1.1], [1.2, 1.3]),
+    "threshold_mv_ns": ([6.0, 9.0], [8.0, 12.0]),
+    "cout_pf": (100.0, 150.0, 200.0),
+}
+FIXED = {"clock_ns": [4.0, 8.0], "counter_bits": 8, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.1}
+SCREEN = ("undershoot", "light", "release_lo")
+FINALISTS = 2
+
+
+def candidates() -> list[dict]:
+    found = [dict(FIXED)]
+    for key, options in SWEEP.items():
+        found = [{**values, key: option} for values in found for option in options]
+    return found
+
+
+def rank(outcomes: list[Outcome]) -> tuple[int, float]:
+    return (sum(1 for outcome in outcomes if outcome.failures), excess(outcomes))
+
+
+def counter_bits(outcomes: list[Outcome]) -> int:
+    """The narrowest counter whose top holds the largest bank of every run."""
+    return max(1, max(outcome.largest_bank for outcome in outcomes).bit_length())
+
+
+@dataclass(frozen=True)
+class Sizing:
+    values: dict
+    outcomes: list
+    runs: list
+    screened: int
+
+    @property
+    def unmet(self) -> list[tuple[Run, Outcome]]:
+        return [(run, outcome) for run, outcome in zip(self.runs, self.outcomes) if outcome.failures]
+
+
+def sweep(data: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1, report=print) -> Sizing:
+    """Screen every candidate on the light, undershoot and release cases at tt, then run the best on every run."""
+    known = model.corners()
+    screen = plan(["tt"], list(SCREEN), ["slow", "fast"], known)
+    screen = [run for run in screen if run.vdd == supplies(known["tt"])[0]]
+    scores = []
+    for number, values in enumerate(candidates(), 1):
+        report(f"fastpath: candidate {number}/{len(candidates())}: {describe(values)}")
+        outcomes = evaluate(data, values, screen, latency, work / f"screen_{number}", jobs, report)
+        scores.append((rank(outcomes), number, values))
+    scores.sort(key=lambda item: (item[0], item[1]))
+    best = None
+    for score, number, values in scores[:FINALISTS]:
+        report(f"fastpath: every run of candidate {number}: {describe(values)}")
+        outcomes = evaluate(data, values, runs, latency, work / f"final_{number}", jobs, report)
+        if best is None or rank(outcomes) < rank(best[1]):
+            best = (values, outcomes)
+    values, outcomes = best
+    values = {**values, "counter_bits": counter_bits(outcomes)}
+    return Sizing(values, outcomes, runs, len(scores))
+
+
+def describe(values: dict) -> str:
+    return ", ".join(f"{key} {value}" for key, value in values.items())
+
+
+# The design file's generated table
+
+MARK = "# Generated by cuyrail fastpath --sweep; rerun it rather than edit the [fastpath] tables below"
+
+
+def _toml(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def table(sizing: Sizing, latency: Path) -> str:
+    lines = [MARK, "[fastpath]"]
+    lines += [f"{key} = {_toml(sizing.values[key])}" for key in KEYS]
+    lines.append(f"meets_every_case = {_toml(not sizing.unmet)}")
+    lines.append(f"latency_table = {_toml(str(latency))}")
+    lines.append(f"candidates = {sizing.screened}")
+    lines += ["", "[fastpath.figures]"]
+    for run, outcome in zip(sizing.runs, sizing.outcomes):
+        figures = {
+            "undershoot_mv": round(outcome.undershoot * 1e3, 1),
+            "peak_v": round(outcome.peak, 4),
+            "settle_us": round(outcome.settle * 1e6, 3),
+            "settled": outcome.settled,
+            "last_step_ns": round(outcome.last_step * 1e9, 1),
+            "largest_bank": outcome.largest_bank,
+            "failures": list(outcome.failures),
+        }
+        inner = ", ".join(f"{key} = {_toml(value)}" for key, value in figures.items())
+        lines.append(f'"{run.case} {run.corner} {run.vdd:g} V {run.end}" = {{ {inner} }}')
+    return "\n".join(lines) + "\n"
+
+
+def write(path: Path, sizing: Sizing, latency: Path) -> None:
+    """Put the [fastpath] tables at the end of the design file, in place of any earlier ones, and resize hldo_cout."""
+    text = Path(path).read_text()
+    if MARK in text:
+        text = text[:text.index(MARK)].rstrip("\n") + "\n"
+    data = tomllib.loads(text)
+    cout = designs.output_capacitor(data)
+    sizing_loop = model.loop(data)
+    per_tile = model.passives(sizing_loop, model.corners()["tt"], ROOT / "build/model")["cout"] / cout.tiles
+    tiles = max(1, round(sizing.values["cout_pf"] * 1e-12 / per_tile))
+    text, found = re.subn(r"(?m)^(\[cout\][^\[]*?^tiles = )\d+", rf"\g<1>{tiles}", text)
+    if found != 1:
+        raise FastPathError(f"{path}: no tiles line in [cout] to resize")
+    result = text + "\n" + table(sizing, latency)
+    tomllib.loads(result)
+    Path(path).write_text(result)
+
+
+# Plots of single runs
+
+def plot(run: Run, outcome: Outcome, trace: Trace, folder: Path) -> Path:
+    """VOUT with the steps, V_GA, and the currents into VOUT of one run, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = np.array(trace.time) * 1e9
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(9, 8))
+    axes[0].plot(time, trace.vout, color="black")
+    for moment in trace.steps_up:
+        axes[0].axvline(moment * 1e9, color="tab:green", linewidth=0.5)
+    for moment in trace.steps_dn:
+        axes[0].axvline(moment * 1e9, color="tab:red", linewidth=0.5)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].set_title(f"{run.label()}: " + ("pass" if not outcome.failures else "; ".join(outcome.failures))[:110],
+                      fontsize=8)
+    axes[1].plot(time, trace.vga, color="tab:blue")
+    axes[1].set_ylabel("V_GA (V)")
+    for name, values in (("MPA", trace.mpa), ("units", trace.units), ("load", trace.load)):
+        axes[2].plot(time, np.array(values) * 1e3, label=name)
+    axes[2].set_ylabel("current (mA)")
+    axes[2].set_xlabel("time (ns)")
+    axes[2].legend(loc="upper right")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{run.case}_{run.corner}_{run.vdd:g}V_{run.end}.png"
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+    return target
+
+
+def trace_run(data: dict, values: dict, run: Run, latency: Path, work: Path, every: float = 0.1e-9):
+    """One run with its trace, for a plot."""
+    chosen = setting({"fastpath": values})
+    corner = replace(model.corners()[run.corner], vdd=run.vdd)
+    inputs = Inputs(data, corner, detectors(latency)[run.corner], drive_curves()[run.corner],
+                    work=Path(work) / f"plot_{run.corner}_{run.vdd:g}_{run.case}_{run.end}")
+    return simulate(cases()[run.case], inputs, chosen, run.end, trace_every=every)

@@ -103,6 +103,34 @@ def hldo_cout_values(cout: designs.OutputCapacitor) -> dict:
     }
 
 
+def hldo_stc_values(stc: designs.SpikeConverter) -> dict:
+    def units(count: int) -> str:
+        size = f"w={count * stc.unit_width:g} l={stc.unit_length:g}"
+        return size + (f" nf={count}" if count > 1 else "")
+
+    def size(width: float, length: float) -> str:
+        return f"w={width:g} l={length:g}"
+
+    values = {
+        "n": NFET,
+        "p": PFET,
+        "mim": model.CAPACITOR,
+        "resistor": model.RESISTOR,
+        "capacitor_side": f"{stc.capacitor_side:g}",
+        "unit": units(1),
+        "damping": size(stc.damping_width, stc.damping_length),
+        "gate_n": size(stc.gate_nfet_width, stc.gate_length),
+        "gate_p": size(stc.gate_pfet_width, stc.gate_length),
+        "booster_n": size(stc.booster_nfet_width, stc.booster_length),
+        "booster_p": size(stc.booster_pfet_width, stc.booster_length),
+        "stage_n": size(stc.stage_nfet_width, stc.stage_length),
+        "stage_p": size(stc.stage_pfet_width, stc.stage_length),
+    }
+    for name in ("sense", "hold", "fire", "boost"):
+        values[f"{name}_n"] = values[f"{name}_p"] = units(getattr(stc, f"{name}_units"))
+    return values
+
+
 def hldo_values(array: designs.PassArray) -> dict:
     return {"units": array.units, "open": False}
 
@@ -120,6 +148,7 @@ CELLS = {
     "hldo_ea": (_whole, hldo_ea_values),
     "hldo_fb": (_whole, hldo_fb_values),
     "hldo_cout": (designs.output_capacitor, hldo_cout_values),
+    "hldo_stc": (designs.spike_converter, hldo_stc_values),
     "hldo": (designs.pass_array, hldo_values),
     "hldo_open": (designs.pass_array, hldo_open_values),
 }

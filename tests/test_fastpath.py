@@ -317,3 +317,88 @@ def test_one_step_of_known_latency(run):
     dip = 1.8 - float(np.interp(20e-9 + at * 1e-9, np.array(trace.time), np.array(trace.vout)))
     print(f"fired at {fired:.2f} ns into the ramp; model {dip * 1e3:.1f} mV, hand {hand * 1e3:.1f} mV")
     assert dip == pytest.approx(hand, rel=0.05)
+
+
+# Runs, worst picks and the design file's table
+
+def _outcome(name="probe", **figures):
+    values = {"undershoot": 0.1, "peak": 1.9, "overshoot": 0.1, "settle": 1e-6, "last_step": 10e-9, "largest_bank": 4}
+    values.update(figures)
+    return fastpath.Outcome(name, "tt", 3.3, "slow", values["undershoot"], values["peak"], values["overshoot"],
+                            values["settle"], True, values["last_step"], 1, values["largest_bank"], False, 0.0, 0, 0,
+                            0.0, 0, 4e-9, 256e-12, ())
+
+
+@pytest.mark.parametrize("figure", ["undershoot", "peak", "settle", "last_step", "largest_bank"])
+def test_worst_picks_the_greatest_in_both_orders(figure):
+    print(f"worst {figure} of two unequal runs, given both ways round")
+    low = _outcome("low", **{figure: 1.0})
+    high = _outcome("high", **{figure: 2.0})
+    assert fastpath.worst([low, high], figure).case == "high"
+    assert fastpath.worst([high, low], figure).case == "high"
+    with pytest.raises(fastpath.FastPathError, match="no runs"):
+        fastpath.worst([], figure)
+
+
+def test_excess_is_the_worst_share_past_a_limit():
+    print("excess of runs inside and past their limits")
+    inside = _outcome(undershoot=0.2)
+    past = _outcome(undershoot=0.3)
+    assert fastpath.excess([inside]) < 0
+    assert fastpath.excess([inside, past]) == pytest.approx(0.3 / 0.25 - 1, abs=1e-12)
+    assert fastpath.excess([past, inside]) == pytest.approx(0.3 / 0.25 - 1, abs=1e-12)
+
+
+def test_counter_bits_hold_the_largest_bank():
+    print("counter width for banks of 15, 16 and 31 units")
+    assert fastpath.counter_bits([_outcome(largest_bank=15), _outcome(largest_bank=3)]) == 4
+    assert fastpath.counter_bits([_outcome(largest_bank=3), _outcome(largest_bank=16)]) == 5
+    assert fastpath.counter_bits([_outcome(largest_bank=31)]) == 5
+
+
+def test_supplies_and_plan():
+    print("supplies of each corner and a plan with a wrong corner, case or end")
+    known = fastpath.model.corners()
+    assert fastpath.supplies(known["tt"]) == (3.0, 3.6)
+    assert fastpath.supplies(known["ss_hot"]) == (3.0,)
+    assert fastpath.supplies(known["ff_cold"]) == (3.6,)
+    runs = fastpath.plan(["tt", "ss_hot"], ["light"], ["slow", "fast"], known)
+    assert len(runs) == 6
+    for corner, case, end, message in ((["nokit"], ["light"], ["slow"], "no corner"), (["tt"], ["heavy"], ["slow"], "no case"),
+                                       (["tt"], ["light"], ["middle"], "no end")):
+        with pytest.raises(fastpath.FastPathError, match=message):
+            fastpath.plan(corner, case, end, known)
+
+
+def test_write_puts_the_table_in_the_design_file(tmp_path):
+    print("writing a [fastpath] table twice into a copy of the design file")
+    path = tmp_path / "hldo.toml"
+    path.write_text(DESIGN.read_text())
+    runs = [fastpath.Run("light", "tt", 3.0, "slow")]
+    values = {**SETTING, "counter_bits": 5}
+    sizing = fastpath.Sizing(values, [_outcome("light")], runs, 24)
+    for _ in range(2):
+        fastpath.write(path, sizing, LATENCY)
+    text = path.read_text()
+    assert text.count(fastpath.MARK) == 1
+    data = designs.load(path)
+    assert fastpath.setting(data).width == 5
+    assert data["fastpath"]["meets_every_case"] is True
+    assert data["cout"]["tiles"] == 36
+    assert data["fastpath"]["figures"]["light tt 3 V slow"]["largest_bank"] == 4
+    broken = tmp_path / "broken.toml"
+    broken.write_text(DESIGN.read_text().replace("tiles = 36", "panes = 36"))
+    with pytest.raises(designs.DesignError, match="no tiles"):
+        fastpath.write(broken, sizing, LATENCY)
+
+
+def test_command_fails_on_a_missing_latency_table(tmp_path, capsys):
+    print("cuyrail fastpath with a latency table that is not there")
+    from cuyrail import cli
+    path = tmp_path / "hldo.toml"
+    path.write_text(DESIGN.read_text() + "\n[fastpath]\n" + "\n".join(
+        f"{key} = {fastpath._toml(value)}" for key, value in SETTING.items()) + "\n")
+    status = cli.main(["fastpath", str(path), "--case", "light", "--corner", "tt", "--end", "slow",
+                       "--latency", str(tmp_path / "none.toml"), "--work", str(tmp_path / "work")])
+    assert status == 2
+    assert "cannot read" in capsys.readouterr().err

@@ -18,7 +18,7 @@ that have no passing test yet. A miss here does not fail CI.
 | Clamps after extraction | `benches/hldo_clamps.spice` names the resistor body nodes of the schematic (`xdut.xfb.xrK.t1`). An extracted divider has other node names, and a diode on a name that is not there lands on a floating node of its own and clamps nothing, so the false DC solutions could return without any message. | The top cell has no layout yet. The layout step must clamp the extracted names or show that the extracted divider needs no clamp. |
 | Static sweep between its points | The static bench samples VOUT every 0.5 mA from 0 to 50 mA. A narrow excursion of VOUT between two points would not be seen. | The sweep is a DC transfer curve of a loop that has no such feature in the model; a finer step costs time at 32 mismatch runs. |
 | Input pair fault not caught | "Input pair area cut by 16" (`tests/faults/pair_area.patch`) raises the noise to 84.6 uVrms at tt, 95.1 at ss_hot and 76.3 at ff_cold on the schematic, below the 150 uVrms row, so the sign-off run does not catch it. Listed as `hldo:faults:pair_area`. | The as-built pair of 80/2 um is far quieter than the plan's noise budget. The design is not made noisier so that the fault is caught. |
-| Line step | `line_step_fixed_vin/schematic` (sign-off run of 2026-12-22): 235 mV at tt, 234 mV at ss_hot and 262 mV at ff_cold against 60 mV. Listed in `signoff/pending`. | VOUT peaks in the first 0.2 to 0.3 us of the edge, before the drive's output node has swung from rest, and a drive that rests nearer its conduction edge makes the loop unstable at balance. More than three recorded attempts with this drive missed (doc/hldo_ea.md, Line step); a drive with its own fast sense path or the ring amplifier was not tried. |
+| Line step | `line_step/schematic` (sign-off run of 2026-12-22, locked row): 235 mV at tt, 234 mV at ss_hot and 262 mV at ff_cold against 60 mV. Listed in `signoff/pending`. | VOUT peaks in the first 0.2 to 0.3 us of the edge, before the drive's output node has swung from rest, and a drive that rests nearer its conduction edge makes the loop unstable at balance. More than three recorded attempts with this drive missed (doc/hldo_ea.md, Line step); a drive with its own fast sense path or the ring amplifier was not tried. |
 | Settling of MPA's own steps | `step_mpa_settling/schematic` 2.81 us at ss_hot, and `release_mpa_settling/schematic` 2.48, 2.97 and 2.14 us at tt, ss_hot and ff_cold, against 2 us (sign-off run of 2026-12-22). Listed in `signoff/pending`. | After the release the drive pulls V_GA once each way before VOUT settles inside the dead band, and the class-A path closes the last 1 % at its own speed. |
 | Drive at 10 uA | `scripts/drive_study.py` (run of 2026-12-22, `doc/drive_study_tables.md`): after a 30 mV step on VFB the drive never reaches 10 uA at any corner (largest 1.3 to 3.2 uA), and at 100 mV it gives 4.2 to 4.9 uA pulling up and 6.0 to 9.6 uA pulling down, against the about 10 uA that the line step needs from the start of its edge. | The drive's current is bounded by the first stage's 2 uA tail times its output ratios, and larger ratios limit-cycle. |
 | Drive currents after extraction | The line, step_mpa and release_mpa decks read the drive's currents from `@m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id]` and its nFET twin, the schematic's instance names. An extracted hldo_ea has other names, and the decks would stop with an error on the save. | The amplifier has no layout yet. The layout step must name the devices the same way or read the currents another way. |
