@@ -190,16 +190,18 @@ class Setting:
     reversals: int
     fine_after: int
     cut_level: float
+    residual: float
 
     def __post_init__(self):
-        if self.width < 1 or self.reversals < 1 or self.fine_after < 1 or self.cout < 0 or self.cut_level <= 0:
+        if (self.width < 1 or self.reversals < 1 or self.fine_after < 1 or self.cout < 0 or self.cut_level <= 0
+                or self.residual < 0):
             raise FastPathError(f"a setting needs width and reversals of at least 1, cout >= 0 and a positive cut level: {self}")
         if self.clock.low < CLOCK_FLOOR * (1 - 1e-9):
             raise FastPathError(f"the oscillator period {self.clock.low * 1e9:g} ns is below the controller's 4.0 ns")
 
 
 KEYS = ("step_ma", "period_ns", "threshold_mv_ns", "clock_ns", "cout_pf", "counter_bits", "reversals",
-        "fine_after_reversals", "cut_level_ma")
+        "fine_after_reversals", "cut_level_ma", "residual_ma")
 
 
 def setting(data: dict) -> Setting:
@@ -228,6 +230,7 @@ def setting(data: dict) -> Setting:
             reversals=designs.number(section, "reversals", "fastpath", int),
             fine_after=designs.number(section, "fine_after_reversals", "fastpath", int),
             cut_level=designs.number(section, "cut_level_ma", "fastpath") * 1e-3,
+            residual=designs.number(section, "residual_ma", "fastpath", low=-1e-300) * 1e-3,
         )
     except FastPathError as error:
         raise designs.DesignError(f"[fastpath]: {error}") from error
@@ -615,7 +618,7 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
 
     refresh()
     gates[:] = wanted
-    net_step = 0.5 * min(thresholds.values()) * 1e6 * capacitance[out, out]
+    net_step = chosen.residual
     ramps = _ramps(case.points)
     upcoming = sorted(p[0] for p in case.points)
     near = min(thresholds.values())
@@ -793,8 +796,8 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
                 phase, acted = 0, True
                 blank = SYNC_DEPTH
             elif not seen:
-                plus = (cmpl and enb or eal and not cmph) and count < UNITS
-                minus = (cmph and enb or eah and not cmpl) and count > 0
+                plus = (cmpl and enb or eal and not cmph) and not eah and count < UNITS
+                minus = (cmph and enb or eah and not cmpl) and not eal and count > 0
                 change = 0.0
                 if plus:
                     count += 1
@@ -977,8 +980,9 @@ SWEEP = {
     "period_ns": ([1.0, 1.1], [1.2, 1.3]),
     "threshold_mv_ns": ([6.0, 9.0], [8.0, 12.0]),
     "cout_pf": (100.0, 150.0, 200.0),
+    "cut_level_ma": (0.01, 0.1),
 }
-FIXED = {"clock_ns": [4.0, 8.0], "counter_bits": 8, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.1}
+FIXED = {"clock_ns": [4.0, 8.0], "counter_bits": 8, "reversals": 3, "fine_after_reversals": 1, "residual_ma": 1.0}
 SCREEN = ("undershoot", "light", "release_lo")
 FINALISTS = 2
 

@@ -54,7 +54,7 @@ def test_committed_drive_table_has_the_corners():
 
 
 SETTING = {"step_ma": [9.0, 12.0], "period_ns": [1.2, 1.3], "threshold_mv_ns": [12.0, 16.0], "clock_ns": [4.0, 8.0],
-           "cout_pf": 150.0, "counter_bits": 6, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.1}
+           "cout_pf": 150.0, "counter_bits": 6, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.1, "residual_ma": 0.25}
 
 
 def test_setting_reads_and_rejects():

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/hldo.toml"
 LATENCY = Path(__file__).parent / "cases/fastpath/latency.toml"
 SETTING = {"step_ma": [9.0, 12.0], "period_ns": [1.2, 1.3], "threshold_mv_ns": [8.0, 10.0], "clock_ns": [4.0, 8.0],
-           "cout_pf": 150.0, "counter_bits": 6, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.1}
+           "cout_pf": 150.0, "counter_bits": 6, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.1,
+           "residual_ma": 1.0}
 END = 80e-9
 MAX_STEP = 5e-12
 AGREEMENT = 0.02
