@@ -1,5 +1,6 @@
 """Fast path model"""
 
+import bisect
 import math
 import re
 import tomllib
@@ -327,19 +328,27 @@ class Devices:
     mpa: np.ndarray           # MPA's current on the grid, [vout, vga]
     unit: np.ndarray          # one unit's current at V_ON against the VOUT grid, for 1 A at VOUT nominal
 
+    def __post_init__(self):
+        # Plain lists, because the time step reads single points many times
+        self._vga = [float(value) for value in self.vga]
+        self._vouts = [float(value) for value in self.vouts]
+        self._mpa = [[float(value) for value in row] for row in self.mpa]
+        self._unit = [float(value) for value in self.unit]
+
     def mpa_current(self, vga: float, vout: float) -> tuple[float, float, float]:
         """MPA's current and its slopes against V_GA and VOUT."""
-        i = min(max(np.searchsorted(self.vga, vga) - 1, 0), len(self.vga) - 2)
-        j = min(max(np.searchsorted(self.vouts, vout) - 1, 0), len(self.vouts) - 2)
-        a = (vga - self.vga[i]) / (self.vga[i + 1] - self.vga[i])
-        b = (vout - self.vouts[j]) / (self.vouts[j + 1] - self.vouts[j])
-        a, b = min(max(a, 0.0), 1.0), min(max(b, 0.0), 1.0)
-        m = self.mpa
-        low = m[j, i] + a * (m[j, i + 1] - m[j, i])
-        high = m[j + 1, i] + a * (m[j + 1, i + 1] - m[j + 1, i])
+        gates, outputs, m = self._vga, self._vouts, self._mpa
+        i = min(max(bisect.bisect_left(gates, vga) - 1, 0), len(gates) - 2)
+        j = min(max(bisect.bisect_left(outputs, vout) - 1, 0), len(outputs) - 2)
+        width, height = gates[i + 1] - gates[i], outputs[j + 1] - outputs[j]
+        a = min(max((vga - gates[i]) / width, 0.0), 1.0)
+        b = min(max((vout - outputs[j]) / height, 0.0), 1.0)
+        row, above = m[j], m[j + 1]
+        low = row[i] + a * (row[i + 1] - row[i])
+        high = above[i] + a * (above[i + 1] - above[i])
         current = low + b * (high - low)
-        slope_ga = ((1 - b) * (m[j, i + 1] - m[j, i]) + b * (m[j + 1, i + 1] - m[j + 1, i])) / (self.vga[i + 1] - self.vga[i])
-        slope_out = (high - low) / (self.vouts[j + 1] - self.vouts[j])
+        slope_ga = ((1 - b) * (row[i + 1] - row[i]) + b * (above[i + 1] - above[i])) / width
+        slope_out = (high - low) / height
         return current, slope_ga, slope_out
 
     def vga_for(self, current: float, vout: float) -> float:
@@ -354,7 +363,10 @@ class Devices:
         return 0.5 * (low + high)
 
     def unit_ratio(self, vout: float) -> float:
-        return float(np.interp(vout, self.vouts, self.unit))
+        outputs, unit = self._vouts, self._unit
+        j = min(max(bisect.bisect_left(outputs, vout) - 1, 0), len(outputs) - 2)
+        share = min(max((vout - outputs[j]) / (outputs[j + 1] - outputs[j]), 0.0), 1.0)
+        return unit[j] + share * (unit[j + 1] - unit[j])
 
 
 _devices: dict = {}
@@ -510,8 +522,12 @@ class Inputs:
 
 
 def load_current(points: tuple, time: float) -> float:
-    times = [p[0] for p in points]
-    return float(np.interp(time, times, [p[1] for p in points]))
+    if time <= points[0][0]:
+        return float(points[0][1])
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        if time <= stop:
+            return float(low + (high - low) * (time - start) / (stop - start)) if stop > start else float(high)
+    return float(points[-1][1])
 
 
 def _ramps(points: tuple) -> list[tuple[float, float]]:
@@ -520,11 +536,13 @@ def _ramps(points: tuple) -> list[tuple[float, float]]:
 
 
 def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0,
-             watch=None):
+             watch=None, give_up: bool = False):
     """Run one case at one end of the spreads and return its outcome and trace.
 
     The trace is thinned to trace_every for plots; the judged figures come
-    from every time step.
+    from every time step. With give_up the run ends at the first step past
+    40 ns or VOUT past its limits, which a screening needs and a judged run
+    must not do.
     """
     sides = ENDS[end]
     step_current = chosen.step.end(sides["step"])
@@ -571,6 +589,7 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
     pulse = pulse / pulse[ga]
 
     # States
+    inverses: dict = {}
     x = np.zeros(len(NODES))
     units = [Unit() for _ in range(UNITS)]
     gates = np.zeros(UNITS)
@@ -618,6 +637,7 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
 
     refresh()
     gates[:] = wanted
+    total = float(gates.sum())
     net_step = chosen.residual
     ramps = _ramps(case.points)
     upcoming = sorted(p[0] for p in case.points)
@@ -641,6 +661,7 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         while upcoming and upcoming[0] <= time + 1e-15:
             upcoming.pop(0)
         loading = any(a - 1e-15 <= time < b for a, b in ramps)
+        moving = bool(np.any(np.abs(wanted - gates) > 1e-9))
         busy = (loading or time < fine_until or time < cut_until or output["falling"] or output["rising"]
                 or progress["falling"] > 0 or progress["rising"] > 0 or np.any(np.abs(wanted - gates) > 1e-3))
         if busy:
@@ -656,9 +677,11 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         dt = min(dt, case.end - time)
 
         # Pass devices and units
-        gates += (wanted - gates) * (1 - math.exp(-dt / GATE_TIME))
+        if moving:
+            gates += (wanted - gates) * (1 - math.exp(-dt / GATE_TIME))
+            total = float(gates.sum())
         ratio = gate.unit_ratio(vout)
-        units_current = float(gates.sum()) * unit * ratio
+        units_current = total * unit * ratio
         mpa, slope_ga, slope_out = gate.mpa_current(vga, vout)
 
         # Injections into the network's nodes: MPA and units feed VOUT, the load, the divider's rest and the bleeder leave it
@@ -667,17 +690,23 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
         second = max(-second_limit, min(second_limit, -gm2 * x[v1]))
         injection[ga] += second + inputs.drive.at(vfb_error)
 
-        # Implicit step with MPA linearised at the present point
-        jacobian = np.zeros_like(conductance)
-        jacobian[out, ga] = slope_ga
-        jacobian[out, out] = slope_out
-        system = capacitance / dt + conductance - jacobian
-        right = capacitance @ x / dt + injection - jacobian @ x
-        x_new = np.linalg.solve(system, right)
+        # Implicit step with MPA linearised at the present point: the network's inverse at this step size,
+        # updated for MPA's row, which holds the only changing entries
+        inverse = inverses.get(dt)
+        if inverse is None:
+            inverse = inverses[dt] = np.linalg.inv(capacitance / dt + conductance)
+        row = np.zeros(len(NODES))
+        row[ga], row[out] = slope_ga, slope_out
+        right = capacitance @ x / dt + injection
+        right[out] -= row @ x
+        base = inverse @ right
+        column = inverse[:, out]
+        gain = 1.0 / (1.0 - row @ column)
+        x_new = base + column * (gain * (row @ base))
 
         # The cut lifts V_GA towards V_OFF and stops there, so its current is cut short in the step that reaches it
         if time < cut_until:
-            reach = np.linalg.solve(system, np.eye(len(NODES))[ga])
+            reach = inverse[:, ga] + column * (gain * (row @ inverse[:, ga]))
             room = v_off - (vga0 + x_new[ga])
             injected = min(CUT_CURRENT, max(0.0, room / reach[ga]))
             if injected > 0:
@@ -848,11 +877,14 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
             trace.vout.append(vout_new)
             trace.vga.append(vga0 + x[ga])
             trace.mpa.append(mpa)
-            trace.units.append(float(gates.sum()) * unit * ratio)
+            trace.units.append(total * unit * ratio)
             trace.load.append(load)
             next_trace = time + trace_every
         if watch is not None:
             watch(time)
+        if give_up and ((step_times and step_times[-1] - case.event > LAST_STEP)
+                        or vout_new < vout0 - UNDERSHOOT or vout_new > PEAK):
+            break
 
     outcome = judge(case, corner.name, end, times, vouts, vout0, step_times, largest_bank, chosen.width, overflow,
                     vga_over, vdd=corner.vdd, cuts=cuts, empty_rounds=empty_rounds, start_mpa=start_mpa,
@@ -900,7 +932,7 @@ def plan(corner_names, case_names, end_names, known: dict[str, model.Corner]) ->
 
 
 def _one(job) -> Outcome:
-    data, values, run, latency, work = job
+    data, values, run, latency, work, give_up = job
     chosen = setting({"fastpath": values})
     corner = replace(model.corners()[run.corner], vdd=run.vdd)
     found = detectors(latency)
@@ -911,14 +943,14 @@ def _one(job) -> Outcome:
         raise FastPathError(f"the drive table has no corner {run.corner}")
     inputs = Inputs(data, corner, found[run.corner], drives[run.corner],
                     work=Path(work) / f"{run.corner}_{run.vdd:g}_{run.case}_{run.end}")
-    outcome, _ = simulate(cases()[run.case], inputs, chosen, run.end)
+    outcome, _ = simulate(cases()[run.case], inputs, chosen, run.end, give_up=give_up)
     return outcome
 
 
 def evaluate(data: dict, values: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1,
-             report=print) -> list[Outcome]:
+             report=print, give_up: bool = False) -> list[Outcome]:
     """Every run of one setting, each in its own run folder, with a line as each ends."""
-    tasks = [(data, values, run, latency, work) for run in runs]
+    tasks = [(data, values, run, latency, work, give_up) for run in runs]
     outcomes = []
     if jobs <= 1:
         results = map(_one, tasks)
@@ -978,11 +1010,11 @@ def excess(outcomes: list[Outcome]) -> float:
 SWEEP = {
     "step_ma": ([8.0, 10.5], [9.0, 12.0]),
     "period_ns": ([1.0, 1.1], [1.2, 1.3]),
-    "threshold_mv_ns": ([6.0, 9.0], [8.0, 12.0]),
-    "cout_pf": (100.0, 150.0, 200.0),
-    "cut_level_ma": (0.01, 0.1),
+    "threshold_mv_ns": ([8.0, 11.0], [10.0, 14.0]),
+    "cout_pf": (150.0, 200.0),
 }
-FIXED = {"clock_ns": [4.0, 8.0], "counter_bits": 8, "reversals": 3, "fine_after_reversals": 1, "residual_ma": 1.0}
+FIXED = {"clock_ns": [4.0, 8.0], "counter_bits": 8, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.01,
+         "residual_ma": 1.0}
 SCREEN = ("undershoot", "light", "release_lo")
 FINALISTS = 2
 
@@ -1023,7 +1055,7 @@ def sweep(data: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1,
     scores = []
     for number, values in enumerate(candidates(), 1):
         report(f"fastpath: candidate {number}/{len(candidates())}: {describe(values)}")
-        outcomes = evaluate(data, values, screen, latency, work / f"screen_{number}", jobs, report)
+        outcomes = evaluate(data, values, screen, latency, work / f"screen_{number}", jobs, report, give_up=True)
         scores.append((rank(outcomes), number, values))
     scores.sort(key=lambda item: (item[0], item[1]))
     best = None
