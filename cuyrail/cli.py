@@ -91,6 +91,8 @@ def _fastpath(args) -> int:
     data = design.load(args.design)
     known = model.corners()
     runs = fastpath.plan(args.corner, args.case, args.end, known)
+    if args.sweep and args.detector_scale != 1.0:
+        raise fastpath.FastPathError("--detector-scale is for runs of a written setting, not for --sweep")
     if args.sweep:
         print(f"fastpath: sweeping {len(fastpath.candidates())} settings on {args.design}")
         found = fastpath.sweep(data, runs, args.latency, args.work, args.jobs)
@@ -101,10 +103,12 @@ def _fastpath(args) -> int:
         values = data.get("fastpath")
         fastpath.setting(data)
         values = {key: values[key] for key in fastpath.KEYS}
-        outcomes = fastpath.evaluate(data, values, runs, args.latency, args.work, args.jobs)
+        outcomes = fastpath.evaluate(data, values, runs, args.latency, args.work, args.jobs,
+                                     scale=args.detector_scale)
     if args.plot:
         for run in runs:
-            outcome, trace = fastpath.trace_run(data, values, run, args.latency, args.work)
+            outcome, trace = fastpath.trace_run(data, values, run, args.latency, args.work,
+                                                scale=args.detector_scale)
             print(f"fastpath: wrote {fastpath.plot(run, outcome, trace, args.plot)}")
     for figure in ("undershoot", "peak", "settle", "last_step", "largest_bank"):
         found_run = runs[outcomes.index(fastpath.worst(outcomes, figure))]
@@ -160,6 +164,8 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--sweep", action="store_true", help="size the setting and write it into the design file")
     step.add_argument("--out", type=Path, help="design file that --sweep writes (default: the one read)")
     step.add_argument("--plot", type=Path, help="write a plot of every run here")
+    step.add_argument("--detector-scale", type=float, default=1.0,
+                      help="multiply the STC's latency and release times, for a study (not with --sweep)")
     step.set_defaults(run=_fastpath)
 
     step = steps.add_parser("netlist", help="render cell netlists from a design file")

@@ -204,6 +204,9 @@ class SpikeConverter:
     stage_nfet_width: float
     stage_pfet_width: float
     stage_length: float
+    clamp_nfet_width: float
+    clamp_pfet_width: float
+    clamp_length: float
 
 
 # The narrowest res_xhigh_po that the kit draws, um
@@ -223,12 +226,12 @@ def spike_converter(design: dict) -> SpikeConverter:
             key = field_name.replace("gate_", "common_gate_") + "_um"
             values[field_name] = number(table, key, "stc")
     result = SpikeConverter(**values)
-    for name in ("unit_length", "gate_length", "booster_length", "stage_length"):
+    for name in ("unit_length", "gate_length", "booster_length", "stage_length", "clamp_length"):
         length = getattr(result, name)
         if length < 0.5:
             raise DesignError(f"[stc] {name.replace('gate_', 'common_gate_')}_um = {length} is below the 0.5 um minimum")
     for name in ("unit_width", "gate_nfet_width", "gate_pfet_width", "booster_nfet_width", "booster_pfet_width",
-                 "stage_nfet_width", "stage_pfet_width"):
+                 "stage_nfet_width", "stage_pfet_width", "clamp_nfet_width", "clamp_pfet_width"):
         width = getattr(result, name)
         if width < 0.42:
             raise DesignError(f"[stc] {name.replace('gate_', 'common_gate_')}_um = {width} is below the 0.42 um minimum width")

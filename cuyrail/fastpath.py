@@ -68,6 +68,12 @@ class Detector:
         """Latency at an overdrive, flat beyond the measured ends."""
         return float(np.interp(overdrive, self.overdrive, self.latency))
 
+    def scaled(self, factor: float) -> "Detector":
+        """The same detector with its latency and release times multiplied by factor."""
+        if not (math.isfinite(factor) and factor > 0):
+            raise FastPathError(f"a detector's time scale must be positive, got {factor!r}")
+        return Detector(self.threshold, self.overdrive, self.latency * factor, self.release * factor)
+
 
 def _array(section: dict, key: str, where: str) -> np.ndarray:
     values = section.get(key)
@@ -932,12 +938,13 @@ def plan(corner_names, case_names, end_names, known: dict[str, model.Corner]) ->
 
 
 def _one(job) -> Outcome:
-    data, values, run, latency, work, give_up = job
+    data, values, run, latency, work, give_up, scale = job
     chosen = setting({"fastpath": values})
     corner = replace(model.corners()[run.corner], vdd=run.vdd)
     found = detectors(latency)
     if run.corner not in found:
         raise FastPathError(f"the latency table {latency} has no corner {run.corner}")
+    found = {name: {side: detector.scaled(scale) for side, detector in pair.items()} for name, pair in found.items()}
     drives = drive_curves()
     if run.corner not in drives:
         raise FastPathError(f"the drive table has no corner {run.corner}")
@@ -948,9 +955,12 @@ def _one(job) -> Outcome:
 
 
 def evaluate(data: dict, values: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1,
-             report=print, give_up: bool = False) -> list[Outcome]:
-    """Every run of one setting, each in its own run folder, with a line as each ends."""
-    tasks = [(data, values, run, latency, work, give_up) for run in runs]
+             report=print, give_up: bool = False, scale: float = 1.0) -> list[Outcome]:
+    """Every run of one setting, each in its own run folder, with a line as each ends.
+
+    scale multiplies the detector's latency and release times, for a study
+    of the detector that the cases need."""
+    tasks = [(data, values, run, latency, work, give_up, scale) for run in runs]
     outcomes = []
     if jobs <= 1:
         results = map(_one, tasks)
@@ -1110,11 +1120,22 @@ def table(sizing: Sizing, latency: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _without_fastpath(text: str) -> str:
+    """The design file's text without the mark and any [fastpath] tables, also when another step rewrote them."""
+    kept, inside = [], False
+    for line in text.splitlines():
+        header = re.match(r"^\s*\[+\s*([^\]]+?)\s*\]+", line)
+        if header:
+            inside = header.group(1) == "fastpath" or header.group(1).startswith("fastpath.")
+        if line.strip() == MARK or inside:
+            continue
+        kept.append(line)
+    return "\n".join(kept).rstrip("\n") + "\n"
+
+
 def write(path: Path, sizing: Sizing, latency: Path) -> None:
     """Put the [fastpath] tables at the end of the design file, in place of any earlier ones, and resize hldo_cout."""
-    text = Path(path).read_text()
-    if MARK in text:
-        text = text[:text.index(MARK)].rstrip("\n") + "\n"
+    text = _without_fastpath(Path(path).read_text())
     data = tomllib.loads(text)
     cout = designs.output_capacitor(data)
     sizing_loop = model.loop(data)
@@ -1161,10 +1182,12 @@ def plot(run: Run, outcome: Outcome, trace: Trace, folder: Path) -> Path:
     return target
 
 
-def trace_run(data: dict, values: dict, run: Run, latency: Path, work: Path, every: float = 0.1e-9):
+def trace_run(data: dict, values: dict, run: Run, latency: Path, work: Path, every: float = 0.1e-9,
+              scale: float = 1.0):
     """One run with its trace, for a plot."""
     chosen = setting({"fastpath": values})
     corner = replace(model.corners()[run.corner], vdd=run.vdd)
-    inputs = Inputs(data, corner, detectors(latency)[run.corner], drive_curves()[run.corner],
+    found = {side: detector.scaled(scale) for side, detector in detectors(latency)[run.corner].items()}
+    inputs = Inputs(data, corner, found, drive_curves()[run.corner],
                     work=Path(work) / f"plot_{run.corner}_{run.vdd:g}_{run.case}_{run.end}")
     return simulate(cases()[run.case], inputs, chosen, run.end, trace_every=every)

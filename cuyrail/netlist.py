@@ -125,6 +125,8 @@ def hldo_stc_values(stc: designs.SpikeConverter) -> dict:
         "booster_p": size(stc.booster_pfet_width, stc.booster_length),
         "stage_n": size(stc.stage_nfet_width, stc.stage_length),
         "stage_p": size(stc.stage_pfet_width, stc.stage_length),
+        "clamp_n": size(stc.clamp_nfet_width, stc.clamp_length),
+        "clamp_p": size(stc.clamp_pfet_width, stc.clamp_length),
     }
     for name in ("sense", "hold", "fire", "boost"):
         values[f"{name}_n"] = values[f"{name}_p"] = units(getattr(stc, f"{name}_units"))

@@ -379,6 +379,10 @@ def test_write_puts_the_table_in_the_design_file(tmp_path):
     sizing = fastpath.Sizing(values, [_outcome("light")], runs, 24)
     for _ in range(2):
         fastpath.write(path, sizing, LATENCY)
+
+    # A later step that rewrites the file without the mark, as cuyrail size does
+    path.write_text(path.read_text().replace(fastpath.MARK + "\n", ""))
+    fastpath.write(path, sizing, LATENCY)
     text = path.read_text()
     assert text.count(fastpath.MARK) == 1
     data = designs.load(path)
@@ -402,3 +406,15 @@ def test_command_fails_on_a_missing_latency_table(tmp_path, capsys):
                        "--latency", str(tmp_path / "none.toml"), "--work", str(tmp_path / "work")])
     assert status == 2
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_scaled_detector():
+    print("a detector at half its times, and a scale that is not positive")
+    found = fastpath.detectors(LATENCY)["tt"]["falling"]
+    half = found.scaled(0.5)
+    assert half.delay(16.0) == pytest.approx(0.95, abs=1e-12)
+    assert half.release == pytest.approx(0.5, abs=1e-12)
+    assert half.threshold == found.threshold
+    for factor in (0.0, -1.0, float("nan")):
+        with pytest.raises(fastpath.FastPathError, match="positive"):
+            found.scaled(factor)
