@@ -21,7 +21,7 @@ size:
 	$(CUYRAIL) size specs/hldo.toml --jobs 3
 
 netlist:
-	$(CUYRAIL) netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout --design $(DESIGN)
+	$(CUYRAIL) netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout hldo_stc --design $(DESIGN)
 
 layout:
 	$(CUYRAIL) layout --design $(DESIGN)

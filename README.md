@@ -26,7 +26,7 @@ The steps can also be run one at a time, as `make netlist`, `make layout`,
 python3 -m cuyrail tables             # tables/DEVICE_CORNER.npz (make tables adds the plots)
 python3 -m cuyrail model design/hldo.toml --corner ss_hot --iload 0.1m
 python3 -m cuyrail size specs/hldo.toml   # design/hldo.toml, after ngspice has re-simulated it
-python3 -m cuyrail netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout   # build/netlist/CELL.spice
+python3 -m cuyrail netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout hldo_stc   # build/netlist/CELL.spice
 python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
 python3 -m cuyrail guard build/gds/hldo_pass.gds
 ```
