@@ -5,7 +5,7 @@ PYTHON ?= python3
 CUYRAIL = $(PYTHON) -m cuyrail
 DESIGN ?= design/hldo.toml
 
-.PHONY: all tables model size netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
+.PHONY: all tables model size fastpath netlist layout guard signoff signoff-hldo signoff-hldo_ctrl signoff-bod test check clean
 
 all: signoff
 
@@ -19,6 +19,10 @@ model:
 # Search a sizing and re-simulate it; this rewrites design/hldo.toml
 size:
 	$(CUYRAIL) size specs/hldo.toml --jobs 3
+
+# Size the fast path on the model; this rewrites the [fastpath] tables of design/hldo.toml
+fastpath:
+	$(CUYRAIL) fastpath $(DESIGN) --sweep --jobs 3
 
 netlist:
 	$(CUYRAIL) netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout hldo_stc --design $(DESIGN)

@@ -542,13 +542,11 @@ def _ramps(points: tuple) -> list[tuple[float, float]]:
 
 
 def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0,
-             watch=None, give_up: bool = False):
+             watch=None):
     """Run one case at one end of the spreads and return its outcome and trace.
 
     The trace is thinned to trace_every for plots; the judged figures come
-    from every time step. With give_up the run ends at the first step past
-    40 ns or VOUT past its limits, which a screening needs and a judged run
-    must not do.
+    from every time step.
     """
     sides = ENDS[end]
     step_current = chosen.step.end(sides["step"])
@@ -888,9 +886,6 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
             next_trace = time + trace_every
         if watch is not None:
             watch(time)
-        if give_up and ((step_times and step_times[-1] - case.event > LAST_STEP)
-                        or vout_new < vout0 - UNDERSHOOT or vout_new > PEAK):
-            break
 
     outcome = judge(case, corner.name, end, times, vouts, vout0, step_times, largest_bank, chosen.width, overflow,
                     vga_over, vdd=corner.vdd, cuts=cuts, empty_rounds=empty_rounds, start_mpa=start_mpa,
@@ -938,7 +933,7 @@ def plan(corner_names, case_names, end_names, known: dict[str, model.Corner]) ->
 
 
 def _one(job) -> Outcome:
-    data, values, run, latency, work, give_up, scale = job
+    data, values, run, latency, work, horizon, scale = job
     chosen = setting({"fastpath": values})
     corner = replace(model.corners()[run.corner], vdd=run.vdd)
     found = detectors(latency)
@@ -950,17 +945,21 @@ def _one(job) -> Outcome:
         raise FastPathError(f"the drive table has no corner {run.corner}")
     inputs = Inputs(data, corner, found[run.corner], drives[run.corner],
                     work=Path(work) / f"{run.corner}_{run.vdd:g}_{run.case}_{run.end}")
-    outcome, _ = simulate(cases()[run.case], inputs, chosen, run.end, give_up=give_up)
+    case = cases()[run.case]
+    if horizon:
+        case = replace(case, end=case.event + horizon)
+    outcome, _ = simulate(case, inputs, chosen, run.end)
     return outcome
 
 
 def evaluate(data: dict, values: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1,
-             report=print, give_up: bool = False, scale: float = 1.0) -> list[Outcome]:
+             report=print, horizon: float = 0.0, scale: float = 1.0) -> list[Outcome]:
     """Every run of one setting, each in its own run folder, with a line as each ends.
 
-    scale multiplies the detector's latency and release times, for a study
-    of the detector that the cases need."""
-    tasks = [(data, values, run, latency, work, give_up, scale) for run in runs]
+    A horizon ends each run that long after its event, for a screening that
+    judges only the fast figures. scale multiplies the detector's latency and
+    release times, for a study of the detector that the cases need."""
+    tasks = [(data, values, run, latency, work, horizon, scale) for run in runs]
     outcomes = []
     if jobs <= 1:
         results = map(_one, tasks)
@@ -1003,10 +1002,11 @@ def worst(outcomes: list[Outcome], figure: str) -> Outcome:
     return pick(outcomes, key=lambda outcome: getattr(outcome, figure))
 
 
-def excess(outcomes: list[Outcome]) -> float:
+def excess(outcomes: list[Outcome], figures=tuple(FIGURES)) -> float:
     """How far the worst figure passes its limit, as a share of the limit; negative while every one is inside."""
     shares = []
-    for figure, (_, limit) in FIGURES.items():
+    for figure in figures:
+        _, limit = FIGURES[figure]
         if limit is None:
             continue
         found = worst(outcomes, figure)
@@ -1018,7 +1018,7 @@ def excess(outcomes: list[Outcome]) -> float:
 # Sweep of the settings
 
 SWEEP = {
-    "step_ma": ([8.0, 10.5], [9.0, 12.0]),
+    "step_ma": ([9.0, 12.0], [10.0, 13.0]),
     "period_ns": ([1.0, 1.1], [1.2, 1.3]),
     "threshold_mv_ns": ([8.0, 11.0], [10.0, 14.0]),
     "cout_pf": (150.0, 200.0),
@@ -1036,8 +1036,22 @@ def candidates() -> list[dict]:
     return found
 
 
-def rank(outcomes: list[Outcome]) -> tuple[int, float]:
-    return (sum(1 for outcome in outcomes if outcome.failures), excess(outcomes))
+# What a screening judges: the figures that its short runs decide
+FAST_FIGURES = ("undershoot", "peak", "overshoot", "last_step")
+SCREEN_SPAN = 0.4e-6
+
+
+def rank(outcomes: list[Outcome], figures=tuple(FIGURES)) -> tuple[int, float]:
+    """Failed runs, then the worst excess past a limit, of the chosen figures."""
+    failed = sum(1 for outcome in outcomes if any(past(outcome, figure) for figure in figures))
+    return (failed, excess(outcomes, figures))
+
+
+def past(outcome: Outcome, figure: str) -> bool:
+    _, limit = FIGURES[figure]
+    if figure == "settle":
+        return not outcome.settled or outcome.settle > limit
+    return limit is not None and getattr(outcome, figure) > limit
 
 
 def counter_bits(outcomes: list[Outcome]) -> int:
@@ -1065,8 +1079,8 @@ def sweep(data: dict, runs: list[Run], latency: Path, work: Path, jobs: int = 1,
     scores = []
     for number, values in enumerate(candidates(), 1):
         report(f"fastpath: candidate {number}/{len(candidates())}: {describe(values)}")
-        outcomes = evaluate(data, values, screen, latency, work / f"screen_{number}", jobs, report, give_up=True)
-        scores.append((rank(outcomes), number, values))
+        outcomes = evaluate(data, values, screen, latency, work / f"screen_{number}", jobs, report, horizon=SCREEN_SPAN)
+        scores.append((rank(outcomes, FAST_FIGURES), number, values))
     scores.sort(key=lambda item: (item[0], item[1]))
     best = None
     for score, number, values in scores[:FINALISTS]:
@@ -1098,11 +1112,20 @@ def _toml(value) -> str:
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
+def _shown(path: Path) -> str:
+    """A path inside the project relative to its root, so that the written table holds no machine's folders."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def table(sizing: Sizing, latency: Path) -> str:
     lines = [MARK, "[fastpath]"]
     lines += [f"{key} = {_toml(sizing.values[key])}" for key in KEYS]
     lines.append(f"meets_every_case = {_toml(not sizing.unmet)}")
-    lines.append(f"latency_table = {_toml(str(latency))}")
+    lines.append(f"latency_table = {_toml(_shown(latency))}")
     lines.append(f"candidates = {sizing.screened}")
     lines += ["", "[fastpath.figures]"]
     for run, outcome in zip(sizing.runs, sizing.outcomes):

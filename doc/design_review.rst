@@ -531,9 +531,11 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        at VOUT (16.2 uA), which raises the output pole at zero load about
        tenfold. The model carries hldo_cout's capacitance, measured per tile
        in the passives run, and the bleeder's current in MPA.
-     - ``phase_margin_zero_load/schematic`` and
-       ``phase_margin_supply/schematic``, met in the sign-off run of
-       2026-12-22 at 70.3 to 71.9 deg at zero load.
+     - ``phase_margin_zero_load/schematic``, met in the sign-off run of
+       2026-12-22 at 70.3 to 71.9 deg at zero load at the three corners.
+       Since the locked row runs with 16 samples at tt and VIN 3.0 and 3.6 V,
+       two samples miss it (21.3 and 33.1 deg, sign-off run of 2026-12-22),
+       listed in ``signoff/pending`` (design review H2).
    * - Q3
      - A loop bench that builds the cells itself holds the laid-out
        hldo_pass, so the sign-off command ran it on the pass array's
@@ -549,10 +551,11 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        ``line_step`` row has no reason, and its VIN steps between 3.0 and
        3.6 V at every corner.
      - minor
-     - A project row, ``line_step_fixed_vin``, judges the same figure with
-       that reason. The locked item stays open in ``signoff/pending`` with a
-       reason that starts with "tool:".
-     - ``line_step_fixed_vin/schematic``.
+     - The sign-off command was right to refuse the deck, since the locked
+       row lacked the reason. The locked row now carries it, and the project
+       row that stood in for it was removed.
+     - ``line_step/schematic``, missed (235 to 262 mV, sign-off run of
+       2026-12-22) and listed in ``signoff/pending``.
    * - Q5
      - Cm1 cut to a quarter takes the zero-load margin from 34.0 to 19.5
        degrees at tt, but that row already fails, and the margins at 0.1 and
@@ -562,8 +565,11 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
      - None: the design was not weakened so that the fault is caught. The
        amplifier's repair meets the zero-load row, and the fault now takes it
        to 38.2 to 40.9 deg.
-     - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``, caught in the
-       sign-off run of 2026-12-22.
+     - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``. It was caught on
+       the three corners, and it is not caught since the zero-load row runs
+       with mismatch samples, because two samples already miss the row
+       without the fault (sign-off run of 2026-12-22). Listed as
+       ``hldo:faults:cm1_quarter`` in ``signoff/pending``.
 
 The error amplifier's drive
 ---------------------------
@@ -677,8 +683,9 @@ repair's figures from the sign-off run on the schematic.
        keeps the class-A main path and biases the bleeder from the
        amplifier's bias.
      - The loop bench at 0, 0.1 and 50 mA at VIN 3.0 and 3.6 V in the
-       sign-off run of 2026-12-22 on the schematic (row
-       ``phase_margin_supply``): 70.3 to 88.2 deg, met. The bleeder carries
+       sign-off run of 2026-12-22 on the schematic (the project row that
+       ran it then is now part of the locked margin rows): 70.3 to 88.2 deg,
+       met at the three corners. The bleeder carries
        16.2 uA at every corner in the model. Cm1 cut to a quarter now
        fails the zero-load row (38.2 to 40.9 deg), so that fault is caught.
    * - F3
@@ -726,3 +733,94 @@ repair's figures from the sign-off run on the schematic.
        after the step and 3 after the release at every corner, none in the
        last 5 us of a hold (rows ``*_drive_rest``). Planned, build
        step 10: the corner crossings, because sf is not a sign-off corner.
+
+Fast path model
+---------------
+
+The first budget of the fast path (150 pF inside the block, steps of 9 to
+12 mA every 1.2 to 1.6 ns, a threshold of 1.0 to 2.0 mA and a cut to VIN) was
+read against a behavioural time-step study of the staircase, with the
+detector measured in a feasibility run. The plan hands these numbers to
+``cuyrail fastpath``, which runs them as cases, and the cells of the fast path
+take their rows from its result (``doc/fastpath.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - With 150 pF inside and the detector at 1.9 ns, a 1.6 ns period fails:
+       9 mA steps give a release of 229 to 236 mV at a 1.2 mA threshold, and
+       a 2.0 mA threshold gives 258 to 273 mV of undershoot. 1.4 ns gives
+       181 mV and 1.1 ns 218 mV, so the window is about 1.2 to 1.3 ns.
+     - critical
+     - The period is a window of the setting. Every case runs at its slow
+       end (the long period) and its fast end (the short one), and the sweep
+       chooses it.
+     - The sweep of ``cuyrail fastpath --sweep`` (periods 1.0 to 1.1 and 1.2
+       to 1.3 ns), whose figures stand in ``design/hldo.toml``. The
+       sequencer's period row waits for the sequencer.
+   * - G2
+     - The detector measured at 1.9 ns has thresholds of 2.5 to 4.5 mA on
+       250 pF, and its delay grows at low overdrive: at a constant 20 mV/ns it
+       fired after 4.8 ns at tt and 7.2 ns at ff_cold.
+     - critical
+     - The model integrates the latency against the overdrive from a table
+       measured on hldo_stc at transistor level, and its cell end runs each
+       direction at the cell's measured threshold.
+     - ``scripts/stc_latency.py`` writes ``tables/hldo_stc_latency.toml``; its
+       slope-rate ramps agree with the model's integration within -2 to +6 %
+       (``doc/hldo_stc.md``). ``test_measured_threshold_is_used`` and
+       ``tests/test_stc_latency.py``.
+   * - G3
+     - With 2.25 mA units at 50 mA, 20 units leave -4.9 mA and 24 leave
+       +4.1 mA, both above a 1 to 2 mA threshold, so the staircase never
+       stops: 162 steps in 200 ns.
+     - critical
+     - After its first reversal the staircase steps one unit at a time, and
+       the exception for unabsorbed steps ends after three reversals. Every
+       case judges the last step against 40 ns after the event.
+     - ``test_limits_just_inside_and_past`` (a step at 39.9 and 40.1 ns) and
+       every case of the sweep. With the measured hldo_stc, whose output
+       holds 10 to 17 ns after the slope ends, the staircase still dithers
+       until rvg falls after 15 cycles (last steps at 64 to 130 ns), listed
+       in ``tests/misses.md``. Ending the event at its second reversal was
+       run once at tt, ss_hot and ff_cold and took the undershoot to 335 to
+       799 mV, so it was not taken.
+   * - G4
+     - The first bank toggles about three periods after the first step. With
+       9 mA steps it collects 12 up and 6 down steps at an 8 ns clock, past
+       a 3-bit counter.
+     - critical
+     - The slow end clocks the controller at 8 ns. The banks count units,
+       a bank refuses a step that would pass its counter's top, and the sweep
+       writes the narrowest counter that held every bank.
+     - ``test_slow_end_runs_the_slowest_clock``,
+       ``test_counter_bits_hold_the_largest_bank`` and
+       ``test_settling_and_counter_limits``. The controller's bench with a
+       full bank waits for the controller.
+   * - G5
+     - At ff_cold a cut to VIN lifts V_GA past 3.25 V in two pulses, and the
+       amplifier needs at least 0.6 us to bring it back.
+     - critical
+     - The cut is clamped at V_OFF, the V_GA at which MPA carries the cut
+       level, and its current is cut short in the time step that reaches it.
+       The sweep sets the cut level at 0.01 mA: at 0.1 mA MPA alone carries
+       the light load after a release, so nothing discharges the overshoot
+       and the release cases did not settle within 2 us.
+     - ``test_cut_stops_at_v_off``: the release at the fast end fires the cut
+       twice and leaves V_GA at V_OFF. The drivers' bench of the cut waits
+       for the drivers.
+
+The first draft of the model had faults of its own, found by reading it with
+small runs. VOUT before an event was not judged, the cut's V_OFF check failed
+on a time-step artefact, the judged figures depended on the trace's thinning,
+the device tables were cached without VIN, two documented fields did nothing,
+a "+1" could raise MPA's current, the clock was fixed at 4 ns, and a stale
+synchroniser output started an empty commit round after each clear. Each has
+a test in ``tests/test_fastpath.py`` that failed on the draft.

@@ -418,3 +418,36 @@ def test_scaled_detector():
     for factor in (0.0, -1.0, float("nan")):
         with pytest.raises(fastpath.FastPathError, match="positive"):
             found.scaled(factor)
+
+
+def test_rank_counts_failed_runs_of_the_chosen_figures():
+    print("ranking runs on the fast figures and on every figure")
+    fine = _outcome()
+    deep = _outcome(undershoot=0.26)
+    slow = _outcome(settle=2.1e-6)
+    assert fastpath.rank([fine, deep, slow], fastpath.FAST_FIGURES)[0] == 1
+    assert fastpath.rank([slow, deep, fine])[0] == 2
+    assert fastpath.rank([fine], fastpath.FAST_FIGURES) < fastpath.rank([deep], fastpath.FAST_FIGURES)
+    assert fastpath.past(replace(fine, settled=False), "settle")
+
+
+# The committed sizing
+
+COMMITTED = ("release_lo ff_cold 3.6 V fast", "release_hi ff_cold 3.6 V cell")
+
+
+@pytest.mark.parametrize("key", COMMITTED)
+def test_committed_runs_repeat_their_figures(key, tmp_path):
+    print(f"repeating the committed run {key}")
+    data = designs.load(DESIGN)
+    stored = data["fastpath"]["figures"][key]
+    values = {name: data["fastpath"][name] for name in fastpath.KEYS}
+    case, corner, vdd, _, end = key.split()
+    run = fastpath.Run(case, corner, float(vdd), end)
+    outcome = fastpath.evaluate(data, values, [run], fastpath.ROOT / data["fastpath"]["latency_table"], tmp_path)[0]
+    print(f"undershoot {outcome.undershoot * 1e3:.1f} mV, peak {outcome.peak:.4f} V against the committed "
+          f"{stored['undershoot_mv']} mV and {stored['peak_v']} V")
+    assert round(outcome.undershoot * 1e3, 1) == pytest.approx(stored["undershoot_mv"], abs=0.11)
+    assert round(outcome.peak, 4) == pytest.approx(stored["peak_v"], abs=2e-4)
+    assert outcome.largest_bank == stored["largest_bank"]
+    assert list(outcome.failures) == stored["failures"]

@@ -26,14 +26,15 @@ The steps can also be run one at a time, as `make netlist`, `make layout`,
 python3 -m cuyrail tables             # tables/DEVICE_CORNER.npz (make tables adds the plots)
 python3 -m cuyrail model design/hldo.toml --corner ss_hot --iload 0.1m
 python3 -m cuyrail size specs/hldo.toml   # design/hldo.toml, after ngspice has re-simulated it
+python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 3   # the [fastpath] tables of design/hldo.toml
 python3 -m cuyrail netlist hldo hldo_open hldo_pass hldo_ea hldo_fb hldo_cout hldo_stc   # build/netlist/CELL.spice
 python3 -m cuyrail layout             # build/layout/hldo_pass.tcl, build/gds/hldo_pass.gds
 python3 -m cuyrail guard build/gds/hldo_pass.gds
 ```
 
 After `pip install -e .` the same steps are available as `cuyrail tables`,
-`cuyrail model`, `cuyrail size`, `cuyrail netlist`, `cuyrail layout` and
-`cuyrail guard`. `make model` prints the model at the three locked corners and
+`cuyrail model`, `cuyrail size`, `cuyrail fastpath`, `cuyrail netlist`,
+`cuyrail layout` and `cuyrail guard`. `make model` prints the model at the three locked corners and
 four loads, and `make size` runs the sizing search.
 
 ## Device tables
@@ -99,6 +100,22 @@ the command printed its counts only for a passing run, so the model
 evaluations were not recorded; the command now prints them in both cases. The
 search itself is serial, so two cores cost little.
 
+## Fast path
+
+`cuyrail fastpath design/hldo.toml` runs the hybrid loop's fast path in a
+behavioural time-step model: VOUT on the load and the block's own
+capacitance, MPA from the device tables, the amplifier's network with its
+drive, the units, the STC with the latency table measured on hldo_stc
+(`tables/hldo_stc_latency.toml`, written by `scripts/stc_latency.py`), the
+force sequencer and the controller. It runs six load cases at tt (VIN 3.0 and
+3.6 V), ss_hot and ff_cold, each at both ends of the setting's spreads and
+with the STC as measured, and judges the undershoot, the peak, the overshoot,
+the settling, the last force step and the counters. `--sweep` chooses the
+setting and writes it into the `[fastpath]` tables of the design file, and
+`make fastpath` runs it. The model, its rules and its checks are described in
+[doc/fastpath.md](doc/fastpath.md), and the STC in
+[doc/hldo_stc.md](doc/hldo_stc.md).
+
 ## Benches
 
 The decks in `benches/` measure the proportional loop on the schematic of the
@@ -144,7 +161,9 @@ fault not built yet, each with its reason.
 | equation model | the proportional loop's small-signal model and noise, checked in lcapy and ngspice |
 | sizing search | `cuyrail size`, with its re-simulation of the proportional loop in ngspice |
 | hldo_ea, hldo_fb | netlist templates; the amplifier's class-A main path and the divider's capacitors sized by `cuyrail size`, its dead-band drive on V_GA and its bleeder at VOUT by hand ([doc/hldo_ea.md](doc/hldo_ea.md)); no layout yet |
-| hldo_cout | netlist template, 36 tiles of 5 V nFET gate capacitance with a MIM capacitor above each, 150 pF at tt until the fast path's model sizes it; no layout yet |
+| hldo_cout | netlist template, 5 V nFET gate capacitance with a MIM capacitor above each tile, the tile count set by `cuyrail fastpath --sweep`; no layout yet |
+| hldo_stc | netlist template and its latency table at tt, ss_hot and ff_cold; it misses its latency and threshold targets ([doc/hldo_stc.md](doc/hldo_stc.md)); no layout yet |
+| fast path model | `cuyrail fastpath`, with the sweep that writes `[fastpath]`; no setting meets every case with the measured STC (see `signoff/pending`) |
 | hldo, hldo_open | the top cell as built, with every unit held off, and the same cell with a sense port for the loop bench; the proportional loop's benches and rows on the schematic (see `signoff/pending` for what they miss); faults "Cm1 cut to a quarter" and "input pair area cut by 16" |
 | hldo_pass | netlist, layout and guard-ring check; DRC, LVS, extraction and four rows of its own at tt, ss_hot and ff_cold; faults "guard ring removed" and "analog pass shrunk fourfold" |
 | every other cell, the controller and the monitor | not built, listed in `signoff/pending` |
