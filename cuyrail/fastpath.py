@@ -541,8 +541,7 @@ def _ramps(points: tuple) -> list[tuple[float, float]]:
     return [(a[0], b[0]) for a, b in zip(points, points[1:]) if a[1] != b[1]]
 
 
-def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0,
-             watch=None):
+def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every: float = 0.0):
     """Run one case at one end of the spreads and return its outcome and trace.
 
     The trace is thinned to trace_every for plots; the judged figures come
@@ -884,8 +883,6 @@ def simulate(case: Case, inputs: Inputs, chosen: Setting, end: str, trace_every:
             trace.units.append(total * unit * ratio)
             trace.load.append(load)
             next_trace = time + trace_every
-        if watch is not None:
-            watch(time)
 
     outcome = judge(case, corner.name, end, times, vouts, vout0, step_times, largest_bank, chosen.width, overflow,
                     vga_over, vdd=corner.vdd, cuts=cuts, empty_rounds=empty_rounds, start_mpa=start_mpa,

@@ -451,3 +451,23 @@ def test_committed_runs_repeat_their_figures(key, tmp_path):
     assert round(outcome.peak, 4) == pytest.approx(stored["peak_v"], abs=2e-4)
     assert outcome.largest_bank == stored["largest_bank"]
     assert list(outcome.failures) == stored["failures"]
+
+
+@pytest.mark.parametrize("order", [(0.26, 0.20), (0.20, 0.26)])
+def test_sweep_keeps_the_better_candidate_in_both_orders(monkeypatch, order):
+    print(f"a sweep over two candidates whose undershoots are {order[0]} and {order[1]} V")
+    options = [{**SETTING, "cout_pf": 150.0}, {**SETTING, "cout_pf": 200.0}]
+    dips = {150.0: order[0], 200.0: order[1]}
+    monkeypatch.setattr(fastpath, "candidates", lambda: options)
+
+    def evaluate(data, values, runs, latency, work, jobs=1, report=print, horizon=0.0, scale=1.0):
+        return [_outcome(run.case, undershoot=dips[values["cout_pf"]], largest_bank=19) for run in runs]
+
+    monkeypatch.setattr(fastpath, "evaluate", evaluate)
+    runs = [fastpath.Run("undershoot", "tt", 3.0, "slow")]
+    found = fastpath.sweep({}, runs, LATENCY, Path("unused"), report=lambda text: None)
+    better = 150.0 if order[0] < order[1] else 200.0
+    assert found.values["cout_pf"] == better
+    assert found.values["counter_bits"] == 5
+    assert found.screened == 2
+    assert found.unmet == []
