@@ -400,7 +400,7 @@ def test_command_fails_on_a_missing_latency_table(tmp_path, capsys):
     print("cuyrail fastpath with a latency table that is not there")
     from cuyrail import cli
     path = tmp_path / "hldo.toml"
-    path.write_text(DESIGN.read_text() + "\n[fastpath]\n" + "\n".join(
+    path.write_text(fastpath._without_fastpath(DESIGN.read_text()) + "\n[fastpath]\n" + "\n".join(
         f"{key} = {fastpath._toml(value)}" for key, value in SETTING.items()) + "\n")
     status = cli.main(["fastpath", str(path), "--case", "light", "--corner", "tt", "--end", "slow",
                        "--latency", str(tmp_path / "none.toml"), "--work", str(tmp_path / "work")])
