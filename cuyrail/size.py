@@ -2,6 +2,7 @@
 
 import copy
 import math
+import re
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -535,8 +536,17 @@ def _toml_value(value) -> str:
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, dict):
-        return "{ " + ", ".join(f"{key} = {_toml_value(item)}" for key, item in value.items()) + " }"
+        return "{ " + ", ".join(f"{_key(key)} = {_toml_value(item)}" for key, item in value.items()) + " }"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
     raise SizeError(f"cannot write {value!r} to TOML")
+
+
+def _key(key: str) -> str:
+    """A key as it may stand in TOML: bare when it can, quoted otherwise."""
+    if re.fullmatch(r"[A-Za-z0-9_-]+", key):
+        return key
+    return _toml_value(key)
 
 
 def _tables(data: dict, prefix: str = "") -> list[str]:
@@ -545,11 +555,11 @@ def _tables(data: dict, prefix: str = "") -> list[str]:
     nested = {key: value for key, value in data.items() if key not in plain}
     if prefix:
         lines.append(f"[{prefix}]")
-    lines += [f"{key} = {_toml_value(value)}" for key, value in plain.items()]
+    lines += [f"{_key(key)} = {_toml_value(value)}" for key, value in plain.items()]
     if prefix:
         lines.append("")
     for key, value in nested.items():
-        lines += _tables(value, f"{prefix}.{key}" if prefix else key)
+        lines += _tables(value, f"{prefix}.{_key(key)}" if prefix else _key(key))
     return lines
 
 

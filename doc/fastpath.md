@@ -114,7 +114,9 @@ better of the two is written into the design file with each run's figures,
 together with the narrowest counter that held every bank. hldo_cout's tile
 count is resized to the chosen capacitance. When no candidate meets every case,
 the command still writes the best one, marks it with
-`meets_every_case = false` and lists the runs that fail.
+`meets_every_case = false` and lists the runs that fail. A later
+`cuyrail size` keeps the `[fastpath]` tables as they were, so run the sweep
+again after it.
 
 ## Result
 
