@@ -25,6 +25,6 @@ that have no passing test yet. A miss here does not fail CI.
 | bias_ok in the startup bench | The startup bench raises bias_ok at VIN 1.9 V, 0.3 us after the bias current. An earlier bias_ok, while the bias line is still charging, was not run. | hldo_bias is not drawn yet; its own start-up bench must show that bias_ok rises only once the currents are valid. |
 | Thermal noise reference of the direct deck | `tests/direct.py` reads the thermal noise from the total output at 10 GHz. At the nfet, tt, L 2 um, VGS 0.987 V, VDS 0.613 V the tables' thermal figure misses it by 4.2 dB at VSB 0.9 V and 9.3 dB at VSB 1.2 V, where VSB is on the grid; read at 10 MHz or 100 MHz, the direct run agrees with the tables within 0.03 dB at VSB 0, 0.6 and 1.2 V. The new body-bias cases therefore judge ID, gm and gds only. | The 10 GHz reading is the deck's, and changing it moves the figures of the existing cases and of the accuracy study, which may explain part of its 37 thermal misses. Not yet changed or rerun. |
 | Fast path cases with the measured STC | `python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 5` (run of 2026-12-22, 16 settings): no setting meets every case, and the written one passes 7 of 72 runs (figures in `design/hldo.toml`). Force steps go on until rvg falls after 15 cycles (64 to 130 ns after the undershoot and walk events), the light step dips by up to 472 mV and peaks at up to 2.21 V, and every release at the slow and cell ends passes 1.98 V. Listed under `cuyrail:netlists` in `signoff/pending`. | hldo_stc fires 3.5 to 6.3 ns after its threshold at 10 mV/ns of overdrive and holds its output 10 to 17 ns after the slope ends, so the staircase keeps stepping after the load is met. With the STC's times halved (`--detector-scale 0.5`) the same setting passes 27 of 72 runs, and with them quartered 5 of 72. Two rule changes were each run once at tt, ss_hot and ff_cold and not taken: ending the event at its second reversal (undershoot case 335 to 799 mV), and arming the force through rvg while VFB is 20 or 40 mV off (steps still past 40 ns in every undershoot, light and walk case). |
-| hldo_stc targets | `python3 scripts/stc_latency.py` (run of 2026-12-22, `doc/hldo_stc.md`): latency 3.5 to 6.3 ns at 10 mV/ns of overdrive against about 1.9 ns, release 10 to 17 ns, a hold to about 7 mV/ns instead of 3, a falling threshold of 19.2 mV/ns at ff_cold above 16, and thresholds from 5.1 to 25.7 mV/ns over the crossings and 6.2 to 21.7 mV/ns over 16 samples at tt. The release on mismatch samples, a recheck of the crossings after the hold was widened, and a bench of re_stc were not run. | The comparison node slews about 1 V on Cstc times the overdrive, and the sense and threshold currents come from mirrors of opposite types. A variant at 19.7 uA gained little (3.84 and 5.21 ns at tt). |
+| hldo_stc targets | `python3 scripts/stc_latency.py` (run of 2026-12-22, `doc/hldo_stc.md`): latency 3.5 to 6.3 ns at 10 mV/ns of overdrive against about 1.9 ns, release 10 to 17 ns, a hold to about 7 mV/ns instead of 3, a falling threshold of 19.2 mV/ns at ff_cold above 16, and thresholds from 5.1 to 25.7 mV/ns over the crossings and 6.2 to 21.7 mV/ns over 16 samples at tt. The 16 samples ran at tt and 3.3 V only, not at VIN 3.0 and 3.6 V. The release on mismatch samples, a recheck of the crossings after the hold was widened, and a bench of re_stc were not run. | The comparison node slews about 1 V on Cstc times the overdrive, and the sense and threshold currents come from mirrors of opposite types. A variant at 19.7 uA gained little (3.84 and 5.21 ns at tt). |
 | Second simulation of the fast path | `tests/test_fastpath_spice.py` puts the model's currents into one capacitor in ngspice and agrees with the model's undershoot within 1.6 to 1.7 %, against a 2 % bound. | The single node leaves out the charge that the feedback node takes through Cm2, which follows VOUT, so a larger Cm2 alone can push the difference past 2 %. |
 | Fast path model's simplifications | The compensator moves MPA's current by one unit less a fixed residual wherever MPA sits, which a charge pulse of fixed size does not do at the window's edges. The amplifier's network is linearised at the case's starting load. The drive table and the STC's table are measured at each corner's own supply and used at tt at 3.0 and 3.6 V. V_ON has no settling of its own. No transistor-level load bench holds the model yet. | The drivers, the compensator, the load bench and the controller are not built. |
