@@ -810,9 +810,10 @@ take their rows from its result (``doc/fastpath.md``).
      - critical
      - The cut is clamped at V_OFF, the V_GA at which MPA carries the cut
        level, and its current is cut short in the time step that reaches it.
-       The sweep sets the cut level at 0.01 mA: at 0.1 mA MPA alone carries
-       the light load after a release, so nothing discharges the overshoot
-       and the release cases did not settle within 2 us.
+       The setting's cut level is 0.01 mA. At 0.1 mA MPA alone carries the
+       light load after a release, so only the divider and the bleeder
+       discharge the overshoot, and in a run at tt with the test latency
+       table the release from I_lo had not settled 3 us after the event.
      - ``test_cut_stops_at_v_off``: the release at the fast end fires the cut
        twice and leaves V_GA at V_OFF. The drivers' bench of the cut waits
        for the drivers.
