@@ -34,13 +34,14 @@ not change them.
 
 ### Rules that the model adds
 
-The plan leaves the end of an event and the gating of single actions to this
-model. These rules are part of the model, and the cells and the controller
-must follow them.
+The plan leaves the end of an event to this model, and the model's runs needed
+more rules for the single actions. These rules are part of the model, and the
+cells and the controller must follow them.
 
 - After the first reversal of direction in an event, every force step moves
-  one unit instead of four, so the staircase closes in on the load and ends.
-  The banks therefore count units, not steps.
+  one unit instead of four, so that the staircase can close in on the load.
+  The banks therefore count units, not steps, and the controller adds and
+  subtracts their counts as they are.
 - The exception for unabsorbed steps ends after the setting's number of
   reversals.
 - A single action for MPA's window (eal, eah) is not taken while the
