@@ -471,3 +471,15 @@ def test_sweep_keeps_the_better_candidate_in_both_orders(monkeypatch, order):
     assert found.values["counter_bits"] == 5
     assert found.screened == 2
     assert found.unmet == []
+
+
+def test_command_fails_on_a_missing_or_garbled_design_file(tmp_path, capsys):
+    print("cuyrail fastpath with a design file that is not there, and with one that is not TOML")
+    from cuyrail import cli
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[fastpath\nstep_ma = [10, 13]\n")
+    for path, message in ((tmp_path / "none.toml", "cannot read"), (garbled, "not valid TOML")):
+        status = cli.main(["fastpath", str(path), "--case", "light", "--corner", "tt", "--end", "slow",
+                           "--work", str(tmp_path / "work")])
+        assert status == 2
+        assert message in capsys.readouterr().err
