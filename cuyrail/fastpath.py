@@ -1007,8 +1007,8 @@ def excess(outcomes: list[Outcome], figures=tuple(FIGURES)) -> float:
         if limit is None:
             continue
         found = worst(outcomes, figure)
-        value = getattr(found, figure) - (1.8 if figure == "peak" else 0.0)
-        shares.append(value / (limit - (1.8 if figure == "peak" else 0.0)) - 1)
+        base = bench.TARGET if figure == "peak" else 0.0
+        shares.append((getattr(found, figure) - base) / (limit - base) - 1)
     return max(shares)
 
 

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cuyrail import bench, design, netlist, resim, spice  # noqa: E402
+from cuyrail import bench, design, fastpath, netlist, resim, spice  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 DIRECTIONS = ("falling", "rising")
@@ -179,8 +179,8 @@ def bisect(fires, first: float, second: float, tolerance: float = TOLERANCE) -> 
 
 
 def latency_at(overdrive: np.ndarray, latency: np.ndarray, value: float) -> float:
-    """Latency at an overdrive, interpolated and flat beyond the table's ends, as the fast path's model reads it."""
-    return float(np.interp(value, overdrive, latency))
+    """Latency at an overdrive, read by the fast path model's own detector."""
+    return fastpath.Detector(1.0, np.asarray(overdrive, dtype=float), np.asarray(latency, dtype=float), 1.0).delay(value)
 
 
 def predicted_fire(threshold: float, overdrive, latency, rate: float, step: float = 1e-3) -> float:
@@ -188,11 +188,12 @@ def predicted_fire(threshold: float, overdrive, latency, rate: float, step: floa
     overdrive, latency = vector(overdrive, "overdrive"), vector(latency, "latency")
     if rate <= 0 or np.any(latency <= 0):
         raise StcError("the slope rate and every latency must be positive")
+    detector = fastpath.Detector(threshold, overdrive, latency, 1.0)
     moment = threshold / rate
     progress = 0.0
     while progress < 1.0:
         moment += step
-        progress += step / latency_at(overdrive, latency, rate * moment - threshold)
+        progress += step / detector.delay(rate * moment - threshold)
         if moment > 1e4:
             raise StcError("the predicted fire time does not converge")
     return moment
