@@ -12,6 +12,9 @@ iload vout 0 10m
 .nodeset v(vout)=1.8 v(xdut.vfb)=1.2
 .include $ROOT/benches/hldo_clamps.spice
 
+* reltol tightened from ngspice's 1e-3, which allows 1.8 mV of error at VOUT, more than the rest ripple may reach
+.options reltol=1e-4
+
 .control
 set num_threads=1
 * the drive's two output devices, whose currents give its switchings

@@ -15,6 +15,9 @@ cload vout 0 100p
 * clamps that keep the solver off the divider's false solutions
 .include $ROOT/benches/hldo_clamps.spice
 
+* reltol tightened from ngspice's 1e-3, which allows 1.8 mV of error at VOUT, more than the rest ripple may reach
+.options reltol=1e-4
+
 .control
 set num_threads=1
 tran 5n 80u

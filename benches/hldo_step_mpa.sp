@@ -15,11 +15,15 @@ gload vout 0 ctrl 0 1
 .nodeset v(vout)=1.8 v(xdut.vfb)=1.2
 .include $ROOT/benches/hldo_clamps.spice
 
+* reltol tightened from ngspice's 1e-3, which allows 1.8 mV of error at VOUT, more than the rest ripple may reach
+.options reltol=1e-4
+
 .control
 set num_threads=1
 * the drive's two output devices, whose currents give its switchings
 save v(ctrl) v(vout) @m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xea.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 5n 25u
+* the run goes on 45 us after the step, so that the settling tail is over before the rest ripple is read
+tran 5n 50u
 wrdata load.txt v(ctrl) v(vout)
 wrdata drive.txt @m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xea.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc

@@ -29,6 +29,11 @@ DRIVE_ON = 0.5e-6
 DRIVE_OFF = 0.25e-6
 LATE = 5e-6
 
+# VOUT's rest ripple is its peak-to-peak over the last REST_WINDOW of each hold, and a hold must
+# last REST_HOLD or more after its edge so that the settling tail is not taken for ripple
+REST_WINDOW = 5e-6
+REST_HOLD = 40e-6
+
 
 class BenchError(Exception):
     pass
@@ -267,10 +272,42 @@ def drive(folder: Path, moves: list[tuple[float, float]], end: float) -> dict[st
     return {"drive_switchings": float(np.count_nonzero(starts >= moves[0][0])), "drive_late_switchings": float(late)}
 
 
+def lasts(start: float, stop: float) -> bool:
+    # Take a hold short by a part in 1e9 as long enough, because sample times carry rounding
+    return stop - start >= REST_HOLD * (1 - 1e-9)
+
+
+def rest_ripple(time: np.ndarray, vout: np.ndarray, moves: list[tuple[float, float]], end: float) -> float:
+    """Largest peak-to-peak of VOUT over the last REST_WINDOW of each hold, mV.
+
+    A hold runs from the end of an edge to the start of the next edge or
+    to the end of the run. The stretch before the first edge is a hold
+    too, when it lasts REST_HOLD or more.
+    """
+    starts = [finish for _, finish in moves]
+    stops = [start for start, _ in moves[1:]] + [end]
+    holds = list(zip(starts, stops))
+    if lasts(float(time[0]), moves[0][0]):
+        holds.insert(0, (float(time[0]), moves[0][0]))
+    largest = 0.0
+    for start, stop in holds:
+        if not lasts(start, stop):
+            raise BenchError(f"the hold from {start * 1e6:.4g} to {stop * 1e6:.4g} us is shorter than "
+                             f"{REST_HOLD * 1e6:g} us, so its rest ripple cannot be judged")
+
+        # Interpolate both ends of the window, so that it spans exactly REST_WINDOW on any time grid
+        opening = stop - REST_WINDOW
+        inside = (time > opening) & (time < stop)
+        levels = np.concatenate(([level_at(time, vout, opening), level_at(time, vout, stop)], vout[inside]))
+        largest = max(largest, float(np.ptp(levels)))
+    return largest * 1e3
+
+
 def step(folder: Path, name: str = "load.txt") -> dict[str, float]:
     """Deviation and settling of VOUT after one step of the load."""
     time, control, vout = waveforms(Path(folder) / name, 2)
-    start, _ = edges(time, control)[0]
+    moves = edges(time, control)
+    start, _ = moves[0]
     before = level_at(time, vout, start)
     regulated({"vout_before_v": before}, "vout_before_v")
     band = STEP_BAND * TARGET
@@ -280,7 +317,8 @@ def step(folder: Path, name: str = "load.txt") -> dict[str, float]:
     else:
         found = settling(time, vout, start, final, band)
     return {"deviation_mv": deviation(time, vout, start, before) * 1e3, "settle_us": found.seconds * 1e6,
-            "settled": float(found.settled), **drive(folder, edges(time, control), float(time[-1]))}
+            "settled": float(found.settled), "rest_ripple_mv": rest_ripple(time, vout, moves, float(time[-1])),
+            **drive(folder, moves, float(time[-1]))}
 
 
 def line(folder: Path) -> dict[str, float]:
@@ -294,11 +332,11 @@ def line(folder: Path) -> dict[str, float]:
     rise = deviation(time, vout, found[0][0], reference, found[1][0])
     fall = deviation(time, vout, found[1][0], reference)
     return {"deviation_mv": max(rise, fall) * 1e3, "rise_deviation_mv": rise * 1e3, "fall_deviation_mv": fall * 1e3,
-            **drive(folder, found, float(time[-1]))}
+            "rest_ripple_mv": rest_ripple(time, vout, found, float(time[-1])), **drive(folder, found, float(time[-1]))}
 
 
 def startup(folder: Path) -> dict[str, float]:
-    """Overshoot above the target, and the time from the end of the VIN ramp until VOUT stays within 2 %."""
+    """Overshoot above the target, time from the end of the VIN ramp until VOUT stays within 2 %, and rest ripple."""
     time, vin, vout = waveforms(Path(folder) / "startup.txt", 2)
     found = edges(time, vin)
     if len(found) != 1:
@@ -307,7 +345,7 @@ def startup(folder: Path) -> dict[str, float]:
     peak = float(np.max(vout))
     settle = settling(time, vout, end, TARGET, STARTUP_BAND * TARGET)
     return {"overshoot_pct": max(0.0, peak / TARGET - 1) * 100, "peak_v": peak, "settle_us": settle.seconds * 1e6,
-            "settled": float(settle.settled)}
+            "settled": float(settle.settled), "rest_ripple_mv": rest_ripple(time, vout, found, float(time[-1]))}
 
 
 FIGURES = {"loop": loop, "line": line, "startup": startup, "step_mpa": step, "release_mpa": step}

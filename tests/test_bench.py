@@ -27,7 +27,7 @@ SAMPLE = 5e-9
 # Step decks' load edge
 STEP_START = 5e-6
 STEP_RAMP = 10e-9
-STEP_STOP = 25e-6
+STEP_STOP = 50e-6
 
 # Start-up deck's ramp
 RAMP_END = 10e-6
@@ -569,6 +569,134 @@ def test_line_takes_the_larger_deviation(tmp_path, rise, fall):
     assert found["deviation_mv"] == pytest.approx(8.0, rel=1e-6, abs=0)
 
 
+# Rest ripple
+
+# Ripple frequency, whose period is exactly the 5 us window
+RIPPLE = 2e5
+
+
+def ripple(time, amplitude, start=0.0, stop=math.inf):
+    """A sine of the ripple frequency between start and stop, zero elsewhere."""
+    inside = (time >= start) & (time < stop)
+    return np.where(inside, amplitude * np.sin(2 * math.pi * RIPPLE * time), 0.0)
+
+
+def startup_with_ripple(folder, amplitude):
+    time = samples(STARTUP_STOP)
+    vout = 1.8 * np.minimum(1, time / 12e-6) + ripple(time, amplitude)
+    return startup_folder(folder, time, vout)
+
+
+def test_rest_ripple_of_a_sine(tmp_path):
+    found = bench.figures("startup", startup_with_ripple(tmp_path, 0.6e-3))
+    print(f"bench: start-up with a 0.6 mV sine at {RIPPLE / 1e3:g} kHz, {found}, by hand 1.2 mV")
+    assert found["rest_ripple_mv"] == pytest.approx(1.2, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("tau", [2e-6, 10e-6])
+def test_rest_ripple_of_an_exponential_tail(tmp_path, tau):
+    time, control, vout, start = load_step(1.8, 1.78, tau)
+    found = bench.figures("step_mpa", step_folder(tmp_path, time, control, vout))
+
+    # Drop of the 20 mV tail over the last 5 us, from the step at 5 us
+    opening, end = STEP_STOP - bench.REST_WINDOW - start, STEP_STOP - start
+    drop = 20 * (math.exp(-opening / tau) - math.exp(-end / tau))
+    print(f"bench: 20 mV tail of {tau * 1e6:g} us, {found}, by hand {drop:.6g} mV")
+    assert found["rest_ripple_mv"] == pytest.approx(drop, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("amplitude, above", [(0.495e-3, False), (0.505e-3, True)], ids=["0.99 mV", "1.01 mV"])
+def test_rest_ripple_printed_near_one_millivolt(tmp_path, capsys, amplitude, above):
+    startup_with_ripple(tmp_path, amplitude)
+    status = bench.main(["startup", "--dir", str(tmp_path)])
+    values = read_printed(capsys.readouterr().out)
+    print(f"bench: start-up with {2 * amplitude * 1e3:g} mV peak-to-peak prints {values['rest_ripple_mv']} mV")
+    assert status == 0
+    assert (values["rest_ripple_mv"] > 1) == above
+    assert values["rest_ripple_mv"] == pytest.approx(2 * amplitude * 1e3, rel=1e-5, abs=0)
+
+
+def test_rest_ripple_window_on_a_coarse_grid():
+    # Steps of 0.7 us put the window's start between two samples
+    time = np.arange(0, 60e-6, 0.7e-6)
+    vout = 1.8 + np.maximum(0, time - 20e-6) * 1e3
+    found = bench.rest_ripple(time, vout, [(0.0, 10e-6)], float(time[-1]))
+    inside = vout[time >= time[-1] - bench.REST_WINDOW]
+    print(f"bench: drift of 1 mV/us on a 0.7 us grid gives {found:.6g} mV, samples alone {np.ptp(inside) * 1e3:.6g} mV")
+    assert found == pytest.approx(5.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("hold, judged", [(40e-6, True), (39e-6, False)], ids=["40 us", "39 us"])
+def test_rest_ripple_hold_after_the_step(tmp_path, capsys, hold, judged):
+    time, control, vout, _ = load_step(1.8, 1.78, 1e-6, STEP_START + STEP_RAMP + hold)
+    step_folder(tmp_path, time, control, vout)
+    if judged:
+        found = bench.figures("step_mpa", tmp_path)
+        print(f"bench: run ending {hold * 1e6:g} us after the step, {found}")
+        assert found["rest_ripple_mv"] == pytest.approx(0, rel=0, abs=1e-9)
+    else:
+        refused("step_mpa", tmp_path, "shorter than 40 us, so its rest ripple cannot be judged", capsys)
+
+
+def test_rest_ripple_hold_between_the_line_edges(tmp_path, capsys):
+    # Second edge 39 us after the first
+    time = samples(LINE_STOP)
+    vin = np.interp(time, [0, 10e-6, 11e-6, 50e-6, 51e-6, LINE_STOP], [3.0, 3.0, 3.6, 3.6, 3.0, 3.0])
+    line_folder(tmp_path, np.full_like(time, 1.8), vin)
+    refused("line", tmp_path, "hold from 11 to 50 us is shorter than 40 us", capsys)
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-3, 0.25e-3), (0.25e-3, 0.4e-3)], ids=["first larger", "second larger"])
+def test_rest_ripple_takes_the_larger_hold(tmp_path, first, second):
+    # Holds from 11 to 61 us and from 62 us to the end
+    time = samples(LINE_STOP)
+    vout = 1.8 + ripple(time, first, stop=61.5e-6) + ripple(time, second, start=61.5e-6)
+    found = bench.figures("line", line_folder(tmp_path, vout))
+    print(f"bench: line with {2 * first * 1e3:g} and {2 * second * 1e3:g} mV peak-to-peak, {found}")
+    assert found["rest_ripple_mv"] == pytest.approx(2 * max(first, second) * 1e3, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("edge, counted", [(45e-6, True), (5e-6, False)], ids=["45 us before", "5 us before"])
+def test_rest_ripple_before_the_first_edge(edge, counted):
+    # Ripple only before the edge, which counts when 40 us or more precede it
+    time = samples(edge + 45e-6)
+    vout = 1.8 + ripple(time, 0.4e-3, stop=edge)
+    found = bench.rest_ripple(time, vout, [(edge, edge + STEP_RAMP)], float(time[-1]))
+    print(f"bench: 0.8 mV peak-to-peak in the {edge * 1e6:g} us before the edge gives {found:.6g} mV")
+    assert found == pytest.approx(0.8 if counted else 0.0, rel=1e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["startup", "line", "step_mpa", "release_mpa"])
+def test_rest_ripple_decks_tighten_reltol(name):
+    lines = (BENCHES / f"hldo_{name}.sp").read_text().splitlines()
+    print(f"bench: hldo_{name}.sp sets reltol 1e-4")
+    assert ".options reltol=1e-4" in lines
+
+
+def waveform_folder(name, folder):
+    """A good run folder of the bench, and the path of its waveform file."""
+    if name == "startup":
+        time = samples(STARTUP_STOP)
+        return startup_folder(folder, time, np.full(len(time), 1.8)) / "startup.txt"
+    if name == "line":
+        return line_folder(folder, np.full(len(samples(LINE_STOP)), 1.8)) / "line.txt"
+    time, control, vout = good_step(folder)
+    return step_folder(folder, time, control, vout) / "load.txt"
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+@pytest.mark.parametrize("name", ["startup", "line", "step_mpa"])
+def test_rest_ripple_from_a_broken_waveform(tmp_path, capsys, name, case):
+    path = waveform_folder(name, tmp_path)
+    if case == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[-3] = lines[-3].replace(" ", " ?", 2)
+        path.write_text("\n".join(lines) + "\n")
+    refused(name, tmp_path, "cannot read", capsys)
+
+
 # Edges
 
 @pytest.mark.parametrize("times, levels", [
@@ -754,8 +882,10 @@ def test_command_line(tmp_path, how):
     print(f"bench: command line with {how}, exit {result.returncode}:\n{result.stdout}{result.stderr}")
     assert result.returncode == 0
     values = read_printed(result.stdout)
-    assert sorted(values) == ["deviation_mv", "drive_late_switchings", "drive_switchings", "settle_us", "settled"]
+    assert sorted(values) == ["deviation_mv", "drive_late_switchings", "drive_switchings", "rest_ripple_mv", "settle_us",
+                              "settled"]
     assert values["drive_switchings"] == 0
+    assert values["rest_ripple_mv"] == 0
     assert values["settle_us"] == pytest.approx(tau * math.log(height / BAND) * 1e6, rel=1e-5, abs=0)
     assert values["deviation_mv"] == pytest.approx(height * 1e3, rel=1e-5, abs=0)
     assert values["settled"] == 1

@@ -36,10 +36,10 @@ there limit-cycles.
 | static | `hldo_static.sp` | vout_min_v, vout_max_v | DC sweep of the load from 0 to 50 mA in 0.5 mA steps |
 | noise | `hldo_noise.sp` | vn_uvrms | `.noise` at 10 mA, integrated from 10 Hz to 100 kHz |
 | psrr | `hldo_psrr.sp` | psrr_10k_db | `.ac` on VIN at 10 mA, read at 10 kHz |
-| line | `hldo_line.sp` | deviation_mv, drive_switchings, drive_late_switchings | VIN from 3.0 to 3.6 V in 1 us at 10 us and back in 1 us at 61 us, at 10 mA |
-| startup | `hldo_startup.sp` | overshoot_pct, settle_us | VIN from 0 to the corner's supply in 10 us at zero load, with a late bias |
-| step_mpa | `hldo_step_mpa.sp` | deviation_mv, settle_us, drive_switchings, drive_late_switchings | load from 0.1 to 2.5 mA in 10 ns at 5 us |
-| release_mpa | `hldo_release_mpa.sp` | deviation_mv, settle_us, drive_switchings, drive_late_switchings | load from 2.5 to 0.1 mA in 10 ns at 5 us |
+| line | `hldo_line.sp` | deviation_mv, drive_switchings, drive_late_switchings, rest_ripple_mv | VIN from 3.0 to 3.6 V in 1 us at 10 us and back in 1 us at 61 us, at 10 mA |
+| startup | `hldo_startup.sp` | overshoot_pct, settle_us, rest_ripple_mv | VIN from 0 to the corner's supply in 10 us at zero load, with a late bias |
+| step_mpa | `hldo_step_mpa.sp` | deviation_mv, settle_us, drive_switchings, drive_late_switchings, rest_ripple_mv | load from 0.1 to 2.5 mA in 10 ns at 5 us, run to 50 us |
+| release_mpa | `hldo_release_mpa.sp` | deviation_mv, settle_us, drive_switchings, drive_late_switchings, rest_ripple_mv | load from 2.5 to 0.1 mA in 10 ns at 5 us, run to 50 us |
 
 The loop bench cannot break the loop inside `hldo`, so it builds the same cells
 into a stand-in subcircuit, `hldo_open`, with the sense side of the amplifier
@@ -66,14 +66,23 @@ means nothing.
 | startup settle_us | time from the end of the VIN ramp until VOUT stays within 1.8 V ± 2 % |
 | step deviation_mv | largest distance of VOUT from its level at the start of the load edge |
 | step settle_us | time from the start of the load edge until VOUT stays within ± 18 mV (1 % of 1.8 V) of its final level |
+| rest_ripple_mv | VOUT's largest peak-to-peak over the last 5 us of each hold, a hold being the stretch from the end of one edge to the next edge or to the end of the run |
 
 The final level of a step is the mean of the last 20 % of the window after the
 edge, and it counts only when VOUT moves by less than a quarter of the band
 there. When VOUT is still outside its band at the end of the run, or its final
 level still moves, settle_us is the time to the end of the run, which is a lower
 bound, and the bench prints `settled = 0`. Each window is longer than its
-limit (70 us after the start-up ramp against 20 us, 20 us after a step against
+limit (70 us after the start-up ramp against 20 us, 45 us after a step against
 2 us), so a lower bound never passes a row.
+
+The rest ripple catches a limit cycle that stays inside the settling bands.
+Every hold must last at least 40 us after its edge, so that a settling tail is
+not read as ripple, and a shorter hold fails the figure. The stretch before
+the first edge counts only when it is that long. The window's ends are
+interpolated, so it spans exactly 5 us on any time grid. These four decks run
+with reltol 1e-4, because the default tolerance allows about 1.8 mV at VOUT.
+A start-up at tt gave the same rest ripple at reltol 1e-4 and 1e-5.
 
 ## Solver aids
 
