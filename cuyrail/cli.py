@@ -55,9 +55,12 @@ def _model(args) -> int:
     data = design.load(args.design)
     names = list(tables.CORNERS) if "all" in args.corner else args.corner
     results = []
+    idle = {}
     for corner in names:
         for text in args.iload:
             point = model.operating_point(data, corner, model.current(text), limits=args.limits, work=args.work)
+            if point.iload == 0:
+                idle[corner] = point
             result = model.analyse(point)
             print(model.report(result, args.design))
             results.append(result)
@@ -69,6 +72,16 @@ def _model(args) -> int:
         most = model.worst(results, "noise_total", "max")
         print(f"least phase margin at VOUT: {least.phase_margin:.1f} deg at {model.case(least.point)}")
         print(f"most output noise: {most.noise_total * 1e6:.1f} uVrms at {model.case(most.point)}")
+
+    # Bound A1 Gm2 at zero load by the specification's zero-load margin
+    if args.bound:
+        limit = model.zero_load_margin(args.limits)
+        bounds = []
+        for corner in names:
+            point = idle.get(corner) or model.operating_point(data, corner, 0.0, limits=args.limits, work=args.work)
+            bounds.append(model.gain_bound(point, limit))
+        print(f"\nBound on A1 Gm2 at zero load, widening the second stage until the margin at VOUT is {limit:g} deg:\n")
+        print(model.bound_table(bounds), end="")
     return 0
 
 
@@ -79,10 +92,29 @@ def _size(args) -> int:
         changes["trials"] = args.trials
     if args.seed is not None:
         changes["seed"] = args.seed
+    for name, low in (("candidates", 1), ("refine_evaluations", 0)):
+        value = getattr(args, name)
+        if value is not None:
+            if value < low:
+                raise size.SizeError(f"--{name.replace('_', '-')} must be at least {low}, got {value}")
+            changes[name] = value
+
+    # Restrict the search and the re-simulation to some of the specification's corners
+    if args.corner:
+        unknown = [name for name in args.corner if name not in spec.corners]
+        if unknown:
+            raise size.SizeError(f"no corner {', '.join(unknown)} in {spec.limits}; it has {', '.join(spec.corners)}")
+        changes["corners"] = tuple(name for name in spec.corners if name in args.corner)
+    every = spec.corners
     spec = dataclasses.replace(spec, **changes)
     outcome = size.size(spec, args.work)
-    target = size.write(spec, outcome, args.out)
-    print(f"size: wrote {target}")
+
+    # A sizing is written only once it has passed at every corner
+    if spec.corners != every:
+        print(f"size: the sizing passed at {', '.join(spec.corners)} only, so no design file is written")
+    else:
+        target = size.write(spec, outcome, args.out)
+        print(f"size: wrote {target}")
     print(f"size: {outcome.evaluations} model evaluations, {outcome.spice_runs} ngspice runs, {outcome.seconds:.0f} s")
     return 0
 
@@ -142,6 +174,8 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--limits", type=Path, default=model.LIMITS, help="the specification that gives each corner's supply")
     step.add_argument("--work", type=Path, default=Path("build/model"), help="folder of the passives' ngspice runs")
     step.add_argument("--plot", type=Path, help="write a Bode plot and a noise density plot of each case here")
+    step.add_argument("--bound", action="store_true",
+                      help="also give A1 Gm2 at zero load and the largest that keeps the zero-load margin, at each corner")
     step.set_defaults(run=_model)
 
     step = steps.add_parser("size", help="search a sizing of the proportional loop and re-simulate it in ngspice")
@@ -150,6 +184,10 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--work", type=Path, default=Path("build/size"), help="folder of the model's and ngspice's runs")
     step.add_argument("--trials", type=int, help="number of trials (default: the specification's)")
     step.add_argument("--seed", type=int, help="seed of the search (default: the specification's)")
+    step.add_argument("--candidates", type=int, help="candidates refined and re-simulated at most (default: the specification's)")
+    step.add_argument("--refine-evaluations", type=int,
+                      help="model evaluations of each candidate's refinement (default: the specification's)")
+    step.add_argument("--corner", nargs="+", help="corners of the specification to search and re-simulate (default: every one)")
     step.add_argument("--jobs", type=int, default=1, help="corners re-simulated at once")
     step.set_defaults(run=_size)
 

@@ -15,6 +15,7 @@ from .tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/hldo.limits.toml"
+SIGNOFF = ROOT / "signoff/hldo.toml"
 BOLTZMANN = 1.380649e-23
 
 # Band of the noise row and the sweep of the loop gain, Hz
@@ -688,6 +689,58 @@ def corners(limits: Path = LIMITS) -> dict[str, Corner]:
     return result
 
 
+def _corner_entries(path: Path, root: Path, reading: tuple = ()) -> list[tuple[Path, object]]:
+    """Corner entries of a sign-off file, those of the files it includes first."""
+    path = Path(path)
+    if path.resolve() in reading:
+        raise ModelError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read the corners of {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path} is not valid TOML: {error}") from error
+
+    # Read the included files, given from the project's root
+    included = data.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(item, str) for item in included):
+        raise ModelError(f"{path}: include must be a path or a list of paths")
+    entries = []
+    for item in included:
+        entries += _corner_entries(Path(root) / item, root, reading + (path.resolve(),))
+
+    # Add the file's own corners
+    own = data.get("corner", [])
+    if not isinstance(own, list):
+        raise ModelError(f"{path}: corner must be a list of [[corner]] tables")
+    return entries + [(path, entry) for entry in own]
+
+
+def signoff_corners(config: Path = SIGNOFF, root: Path = ROOT) -> dict[str, Corner]:
+    """Every corner of a sign-off file and of the files it includes, in the order read.
+
+    Unlike corners(), a corner here needs no device tables. Included
+    files add up as they do for signoff, so a name given twice is refused.
+    """
+    result = {}
+    for path, entry in _corner_entries(config, root):
+        try:
+            name, process = entry["name"], entry["process"]
+            key = (entry.get("res", "typical"), entry.get("cap", "typical"))
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+            passives = PASSIVE_SECTIONS[key]
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise ModelError(f"{path}: corner {entry!r} is not readable") from error
+        if not isinstance(name, str) or process not in spice.PROCESSES or not (math.isfinite(vdd) and math.isfinite(temp)):
+            raise ModelError(f"{path}: corner {entry!r} is not readable")
+        if name in result:
+            raise ModelError(f"{path}: corner {name} is named twice")
+        result[name] = Corner(name, vdd, temp, passives, process, *key)
+    return result
+
+
 _tables: dict = {}
 
 
@@ -1080,6 +1133,129 @@ def worst(results: list[Result], figure: str, sense: str) -> Result:
         raise ModelError(f"a result has no finite {figure}")
     pick = min if sense == "min" else max
     return pick(results, key=lambda result: getattr(result, figure))
+
+
+# Bound on the stages' gain at zero load
+
+# Factors of the second stage's width searched, and the bisection's relative step
+BOUND_BRACKET = (0.05, 20.0)
+BOUND_TOLERANCE = 1e-3
+
+
+def stage_product(e: Elements) -> float:
+    """A1 Gm2, the first stage's gain times the second stage's transconductance, in S."""
+    return e.gm1 * e.ro1 * e.gm2
+
+
+def widen_second_stage(point: Point, factor: float) -> Elements:
+    """The point's elements with M09 to M12 widened by factor at the same current density.
+
+    Gm2 scales by exactly factor, and so do the second stage's share of
+    the conductance and capacitance on V_GA and M09's gate on v1. MPU
+    keeps its width, and because Gm2 is net of MPU's gm, a real change of
+    fingers moves Gm2 a little more (0.4 % from two fingers to three).
+    """
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
+        raise ModelError(f"the second stage's factor must be a positive number, got {factor!r}")
+    e = point.elements
+    second, second_load = point.biases["second"], point.biases["second_load"]
+    added = factor - 1
+    return replace(
+        e,
+        gm2=factor * e.gm2,
+        ro2=1 / (1 / e.ro2 + added * (second["gds"] + second_load["gds"])),
+        co2=e.co2 + added * (second["cdd"] + second_load["cdd"]),
+        co1=e.co1 + added * second["cgg"],
+    )
+
+
+def largest_factor(margin, limit: float, bracket: tuple[float, float] = BOUND_BRACKET,
+                   tolerance: float = BOUND_TOLERANCE) -> float:
+    """The largest factor in the bracket whose margin(factor) is at least limit.
+
+    The margin must hold at the bracket's low end and fail at its high
+    end, and the search takes it to fall as the factor rises. It halves
+    the bracket on a log scale until its ends are within tolerance.
+    """
+    low, high = bracket
+    if not (0 < low < high and math.isfinite(high)):
+        raise ModelError(f"the bracket must run from a positive factor up to a larger one, got {bracket!r}")
+    if not tolerance > 0:
+        raise ModelError(f"the tolerance must be positive, got {tolerance!r}")
+
+    def holds(factor: float) -> bool:
+        value = margin(factor)
+        if not math.isfinite(value):
+            raise ModelError(f"the margin at factor {factor:.4g} is not a finite number: {value!r}")
+        return value >= limit
+
+    # Check that the bracket holds a crossing
+    if not holds(low):
+        raise ModelError(f"the margin is already below {limit:g} deg at factor {low:g}, the bracket's low end")
+    if holds(high):
+        raise ModelError(f"the margin is still {limit:g} deg or more at factor {high:g}, the bracket's high end")
+
+    # Bisect on a log scale
+    while high > low * (1 + tolerance):
+        middle = math.sqrt(low * high)
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@dataclass(frozen=True)
+class Bound:
+    """A1 Gm2 as sized and the largest that keeps the phase margin at VOUT at limit, in S and deg."""
+
+    point: Point
+    sized: float
+    margin: float
+    largest: float
+    limit: float
+
+    @property
+    def ratio(self) -> float:
+        return self.largest / self.sized
+
+
+def gain_bound(point: Point, limit: float, bracket: tuple[float, float] = BOUND_BRACKET,
+               tolerance: float = BOUND_TOLERANCE) -> Bound:
+    """A1 Gm2 of the point and the largest for which the margin at VOUT stays at limit or above.
+
+    Only the second stage is widened, so A1, the compensation and the
+    output pole stay as sized.
+    """
+
+    def margin(factor: float) -> float:
+        return crossing(widen_second_stage(point, factor), probe_gain).phase_margin
+
+    sized = stage_product(point.elements)
+    factor = largest_factor(margin, limit, bracket, tolerance)
+    return Bound(point, sized, margin(1.0), factor * sized, limit)
+
+
+def zero_load_margin(limits: Path = LIMITS) -> float:
+    """The least phase margin at zero load that the specification allows, deg."""
+    try:
+        spec = tomllib.loads(Path(limits).read_text())
+        rows = {row["name"]: row for row in spec.get("spec", [])}
+        return float(rows["phase_margin_zero_load"]["min"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"cannot read the zero-load phase margin row from {limits}: {error!r}") from error
+
+
+def bound_table(bounds: list[Bound]) -> str:
+    limit = bounds[0].limit
+    lines = [
+        f"| Corner | A1 Gm2 as sized | Margin as sized | A1 Gm2 at {limit:g} deg | Ratio |",
+        "|---|---|---|---|---|",
+    ]
+    for bound in bounds:
+        lines.append(f"| {bound.point.corner} | {bound.sized * 1e6:.2f} uS | {bound.margin:.1f} deg "
+                     f"| {bound.largest * 1e6:.2f} uS | {bound.ratio:.2f} |")
+    return "\n".join(lines) + "\n"
 
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}

@@ -3,10 +3,20 @@
 import math
 from pathlib import Path
 
-from cuyrail import spice, tables
+from cuyrail import resim, spice, tables
 
 STEP = 0.005
 NOISE_HIGH = 1e10
+
+
+def header(process: str, temp: float) -> str:
+    """The kit's section for a process corner, included part by part.
+
+    These are the same parameter lines and model files as the combined
+    library's .lib section, but ngspice reads the whole library with all its
+    sections for a .lib line, which takes about 4 s of every short run.
+    """
+    return resim.header(process, "typical", "typical", temp)
 
 
 def run(device: str, corner: str, length: float, vgs: float, vds: float, vsb: float, workdir: Path) -> dict:
@@ -21,7 +31,7 @@ def run(device: str, corner: str, length: float, vgs: float, vds: float, vsb: fl
     process, temp = tables.CORNERS[corner]
     deck = [
         f"direct check of {model}",
-        spice.header(process, temp).rstrip("\n"),
+        header(process, temp).rstrip("\n"),
         ".option reltol=1e-7 abstol=1e-16 vntol=1e-10",
         f"vg g 0 {sign * vgs:.6f}",
         f"vd d 0 {sign * vds:.6f}",

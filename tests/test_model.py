@@ -889,3 +889,126 @@ def test_drive_adds_only_capacitance_at_balance():
     assert with_drive.gm1 == without.gm1
     assert with_drive.gm2 == pytest.approx(without.gm2, rel=0.01, abs=0)
     assert with_drive.gmp == pytest.approx(without.gmp, rel=0.03, abs=0)
+
+
+# Bound on A1 Gm2 at zero load
+
+COMMITTED = model.ROOT / "design/hldo.toml"
+
+
+@pytest.fixture(scope="module")
+def idle():
+    print("model: committed design at tt, zero load")
+    return model.operating_point(design.load(COMMITTED), "tt", 0.0)
+
+
+def falling(factor):
+    # Made-up margin that crosses 45 deg at a factor of exactly 2
+    return 75.0 - 15.0 * factor
+
+
+def test_largest_factor_by_hand():
+    found = model.largest_factor(falling, 45.0, (0.1, 10.0), 1e-4)
+    print(f"model: made-up margin crosses 45 deg at 2, search gives {found:.6f}")
+    assert 2 / (1 + 1e-4) <= found <= 2
+    assert falling(found) >= 45
+    assert falling(found * (1 + 2e-4)) < 45
+
+
+@pytest.mark.parametrize("bracket, message", [
+    ((1.999, 4.0), None),
+    ((2.001, 4.0), "already below 45 deg at factor 2.001"),
+    ((1.0, 2.001), None),
+    ((1.0, 1.999), "still 45 deg or more at factor 1.999"),
+])
+def test_bracket_ends_just_past_the_limit(bracket, message):
+    if message is None:
+        found = model.largest_factor(falling, 45.0, bracket, 1e-5)
+        print(f"model: bracket {bracket} gives {found:.6f}")
+        assert found == pytest.approx(2, rel=2e-5, abs=0)
+    else:
+        with pytest.raises(model.ModelError, match=message):
+            model.largest_factor(falling, 45.0, bracket)
+
+
+@pytest.mark.parametrize("margin, message", [
+    (lambda factor: 60.0, "still 45 deg or more"),
+    (lambda factor: 30.0, "already below 45 deg"),
+    (lambda factor: float("nan"), "not a finite number"),
+])
+def test_bracket_that_never_crosses(margin, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.largest_factor(margin, 45.0, (0.1, 10.0))
+
+
+@pytest.mark.parametrize("bracket, tolerance", [((0.0, 10.0), 1e-3), ((4.0, 1.0), 1e-3), ((1.0, math.inf), 1e-3),
+                                                ((0.1, 10.0), 0.0)])
+def test_bad_bracket_or_tolerance(bracket, tolerance):
+    with pytest.raises(model.ModelError):
+        model.largest_factor(falling, 45.0, bracket, tolerance)
+
+
+def test_widening_matches_a_change_of_fingers(idle):
+    assert model.widen_second_stage(idle, 1.0) == idle.elements
+    for factor in (0.0, -1.0, math.nan, "2"):
+        with pytest.raises(model.ModelError, match="must be a positive number"):
+            model.widen_second_stage(idle, factor)
+
+    # Three fingers and nine in the load against the committed two and six
+    wider = edited(edited(design.load(COMMITTED), "ea.second.fingers", 3), "ea.second_load.fingers", 9)
+    built = model.operating_point(wider, "tt", 0.0).elements
+    widened = model.widen_second_stage(idle, 1.5)
+    margins = [model.crossing(e, model.probe_gain).phase_margin for e in (built, widened)]
+    print(f"model: three fingers give A1 Gm2 {model.stage_product(built) * 1e6:.3f} uS and {margins[0]:.2f} deg, "
+          f"the widened two {model.stage_product(widened) * 1e6:.3f} uS and {margins[1]:.2f} deg")
+    assert model.stage_product(widened) == pytest.approx(1.5 * model.stage_product(idle.elements), rel=1e-12, abs=0)
+    assert model.stage_product(widened) == pytest.approx(model.stage_product(built), rel=0.01, abs=0)
+    assert margins[1] == pytest.approx(margins[0], abs=0.5)
+
+
+def test_gain_bound_of_the_committed_design(idle):
+    bound = model.gain_bound(idle, 45.0)
+    factor = bound.ratio
+    below, above = (model.crossing(model.widen_second_stage(idle, value), model.probe_gain).phase_margin
+                    for value in (factor, factor * (1 + 2 * model.BOUND_TOLERANCE)))
+    print(f"model: A1 Gm2 {bound.sized * 1e6:.2f} uS at {bound.margin:.1f} deg, bound {bound.largest * 1e6:.2f} uS, "
+          f"ratio {factor:.3f}; margins {below:.3f} and {above:.3f} deg either side")
+    assert bound.sized == model.stage_product(idle.elements)
+    assert bound.margin == model.crossing(idle.elements, model.probe_gain).phase_margin
+    assert below >= 45 > above
+    assert 1 < factor < model.BOUND_BRACKET[1]
+
+
+def test_zero_load_margin_of_the_specification(tmp_path):
+    assert model.zero_load_margin() == 45
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "phase_margin_zero_load"\nmin = "lots"\n')
+    with pytest.raises(model.ModelError, match="cannot read the zero-load phase margin row"):
+        model.zero_load_margin(garbled)
+
+
+def test_cli_bound(capsys):
+    status, out, _ = run_cli(capsys, COMMITTED, "--corner", "tt", "--iload", "0", "--bound")
+    print(out)
+    assert status == 0
+    row = re.search(r"^\| tt \| ([\d.]+) uS \| ([\d.]+) deg \| ([\d.]+) uS \| ([\d.]+) \|$", out, re.M)
+    assert row
+    sized, margin, largest, ratio = map(float, row.groups())
+    assert ratio == pytest.approx(largest / sized, abs=0.01)
+    assert margin > 45
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[ea\nvref_v = ", "not valid TOML"),
+    (None, "\\[ea.second\\] fingers is not a number"),
+])
+def test_cli_bound_on_a_garbled_design(capsys, tmp_path, text, message):
+    garbled = tmp_path / "hldo.toml"
+    if text is None:
+        text = COMMITTED.read_text().replace("[ea.second]\nfingers = 2", '[ea.second]\nfingers = "two"')
+    garbled.write_text(text)
+    status, out, err = run_cli(capsys, garbled, "--corner", "tt", "--iload", "0", "--bound")
+    print(err)
+    assert status == 2
+    assert re.search(message, err)
+    assert "Bound on A1 Gm2" not in out

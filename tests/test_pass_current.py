@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from cuyrail import design, netlist, spice
+from direct import header
 
 ROOT = Path(__file__).parent.parent
 VSG, VSD = 2.064, 0.3
@@ -24,7 +25,7 @@ def square_law(workdir: Path, finger: float, length: float) -> tuple[float, floa
     """Threshold and k = u Cox W/L of one finger from two saturation points."""
     deck = (
         "one finger of sky130_fd_pr__pfet_g5v0d10v5 in saturation\n"
-        + spice.header("tt", 27)
+        + header("tt", 27)
         + f"vs s 0 3.3\nvg g 0 1.8\nvd d 0 0\n"
         f"xm d g s s sky130_fd_pr__pfet_g5v0d10v5 w={finger:g} l={length:g} nf=1\n"
         ".control\nset num_threads=1\n"
@@ -48,7 +49,7 @@ def test_dropout_current_hand_calculation(tmp_path):
     print("hand calculation: MPA of the schematic at the dropout point")
     deck = (
         "hldo_pass MPA at the dropout point\n"
-        + spice.header("tt", 27)
+        + header("tt", 27)
         + harness(array, VSG, VSG - VSD, 0)
         + ".control\nset num_threads=1\nop\nlet mpa_ma = i(vvout) * 1e3\nprint mpa_ma\n.endc\n.end\n"
     )
@@ -65,7 +66,7 @@ def test_mpa_gate_at_50ma(tmp_path):
     for process, temp, supply in (("tt", 27, 3.3), ("ss", 125, 3.0), ("ff", -40, 3.6)):
         deck = (
             "MPA gate sweep at VOUT 1.8 V\n"
-            + spice.header(process, temp)
+            + header(process, temp)
             + harness(array, supply, 1.8, supply)
             + ".control\nset num_threads=1\n"
             f"dc vga {supply} 0 -0.005\nlet impa = i(vvout)\n"

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from cuyrail import bench, design, model, resim, size
+from cuyrail import bench, cli, design, model, resim, size
 
 SPEC = model.ROOT / "specs/hldo.toml"
 DESIGN = model.ROOT / "design/hldo.toml"
@@ -624,3 +624,52 @@ def test_runs_count_each_deck_and_load():
     print(f"size: {size.runs(found)} ngspice runs at each corner")
     assert size.runs(found) == 10
     assert size.runs(resim.Bench((0.0,), 10e-3, ())) == 2
+
+
+# Reduced runs of the command
+
+def test_command_on_some_corners_writes_no_design_file(spec, base, tmp_path, monkeypatch, capsys):
+    # Stand in for the search, and keep the specification that the command hands it
+    handed = []
+
+    def passed(given, work, say=print):
+        handed.append(given)
+        return outcome(given, base)
+
+    monkeypatch.setattr(size, "size", passed)
+    out = tmp_path / "hldo.toml"
+    status = cli.main(["size", str(SPEC), "--corner", "ff_cold", "tt", "--candidates", "2", "--refine-evaluations", "3",
+                       "--out", str(out)])
+    print(f"size: {capsys.readouterr().out.strip()}")
+    assert status == 0
+    assert (handed[0].corners, handed[0].candidates, handed[0].refine_evaluations) == (("tt", "ff_cold"), 2, 3)
+    assert not out.exists()
+
+    # Every corner, given in another order, writes the file as a run without the option does
+    status = cli.main(["size", str(SPEC), "--corner", *reversed(spec.corners), "--out", str(out)])
+    assert status == 0
+    assert handed[1].corners == spec.corners
+    assert sorted(tomllib.loads(out.read_text())["figures"]) == sorted(spec.corners)
+
+
+def test_command_refuses_an_unknown_corner(tmp_path, capsys):
+    status = cli.main(["size", str(SPEC), "--corner", "tt", "nokit", "--work", str(tmp_path / "work"),
+                       "--out", str(tmp_path / "hldo.toml")])
+    error = capsys.readouterr().err
+    print(f"size: {error.strip()}")
+    assert status == 2
+    assert "no corner nokit" in error
+    assert not (tmp_path / "hldo.toml").exists()
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--candidates", "0", "--candidates must be at least 1, got 0"),
+    ("--refine-evaluations", "-1", "--refine-evaluations must be at least 0, got -1"),
+])
+def test_command_refuses_a_count_below_its_least(tmp_path, capsys, option, value, message):
+    status = cli.main(["size", str(SPEC), option, value, "--work", str(tmp_path / "work"), "--out", str(tmp_path / "hldo.toml")])
+    error = capsys.readouterr().err
+    print(f"size: {error.strip()}")
+    assert status == 2
+    assert message in error
+    assert not (tmp_path / "hldo.toml").exists()

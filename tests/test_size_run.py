@@ -20,9 +20,14 @@ HAND = ROOT / "tests/cases/model/hand_sizing.toml"
 DESIGN = ROOT / "design/hldo.toml"
 FAULT = ROOT / "tests/faults/model_margin.patch"
 
+# The command's runs search, refine and re-simulate one candidate at tt only, because the full search takes
+# far too long for every test run. It is run by hand with make size.
+REDUCED = ("--candidates", "1", "--refine-evaluations", "4", "--corner", "tt", "--jobs", "1")
+
 
 def small(spec, **changes):
-    return dataclasses.replace(spec, **{"trials": 3, "candidates": 1, "refine_evaluations": 0, **changes})
+    """A search of a few trials at tt only."""
+    return dataclasses.replace(spec, **{"trials": 3, "candidates": 1, "refine_evaluations": 0, "corners": ("tt",), **changes})
 
 
 # Search
@@ -103,7 +108,7 @@ def test_resimulated_amplifier_current_by_hand(hand_resim):
     assert found.ea_current == pytest.approx(expected, rel=0.1, abs=0)
 
 
-# A planted model error never passes
+# Runs of the command
 
 def copy_project(target: Path) -> Path:
     for folder in ("cuyrail", "templates", "specs", "design", "benches"):
@@ -115,22 +120,86 @@ def copy_project(target: Path) -> Path:
     return target
 
 
-def test_planted_model_error_is_caught_by_ngspice(tmp_path):
-    project = copy_project(tmp_path / "copy")
+@dataclasses.dataclass
+class Command:
+    """A run of cuyrail size in the background, its output going to files."""
+
+    process: subprocess.Popen
+    folder: Path
+
+    def result(self, timeout: float = 1800) -> subprocess.CompletedProcess:
+        try:
+            status = self.process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
+            raise
+        return subprocess.CompletedProcess(self.process.args, status, (self.folder / "stdout.txt").read_text(),
+                                           (self.folder / "stderr.txt").read_text())
+
+
+def start(arguments: list[str], folder: Path, cwd: Path, environment: dict | None = None) -> Command:
+    folder.mkdir(parents=True)
+    with open(folder / "stdout.txt", "w") as stdout, open(folder / "stderr.txt", "w") as stderr:
+        process = subprocess.Popen([sys.executable, "-m", "cuyrail", "size", *arguments], cwd=cwd, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
+    return Command(process, folder)
+
+
+@dataclasses.dataclass
+class Runs:
+    planted: Command
+    planted_design: Path
+    planted_before: str
+    committed: Command
+    committed_before: bytes
+    committed_out: Path
+
+
+@pytest.fixture(scope="module")
+def command_runs(tmp_path_factory):
+    """The planted fault's run and the committed specification's run.
+
+    Each searches and re-simulates at one corner on one core, so the two are
+    started together rather than one after the other.
+    """
+    folder = tmp_path_factory.mktemp("size")
+
+    # A copy of the project with the planted fault
+    project = copy_project(folder / "copy")
     patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=project, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    before = (project / "design/hldo.toml").read_text()
+    planted_before = (project / "design/hldo.toml").read_text()
     environment = {**os.environ, "PYTHONPATH": str(project)}
-    result = subprocess.run(
-        [sys.executable, "-m", "cuyrail", "size", "specs/hldo.toml", "--trials", "6", "--seed", "3", "--jobs", "2"],
-        cwd=project, capture_output=True, text=True, env=environment, timeout=900,
-    )
+    print(f"size: starting the planted fault's run, 6 trials with seed 3, {' '.join(REDUCED)}")
+    planted = start(["specs/hldo.toml", "--trials", "6", "--seed", "3", *REDUCED], folder / "planted", project, environment)
+
+    # The project itself
+    committed_before = DESIGN.read_bytes()
+    out = folder / "hldo.toml"
+    print(f"size: starting the committed specification's run, 13 trials, {' '.join(REDUCED)}")
+    committed = start(["specs/hldo.toml", "--trials", "13", *REDUCED, "--work", str(folder / "work"), "--out", str(out)],
+                      folder / "committed", ROOT)
+
+    yield Runs(planted, project / "design/hldo.toml", planted_before, committed, committed_before, out)
+
+    # Stop a run that no test waited for
+    for command in (planted, committed):
+        if command.process.poll() is None:
+            command.process.kill()
+            command.process.wait()
+
+
+# A planted model error never passes
+
+def test_planted_model_error_is_caught_by_ngspice(command_runs):
+    result = command_runs.planted.result(timeout=900)
     print(result.stdout[-1500:])
     print(result.stderr[-1500:])
     assert result.returncode == 2
     assert "no candidate passed the re-simulation in ngspice" in result.stderr
     assert "passes the re-simulation" not in result.stdout
-    assert (project / "design/hldo.toml").read_text() == before
+    assert command_runs.planted_design.read_text() == command_runs.planted_before
 
 
 # The committed specification in the project itself
@@ -138,14 +207,8 @@ def test_planted_model_error_is_caught_by_ngspice(tmp_path):
 UNMET = "no candidate passed the re-simulation in ngspice; rows that no candidate met: "
 
 
-def test_size_on_the_committed_specification_names_the_unmet_rows(tmp_path):
-    before = DESIGN.read_bytes()
-    out = tmp_path / "hldo.toml"
-    result = subprocess.run(
-        [sys.executable, "-m", "cuyrail", "size", "specs/hldo.toml", "--jobs", "2", "--work", str(tmp_path / "work"),
-         "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=1800,
-    )
+def test_size_on_the_committed_specification_names_the_unmet_rows(command_runs):
+    result = command_runs.committed.result()
     print(result.stdout[-3000:])
     print(result.stderr[-3000:])
     assert result.returncode == 2
@@ -153,7 +216,13 @@ def test_size_on_the_committed_specification_names_the_unmet_rows(tmp_path):
     assert len(lines) == 1
     rows = lines[0].split(UNMET, 1)[1].split(", ")
     print(f"size: rows that no candidate met: {rows}")
-    assert {"line_step", "startup_overshoot", "startup_time"} <= set(rows)
+
+    # Every sizing so far misses the line step, and with one candidate the rows named are exactly its misses
+    assert "line_step" in rows
+    candidate = [line for line in result.stderr.splitlines() if line.strip().startswith("candidate 1: ")]
+    assert len(candidate) == 1
+    missed = {miss.split(" at ")[0] for miss in candidate[0].split("candidate 1: ", 1)[1].split("; ")}
+    assert missed == set(rows)
     assert "passes the re-simulation" not in result.stdout
-    assert DESIGN.read_bytes() == before
-    assert not out.exists()
+    assert DESIGN.read_bytes() == command_runs.committed_before
+    assert not command_runs.committed_out.exists()

@@ -28,6 +28,9 @@ SLICE_LENGTH = 1.0
 RELATIVE = 0.02
 DECIBELS = 1.0
 
+# The fresh slice sweeps the ends and the middle of the grid's VSB, each in a deck of its own
+SLICE_VSB = (0.0, 0.6, 1.2)
+
 
 def decibels(ratio: float) -> float:
     return 20 * math.log10(ratio)
@@ -129,8 +132,8 @@ def test_plots(tmp_path):
 @pytest.fixture(scope="module")
 def fresh_slice(tmp_path_factory):
     folder = tmp_path_factory.mktemp("slice")
-    grid = dataclasses.replace(tables.GRID, length=(SLICE_LENGTH,))
-    print(f"fresh slice: sweeping L {SLICE_LENGTH:g} um at tt")
+    grid = dataclasses.replace(tables.GRID, length=(SLICE_LENGTH,), vsb=SLICE_VSB)
+    print(f"fresh slice: sweeping L {SLICE_LENGTH:g} um at tt, VSB {', '.join(f'{vsb:g}' for vsb in SLICE_VSB)} V")
     tables.sweep(list(tables.DEVICES), ["tt"], grid, out=folder / "tables", work=folder / "work")
     return folder / "tables"
 
@@ -140,9 +143,11 @@ def test_fresh_slice(device, fresh_slice):
     fresh = tables.load(device, "tt", fresh_slice)
     committed = tables.load(device, "tt")
     index = tables.GRID.length.index(SLICE_LENGTH)
+    bulk = [tables.GRID.vsb.index(vsb) for vsb in SLICE_VSB]
+    assert np.allclose(fresh.axes["vsb"], SLICE_VSB)
     for name in tables.QUANTITIES:
         new = fresh.data[name][0]
-        old = committed.data[name][index]
+        old = committed.data[name][index][..., bulk]
         known = ~np.isnan(old)
         assert np.array_equal(known, ~np.isnan(new)), name
         if name in ("thermal", "flicker"):

@@ -290,6 +290,48 @@ that Ci1 is much smaller than Cm2 and Cm3, the one on MPA's Cgd and the one on
 the transconductance from VOUT do not hold at any corner, which is why the UGF
 and margin come from the whole network.
 
+## Bound on A1 Gm2 at zero load
+
+At zero load the output pole is at its lowest, because MPA carries only the
+divider's 1.5 uA and the bleeder's 16 uA into the 100 pF load and the 150 pF of
+hldo_cout. The margin there falls as the first stage's gain times the second
+stage's transconductance (A1 Gm2, with A1 = Gm1 Ro1) rises. `--bound` gives
+that product at balance as sized at each corner given, and the largest product
+for which the margin at VOUT stays at the specification's zero-load row of
+45 degrees.
+
+```
+cuyrail model design/hldo.toml --corner tt ss_hot ff_cold --iload 0 --bound
+```
+
+The search widens M09 to M12 by a factor at the same current density
+(`model.widen_second_stage`), so Gm2 scales with the second stage's
+conductance and capacitance on V_GA and with M09's gate on v1. A1, the
+compensation and the output pole stay as sized. The factor is bisected on a
+log scale between 0.05 and 20 to within 0.1 %, and the run stops with an error
+if the margin is not at the limit or above at the low end and below it at the
+high end. A factor of 1.5 on the committed design gives the model of three
+fingers (nine in the load) within 0.4 % in A1 Gm2 and 0.1 degree in margin.
+
+| Corner | A1 Gm2 as sized | Margin as sized | A1 Gm2 at 45 deg | Ratio |
+|---|---|---|---|---|
+| tt | 9.28 uS | 61.1 deg | 19.87 uS | 2.14 |
+| ss_hot | 7.11 uS | 62.8 deg | 17.00 uS | 2.39 |
+| ff_cold | 11.76 uS | 59.3 deg | 22.70 uS | 1.93 |
+
+A1 Gm2 moves with the corner, so the ratio is the figure a sizing keeps. In the
+model the second stage can be widened by 1.9 times before ff_cold drops to
+45 degrees.
+
+Note that the model reads high against the loop bench, and more so as Gm2
+rises. At tt it gives 74.3, 61.1 and 52.6 degrees for a second stage of one,
+two and three fingers, where the bench gave 70 to 73, 54 to 58 and 44 to
+49 degrees over five corners. The network leaves out the pole of the mirror
+M10 and M12 (near 700 kHz at tt, with M11 and M12 at L = 8 um), through which
+half of Gm2 passes. With that node added to the network outside the tool, the
+margins at tt become 73.2, 58.5 and 48.8 degrees and the bound at tt falls to
+16.1 uS. Take the bound as an upper limit until the network carries that node.
+
 ## Checks
 
 | Test | What it compares |
@@ -305,3 +347,7 @@ and margin come from the whole network.
 | `test_divider_noise_against_ngspice` | the divider's output noise against ngspice .noise on the closed network, within 1 % |
 | `test_formula_gain_matches_the_network_where_the_assumptions_hold` | eq. (1) from the formulas against the whole network |
 | `test_hand_sizing_phase_margin`, `test_hand_sizing_noise` | the hand sizing's margins, both ways, and noise against the figures above |
+| `test_largest_factor_by_hand`, `test_bracket_ends_just_past_the_limit`, `test_bracket_that_never_crosses` | the bound's bisection on a made-up margin that crosses 45 degrees at a factor of 2, brackets whose ends sit just either side of the limit, and brackets that never cross, which must raise |
+| `test_widening_matches_a_change_of_fingers` | the committed design widened by 1.5 against the same design edited to three fingers, A1 Gm2 within 1 % and margin within 0.5 degree |
+| `test_gain_bound_of_the_committed_design` | the margin at the bound at 45 degrees or more, and below 45 degrees 0.2 % further on |
+| `test_cli_bound`, `test_cli_bound_on_a_garbled_design` | the bound's table, and a garbled design file, which must fail |

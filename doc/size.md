@@ -110,6 +110,17 @@ VFB between ground and VOUT, or the re-simulation fails.
 `[figures.CORNER]` tables give each row's model figure beside the
 re-simulated one, and the headroom and current figures of the re-simulation.
 
+## Shorter runs
+
+You can shorten a run for a check with `--trials`, `--seed`, `--candidates` and
+`--refine-evaluations`, which take the place of the specification's own
+entries, and with `--corner`, which searches and re-simulates at the named
+corners of the specification only. A run at some of the corners never writes
+the design file, even when its candidate passes, because a written sizing must
+have passed at every corner. The tests run the command with 13 trials (or 6
+with the planted fault), one candidate and four refining evaluations, at tt
+only.
+
 ## The committed sizing
 
 The run `cuyrail size specs/hldo.toml` of 2026-12-22 (seed 1, 60 trials, 912
