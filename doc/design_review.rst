@@ -532,10 +532,9 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        tenfold. The model carries hldo_cout's capacitance, measured per tile
        in the passives run, and the bleeder's current in MPA.
      - ``phase_margin_zero_load/schematic``, met in the sign-off run of
-       2026-12-22 at 70.3 to 71.9 deg at zero load at the three corners.
-       Since the locked row runs with 16 samples at tt and VIN 3.0 and 3.6 V,
-       two samples miss it (21.3 and 33.1 deg, sign-off run of 2026-12-22),
-       listed in ``signoff/pending`` (design review H2).
+       2026-12-23 at 56.2 to 58.1 deg over 16 samples at tt and VIN 3.0 and
+       3.6 V, and ``phase_margin_zero_load_hot`` at 55.4 to 59.7 deg over 16
+       samples at ss_hot and sf_hot (H1 and H2 below).
    * - Q3
      - A loop bench that builds the cells itself holds the laid-out
        hldo_pass, so the sign-off command ran it on the pass array's
@@ -566,10 +565,92 @@ were written and first run on the schematic of ``hldo`` (part of build step 6).
        amplifier's repair meets the zero-load row, and the fault now takes it
        to 38.2 to 40.9 deg.
      - ``[[fault]] cm1_quarter`` in ``signoff/hldo.toml``. It was caught on
-       the three corners, and it is not caught since the zero-load row runs
-       with mismatch samples, because two samples already miss the row
-       without the fault (sign-off run of 2026-12-22). Listed as
-       ``hldo:faults:cm1_quarter`` in ``signoff/pending``.
+       the three corners, then not while two samples missed the row without
+       it, and it is caught again since the repair of the amplifier at rest
+       (sign-off run of 2026-12-23).
+
+The amplifier at rest
+---------------------
+
+These cases come from the plan's review of the proportional loop over
+crossings and mismatch, and from the repair that followed. The drive study,
+a rest bench and the loop bench with samples at three corners found the
+causes, and the amplifier's guide gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - At sf and 125 C the drive's outputs carried 26 to 86 nA at balance,
+       the branch ratio sat at 1.12 to 1.14 and the zero-load margin fell to
+       -12.0 and -15.8 deg at VIN 3.0 and 3.6 V. At 125 C the 50/0.5 um XMN4
+       and the 100/0.5 um XMU4 conduct tens of nanoamperes with their gates
+       80 to 100 mV from the rail, that current follows the branch
+       imbalance, and the loop answers it by unbalancing the branches
+       further towards the threshold.
+     - critical
+     - The threshold rose from 1.25 to 1.5, the drive's mirrors grew from
+       2/4 to 4/4 um, and the second stage doubled to 0.5 uA. sf at 125 C and
+       ff at 125 C are corners of ``signoff/hldo.toml``. XMN4 still leaks 43
+       to 51 nA at sf and 125 C, as a fixed current that adds no gain.
+     - The zero-load rows with samples at tt, ss_hot and sf_hot (sign-off
+       run of 2026-12-23). The loop bench at the five corners without samples
+       gave 54.3 to 58.8 deg (runs of the rest repair in the amplifier's
+       guide). The rest bench's figures there, and the drive study's tables.
+   * - H2
+     - Mismatch samples took the zero-load margin to 21.3 and 33.1 deg at tt
+       and, in this repair's first runs, to -20.7 deg at sf and 125 C. The
+       branch ratio spread with a sigma of about 5 % at tt, on top of a
+       systematic 5 to 6 % from the second stage's drain voltages and the
+       pull-up's 27 to 40 nA.
+     - critical
+     - The same repair. The largest ratio over 16 samples at tt, ss_hot and
+       sf at 125 C is 1.21 against the threshold of 1.5. The failing draws
+       of seed 2 give 56.3 deg (tt, sample 20011) and 58.0 and 58.4 deg
+       (ss_hot, samples 20002 and 20003), once outside CI. Three ss_hot
+       samples of seed 2 overshoot 6.4 to 6.7 % at start-up, listed in
+       ``tests/misses.md``.
+     - ``phase_margin_zero_load`` and ``phase_margin_zero_load_hot`` with
+       16 samples at VIN 3.0 and 3.6 V (sign-off run of 2026-12-23).
+   * - R3
+     - The settling rows miss: step_mpa 2.70 us at ss_hot, release_mpa 2.26
+       to 4.09 us at the five corners. After the step the class-A path
+       closes the band with a time constant of 2.8 to 3.4 us, which sits
+       between the zero and the pole of the Cm2 doublet (halving R1·Cm2
+       shortened it by 23 to 32 %). The release rings through three pulls.
+     - major
+     - None that meets both rows without breaking another. Weaker outputs
+       settle the release but break the start-up overshoot, and a third
+       finger in the second stage speeds the step but takes the zero-load
+       margin below 45 deg. More than three attempts are recorded in the
+       amplifier's guide, and the rows stay in ``signoff/pending``.
+     - ``step_mpa_settling`` and ``release_mpa_settling`` at the five
+       corners (sign-off run of 2026-12-23).
+   * - R4
+     - A limit cycle can hide inside the start-up row's 2 % band.
+     - major
+     - The startup, line, step_mpa and release_mpa benches print
+       rest_ripple_mv, VOUT's peak-to-peak over the last 5 us of each hold,
+       with holds of 40 us or more after the last edge and reltol 1e-4. A
+       shorter hold fails the figure.
+     - The rest-ripple rows at the five corners and with 16 samples at tt
+       (at most 0.0003 mV, sign-off run of 2026-12-23);
+       ``tests/test_bench.py`` against a known sine and a known exponential
+       tail. A start-up run at reltol 1e-5 gave the same figure as 1e-4.
+   * - R5
+     - The locked rows sample mismatch at tt only.
+     - major
+     - The project row ``phase_margin_zero_load_hot`` runs the zero-load
+       loop with 16 samples at ss_hot and sf at 125 C. The sign-off command
+       draws samples with one seed, so seed 2's failing draws were run once
+       outside CI.
+     - ``phase_margin_zero_load_hot`` in CI.
 
 The error amplifier's drive
 ---------------------------

@@ -7,7 +7,7 @@ import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cuyrail import bench, resim, spice  # noqa: E402
+from cuyrail import bench, model, resim, spice  # noqa: E402
+from cuyrail import design as designs  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
-JOBS = 3
+JOBS = 2
 
 # Bench levels (V, A)
 VREF = 1.2
@@ -26,12 +26,25 @@ VOUT = 1.8
 IBIAS = 1e-6
 CURRENT_LOW = 0.1e-3
 CURRENT_HIGH = 8e-3
+LOADS = {"low": CURRENT_LOW, "high": CURRENT_HIGH}
 IDLE_SUPPLIES = (3.0, 3.6)
 
 # Sweep of VFB - VREF (V)
 OFFSET_SPAN = 0.1
 OFFSET_STEP = 0.005
 OFFSET_TOLERANCE = 1e-6
+
+# Drive current at the band's edges, step of the band sweep, and the agreement asked of the
+# balances found by the operating point and by the sweep (A, V)
+BAND_LEVEL = 0.5e-6
+BAND_STEP = 0.5e-3
+BALANCE_TOLERANCE = 0.2e-3
+
+# The balance deck sets VFB to VREF plus the sweep's balance, less this transresistance times the
+# current into V_GA (V/A), and asks the current to end within the residual (A). Keep the gain
+# moderate, because at 1e9 V/A Newton's steps threw VFB to -96 kV at sf_hot.
+BALANCE_GAIN = 1e7
+BALANCE_RESIDUAL = 0.1e-9
 
 # Step on VFB and the drive current that counts as a response (V, s, A)
 STEP = 0.03
@@ -57,6 +70,10 @@ DEVICES = {
     "mu4": "xmu4.msky130_fd_pr__pfet_g5v0d10v5",
     "mn4": "xmn4.msky130_fd_pr__nfet_g5v0d10v5",
 }
+BRANCHES = {
+    "m03": "xm03.msky130_fd_pr__pfet_g5v0d10v5",
+    "m04": "xm04.msky130_fd_pr__pfet_g5v0d10v5",
+}
 
 
 class StudyError(Exception):
@@ -64,11 +81,13 @@ class StudyError(Exception):
 
 
 def current_of(device: str) -> str:
-    return f"@m.xea.{DEVICES[device]}[id]"
+    return f"@m.xea.{(DEVICES | BRANCHES)[device]}[id]"
 
 
 def say(text: str) -> None:
-    print(f"drive_study: {text}", flush=True)
+    # Write each line whole, because two corners report from their own threads
+    sys.stdout.write(f"drive_study: {text}\n")
+    sys.stdout.flush()
 
 
 # Figures of the sampled runs
@@ -157,22 +176,109 @@ def check_signs(label: str, **currents) -> None:
             raise StudyError(f"{label}: the {name.upper()} current is {lowest:.3g} A, and the study expects it positive")
 
 
+# Balance and dead band
+
+def offset_sweep(offsets, values, name: str) -> tuple[np.ndarray, np.ndarray]:
+    """A sweep against VFB - VREF, refused unless finite and at rising offsets."""
+    offsets, values = vector(offsets, name), vector(values, name)
+    if offsets.ndim != 1 or len(offsets) < 2 or offsets.shape != values.shape:
+        raise StudyError(f"the {name} needs two or more points with a value at each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(values))):
+        raise StudyError(f"the {name} holds a value that is not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise StudyError(f"the {name}'s offsets do not rise")
+    return offsets, values
+
+
+def balance_point(offsets, into_ga) -> float:
+    """VFB - VREF at which the current into V_GA passes zero, interpolated in the sweep."""
+    offsets, into_ga = offset_sweep(offsets, into_ga, "V_GA sweep")
+    if not into_ga[0] < 0 < into_ga[-1]:
+        raise StudyError(f"the current into V_GA does not rise through zero in the sweep "
+                         f"({into_ga[0]:.3g} A to {into_ga[-1]:.3g} A)")
+
+    # Refuse a sweep that passes zero more than once, whose balance is not defined
+    below = into_ga < 0
+    crossings = np.nonzero(below[:-1] != below[1:])[0]
+    if len(crossings) != 1:
+        raise StudyError(f"the current into V_GA passes zero {len(crossings)} times in the sweep")
+
+    # Interpolate between the last point below zero and the next
+    index = crossings[0]
+    low, high = into_ga[index], into_ga[index + 1]
+    return float(offsets[index] + (offsets[index + 1] - offsets[index]) * -low / (high - low))
+
+
+def band_edge(offsets, current, level: float, start: float, direction: int) -> float | None:
+    """Nearest VFB - VREF on one side of start at which current reaches level, interpolated.
+
+    direction is +1 above start and -1 below it. None means the sweep
+    ends first, and start itself means the current is at the level there.
+    """
+    offsets, current = offset_sweep(offsets, current, "drive sweep")
+    if direction not in (1, -1):
+        raise StudyError(f"a band edge lies above (+1) or below (-1) the balance, not {direction!r}")
+    if not (math.isfinite(start) and offsets[0] <= start <= offsets[-1]):
+        raise StudyError(f"the balance at {start:.4g} V lies outside the sweep")
+
+    # Walk out from the balance to the first point at the level
+    previous = (start, float(np.interp(start, offsets, current)))
+    if previous[1] >= level:
+        return float(start)
+    beyond = np.nonzero(offsets > start)[0] if direction > 0 else np.nonzero(offsets < start)[0][::-1]
+    for index in beyond:
+        if current[index] >= level:
+            fraction = (level - previous[1]) / (current[index] - previous[1])
+            return float(previous[0] + fraction * (offsets[index] - previous[0]))
+        previous = (offsets[index], current[index])
+    return None
+
+
+def imbalance(feedback: float, reference: float) -> float:
+    """XM03's current over XM04's."""
+    for name, value in (("XM03", feedback), ("XM04", reference)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"the {name} current {value!r} is not a positive number")
+    return float(feedback) / float(reference)
+
+
+def worst_imbalance(ratios) -> float:
+    """The largest of the ratios and their inverses."""
+    ratios = vector(ratios, "imbalance")
+    if ratios.ndim != 1 or len(ratios) == 0 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise StudyError("the imbalances must be one or more positive numbers")
+    return float(np.max(np.maximum(ratios, 1 / ratios)))
+
+
+def band_margin(threshold: float, ratios) -> float:
+    """threshold_ratio over the worst imbalance; above 1, every balance lies inside the nominal band."""
+    if not math.isfinite(threshold) or threshold <= 1:
+        raise StudyError(f"threshold_ratio {threshold!r} must be a number above 1")
+    return threshold / worst_imbalance(ratios)
+
+
 # Decks
 
-def offset_grid() -> np.ndarray:
-    count = round(2 * OFFSET_SPAN / OFFSET_STEP)
+def offset_grid(step: float = OFFSET_STEP) -> np.ndarray:
+    count = round(2 * OFFSET_SPAN / step)
     return np.linspace(-OFFSET_SPAN, OFFSET_SPAN, count + 1)
 
 
-def kit(corner: str) -> str:
-    found = resim.corner_of(corner)
-    return resim.header(found.process, found.res, found.cap, found.temp).rstrip("\n")
+def signoff_corners(config: Path = model.SIGNOFF) -> dict[str, model.Corner]:
+    try:
+        return model.signoff_corners(config)
+    except model.ModelError as error:
+        raise StudyError(str(error)) from error
 
 
-def pass_deck(corner: str, netlists: Path, supplies: list[float]) -> str:
+def kit(corner: model.Corner) -> str:
+    return resim.header(corner.process, corner.res, corner.cap, corner.temp).rstrip("\n")
+
+
+def pass_deck(corner: model.Corner, netlists: Path, supplies: list[float]) -> str:
     """DC sweeps of MPA's gate with VOUT held, one for each supply."""
     lines = [
-        f"drive study: MPA gate sweep at {corner}",
+        f"drive study: MPA gate sweep at {corner.name}",
         kit(corner),
         f".include {netlists / 'hldo_pass.spice'}",
         f"vvin vin 0 {supplies[0]:g}",
@@ -191,15 +297,15 @@ def pass_deck(corner: str, netlists: Path, supplies: list[float]) -> str:
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def amplifier_deck(corner: str, netlists: Path, supply: float, levels: dict[str, float],
-                   idle_levels: dict[float, float]) -> str:
-    """hldo_ea on its own, with V_GA and VOUT held: VFB sweeps, VFB steps and idle points."""
+def amplifier_deck(corner: model.Corner, netlists: Path, supply: float, levels: dict[str, float],
+                   idle_levels: dict[float, float], rest_levels: dict[float, dict[str, float]]) -> str:
+    """hldo_ea on its own, with V_GA and VOUT held: VFB sweeps, VFB steps, idle points and band sweeps."""
     devices = " ".join(current_of(device) for device in DEVICES)
     drive = f"{current_of('mu4')} {current_of('mn4')}"
     pulse = f"{STEP_DELAY:g} {STEP_RISE:g} {STEP_RISE:g} {2 * STEP_SPAN:g} {4 * STEP_SPAN:g}"
     stop = STEP_DELAY + STEP_SPAN
     lines = [
-        f"drive study: hldo_ea with V_GA held at {corner}",
+        f"drive study: hldo_ea with V_GA held at {corner.name}",
         kit(corner),
         f".include {netlists / 'hldo_ea.spice'}",
         f"vvin vin 0 {supply:g}",
@@ -239,10 +345,75 @@ def amplifier_deck(corner: str, netlists: Path, supply: float, levels: dict[str,
         ]
         for device in DEVICES:
             lines += [f"let idle{number}_{device} = {current_of(device)}", f"print idle{number}_{device}"]
+    for number, idle_supply in enumerate(rest_levels):
+        for name, level in rest_levels[idle_supply].items():
+            lines += [
+                f"alter @vvin[dc] = {idle_supply:g}",
+                f"alter @vga[dc] = {level:.6f}",
+                f"dc vbase {VREF - OFFSET_SPAN:g} {VREF + OFFSET_SPAN:g} {BAND_STEP:g}",
+                f"wrdata band{number}_{name}.txt i(vga) {drive}",
+            ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def balance_deck(corner: model.Corner, netlists: Path, rest_levels: dict[float, dict[str, float]],
+                 guesses: dict[tuple[float, str], float]) -> str:
+    """Operating points of hldo_ea at balance, with V_GA held at each supply and load."""
+    first = next(iter(rest_levels))
+    lines = [
+        f"drive study: hldo_ea at balance at {corner.name}",
+        kit(corner),
+        f".include {netlists / 'hldo_ea.spice'}",
+        f"vvin vin 0 {first:g}",
+        f"vout vout 0 {VOUT:g}",
+        f"vref vref 0 {VREF:g}",
+        f"ibias vin ibias {IBIAS:g}",
+        f"vga ga 0 {rest_levels[first]['low']:.6f}",
+        "* VFB falls as current flows into V_GA, which closes the loop onto the balance",
+        "vguess guess vref 0",
+        f"hbalance vfb guess vga {-BALANCE_GAIN:g}",
+        "xea vin 0 vref vfb vout ga ibias vin hldo_ea",
+        ".control",
+        "set num_threads=1",
+    ]
+    for number, supply in enumerate(rest_levels):
+        for name, level in rest_levels[supply].items():
+            label = f"rest{number}_{name}"
+            lines += [
+                f"alter @vvin[dc] = {supply:g}",
+                f"alter @vga[dc] = {level:.6f}",
+                f"alter @vguess[dc] = {guesses[supply, name]:.9g}",
+                "op",
+                f"let {label}_offset = v(vfb) - v(vref)",
+                f"let {label}_ga = i(vga)",
+                f"print {label}_offset {label}_ga",
+            ]
+            for device in ("m03", "m04", "mu4", "mn4"):
+                lines += [f"let {label}_{device} = {current_of(device)}", f"print {label}_{device}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 # Runs
+
+@dataclass(frozen=True)
+class Rest:
+    """hldo_ea at balance with V_GA held at one supply and load, V and A."""
+
+    supply: float
+    load: str
+    gate: float
+    offset: float
+    feedback: float
+    reference: float
+    pull_up: float
+    pull_down: float
+    down_edge: float | None
+    up_edge: float | None
+
+    @property
+    def ratio(self) -> float:
+        return imbalance(self.feedback, self.reference)
+
 
 @dataclass
 class Result:
@@ -258,6 +429,7 @@ class Result:
     drive_idle: dict
     pull_up: Reach
     pull_down: Reach
+    rests: list = field(default_factory=list)
 
 
 def read_run_file(folder: Path, name: str, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
@@ -279,30 +451,52 @@ def run_deck(deck: str, folder: Path) -> dict[str, float]:
         raise StudyError(str(error)) from error
 
 
-def study_corner(corner: str, netlists: Path, work: Path) -> Result:
-    found = resim.corner_of(corner)
-    supply = found.vdd
+def rest_of(values: dict[str, float], label: str, supply: float, load: str, gate: float, swept: float,
+            offsets, pull_up, pull_down) -> Rest:
+    """The balance point's printed figures, checked against the balance and the drive of the band sweep."""
+    names = [f"{label}_{quantity}" for quantity in ("offset", "ga", "m03", "m04", "mu4", "mn4")]
+    try:
+        offset, residual, *currents = spice.need(values, *names)
+    except spice.SpiceError as error:
+        raise StudyError(f"{label}: {error}") from error
+    check_signs(f"{label} at balance", **dict(zip(("m03", "m04", "mu4", "mn4"), currents)))
+    check_signs(f"{label} band sweep", mu4=pull_up, mn4=pull_down)
+    imbalance(currents[0], currents[1])
+
+    # Check that the closed loop reached the sweep's balance
+    if not math.isfinite(residual) or abs(residual) > BALANCE_RESIDUAL:
+        raise StudyError(f"{label}: {residual:.3g} A still flows into V_GA at the balance")
+    if not math.isfinite(offset) or abs(offset - swept) > BALANCE_TOLERANCE:
+        raise StudyError(f"{label}: the balance is at {offset * 1e3:.3f} mV in the operating point "
+                         f"and at {swept * 1e3:.3f} mV in the sweep")
+
+    down_edge = band_edge(offsets, pull_down, BAND_LEVEL, offset, -1)
+    up_edge = band_edge(offsets, pull_up, BAND_LEVEL, offset, 1)
+    return Rest(supply, load, gate, offset, *currents, down_edge, up_edge)
+
+
+def study_corner(found: model.Corner, netlists: Path, work: Path, threshold: float) -> Result:
+    corner, supply = found.name, found.vdd
     supplies = [supply] + [level for level in IDLE_SUPPLIES if level != supply]
 
     # Find MPA's gate levels at each supply
     say(f"{corner}: sweeping MPA's gate at VIN {', '.join(f'{level:.1f}' for level in supplies)} V")
     folder = work / corner / "pass"
-    run_deck(pass_deck(corner, netlists, supplies), folder)
-    lows = {}
-    levels = {}
+    run_deck(pass_deck(found, netlists, supplies), folder)
+    gates = {}
     for number, level in enumerate(supplies):
         gate, (current,) = read_run_file(folder, f"gate_{number}.txt", 1)
-        lows[level] = gate_level(gate, current, CURRENT_LOW)
-        if number == 0:
-            levels = {"low": lows[level], "high": gate_level(gate, current, CURRENT_HIGH)}
+        gates[level] = {name: gate_level(gate, current, load) for name, load in LOADS.items()}
+    levels = gates[supply]
     say(f"{corner}: V_GA {levels['low']:.4f} V at {CURRENT_LOW * 1e3:g} mA, "
         f"{levels['high']:.4f} V at {CURRENT_HIGH * 1e3:g} mA (VIN {supply:.1f} V)")
-    idle_levels = {level: lows[level] for level in IDLE_SUPPLIES}
+    idle_levels = {level: gates[level]["low"] for level in IDLE_SUPPLIES}
+    rest_levels = {level: gates[level] for level in IDLE_SUPPLIES}
 
     # Run the amplifier's sweeps, steps and idle points
     say(f"{corner}: running hldo_ea with V_GA held")
     folder = work / corner / "amplifier"
-    values = run_deck(amplifier_deck(corner, netlists, supply, levels, idle_levels), folder)
+    values = run_deck(amplifier_deck(found, netlists, supply, levels, idle_levels, rest_levels), folder)
 
     # Read the VFB sweeps
     expected = offset_grid()
@@ -335,8 +529,36 @@ def study_corner(corner: str, netlists: Path, work: Path) -> Result:
 
     say(f"{corner}: idle {', '.join(f'{amplifier_idle[level] * 1e6:.3g} uA at {level:.1f} V' for level in IDLE_SUPPLIES)}, "
         f"step up {delay_text(steps['up'])}, step down {delay_text(steps['down'])}")
+
+    # Read the band sweeps and interpolate the balance in each
+    fine = offset_grid(BAND_STEP)
+    bands, guesses = {}, {}
+    for number, level in enumerate(IDLE_SUPPLIES):
+        for name in rest_levels[level]:
+            scale, (total, up, down) = read_run_file(folder, f"band{number}_{name}.txt", 3)
+            offsets_on_grid(scale - VREF, fine)
+            bands[level, name] = (up, down)
+            try:
+                guesses[level, name] = balance_point(fine, total)
+            except StudyError as error:
+                raise StudyError(f"{corner} at VIN {level:.1f} V and {LOADS[name] * 1e3:g} mA: {error}") from error
+
+    # Close the loop onto the balance at each supply and load
+    say(f"{corner}: finding the balance at VIN {', '.join(f'{level:.1f}' for level in IDLE_SUPPLIES)} V")
+    balance = run_deck(balance_deck(found, netlists, rest_levels, guesses), work / corner / "balance")
+    rests = []
+    for number, level in enumerate(IDLE_SUPPLIES):
+        for name, gate in rest_levels[level].items():
+            try:
+                rest = rest_of(balance, f"rest{number}_{name}", level, name, gate, guesses[level, name], fine,
+                               *bands[level, name])
+            except StudyError as error:
+                raise StudyError(f"{corner} at VIN {level:.1f} V and {LOADS[name] * 1e3:g} mA: {error}") from error
+            rests.append(rest)
+            say(f"{corner}: {rest_text(rest, threshold)}")
+
     return Result(corner, supply, found.temp, levels, idle_levels, expected, into_ga, drive,
-                  amplifier_idle, drive_idle, steps["up"], steps["down"])
+                  amplifier_idle, drive_idle, steps["up"], steps["down"], rests)
 
 
 # Report
@@ -347,6 +569,32 @@ def microamperes(value: float) -> str:
     return f"{value * 1e6:#.3g}".rstrip(".")
 
 
+def nanoamperes(value: float) -> str:
+    if not math.isfinite(value):
+        raise StudyError(f"a figure is {value}, which the report does not take")
+    return f"{value * 1e9:#.3g}".rstrip(".")
+
+
+def edge_text(edge: float | None, direction: int, scale: float = 1.0) -> str:
+    """A band edge in mV, scaled to VOUT where asked, or where the sweep ended short of it."""
+    if edge is None:
+        return f"beyond {direction * OFFSET_SPAN * scale * 1e3:+.0f}"
+    if not math.isfinite(edge):
+        raise StudyError("a band edge is not finite")
+    return f"{edge * scale * 1e3:+.1f}"
+
+
+def window_text(rest: Rest) -> str:
+    return f"{edge_text(rest.down_edge, -1, VOUT / VREF)} to {edge_text(rest.up_edge, 1, VOUT / VREF)}"
+
+
+def rest_text(rest: Rest, threshold: float) -> str:
+    return (f"VIN {rest.supply:.1f} V, {LOADS[rest.load] * 1e3:g} mA: balance at {rest.offset * 1e3:+.2f} mV, "
+            f"XM03/XM04 {rest.ratio:.3f} (margin {band_margin(threshold, [rest.ratio]):.2f}), "
+            f"XMU4 {nanoamperes(rest.pull_up)} nA, XMN4 {nanoamperes(rest.pull_down)} nA at rest, "
+            f"band {edge_text(rest.down_edge, -1)} to {edge_text(rest.up_edge, 1)} mV")
+
+
 def delay_text(found: Reach) -> str:
     if found.delay is None:
         return f"not reached (largest {microamperes(found.largest)} uA)"
@@ -355,7 +603,28 @@ def delay_text(found: Reach) -> str:
     return f"{found.delay * 1e9:.3g} ns"
 
 
-def report(results: list[Result]) -> str:
+@dataclass(frozen=True)
+class Summary:
+    supply: float
+    worst: float
+    margin: float
+    pull_up: float
+    pull_down: float
+
+
+def summaries(rests: list[Rest], threshold: float) -> list[Summary]:
+    """Worst imbalance, margin and largest rest currents over the loads, for each supply in the order first met."""
+    supplies = list(dict.fromkeys(rest.supply for rest in rests))
+    found = []
+    for supply in supplies:
+        group = [rest for rest in rests if rest.supply == supply]
+        ratios = [rest.ratio for rest in group]
+        found.append(Summary(supply, worst_imbalance(ratios), band_margin(threshold, ratios),
+                             max(rest.pull_up for rest in group), max(rest.pull_down for rest in group)))
+    return found
+
+
+def report(results: list[Result], threshold: float) -> str:
     lines = [
         "Generated by scripts/drive_study.py. Rerun the script rather than editing this file.",
         "",
@@ -371,9 +640,61 @@ def report(results: list[Result]) -> str:
         f"{CURRENT_LOW * 1e3:g} mA or {CURRENT_HIGH * 1e3:g} mA with VOUT at {VOUT:g} V and VIN at the corner's supply. "
         "A positive current flows into V_GA and raises it. "
         "The total is the current into the V_GA source, and the drive is the XMU4 current less the XMN4 current, "
-        "so the difference between the two is the main path's share.",
+        "so the difference between the two is the main path's share. "
+        "The corners are those of signoff/hldo.toml, including the ones of the limits file that it includes.",
         "",
     ]
+
+    # Tabulate the balance points
+    lines += [
+        "## Rest at balance",
+        "",
+        "In the regulator the loop settles where the amplifier's current into V_GA is zero. "
+        "For each supply and load below, V_GA is held at the level where MPA carries that load at that supply. "
+        "The balance is first interpolated in the band sweep, and then one operating point closes the loop on it, "
+        f"with VFB set to VREF plus that estimate less {BALANCE_GAIN * 1e-6:g} MV/A times the current into V_GA. "
+        f"The current into V_GA must end within {BALANCE_RESIDUAL * 1e9:g} nA of zero and the balance within "
+        f"{BALANCE_TOLERANCE * 1e3:g} mV of the estimate. "
+        "XM03/XM04 is the current of the feedback branch over that of the reference branch, and XMU4 and XMN4 give "
+        "the rest currents of the drive's outputs. "
+        f"The band edges are the VFB - VREF at which XMN4 (below the balance) and XMU4 (above it) reach "
+        f"{BAND_LEVEL * 1e6:g} uA, interpolated in a sweep from {-OFFSET_SPAN * 1e3:g} to {OFFSET_SPAN * 1e3:+g} mV "
+        f"in {BAND_STEP * 1e3:g} mV steps with V_GA held at the same level. "
+        f"Because VOUT is {VOUT / VREF:g} times VFB, the VOUT window is the band scaled by {VOUT / VREF:g}, "
+        f"counted from {VOUT:g} V.",
+        "",
+        "| Corner | VIN (V) | Load (mA) | V_GA (V) | VFB - VREF (mV) | XM03/XM04 | XMU4 (nA) | XMN4 (nA) "
+        "| XMN4 edge (mV) | XMU4 edge (mV) | VOUT window (mV) |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
+    ]
+    for result in results:
+        for rest in result.rests:
+            cells = [result.corner, f"{rest.supply:.1f}", f"{LOADS[rest.load] * 1e3:g}", f"{rest.gate:.4f}",
+                     f"{rest.offset * 1e3:+.2f}", f"{rest.ratio:.3f}", nanoamperes(rest.pull_up),
+                     nanoamperes(rest.pull_down), edge_text(rest.down_edge, -1), edge_text(rest.up_edge, 1),
+                     window_text(rest)]
+            lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+
+    # Tabulate the margins
+    lines += [
+        "## Band margin",
+        "",
+        f"The drive is sized to act only where one branch carries more than threshold_ratio ({threshold:g}) times "
+        "the other. "
+        "For each corner and supply, the worst imbalance is the largest of XM03/XM04 and its inverse at both loads, "
+        "and the margin is threshold_ratio over it, so a margin above 1 puts every balance inside the nominal band. "
+        "The largest rest currents are also taken over both loads.",
+        "",
+        "| Corner | VIN (V) | Worst imbalance | Margin | Largest XMU4 rest (nA) | Largest XMN4 rest (nA) |",
+        "|---|---:|---:|---:|---:|---:|",
+    ]
+    for result in results:
+        for summary in summaries(result.rests, threshold):
+            cells = [result.corner, f"{summary.supply:.1f}", f"{summary.worst:.3f}", f"{summary.margin:.2f}",
+                     nanoamperes(summary.pull_up), nanoamperes(summary.pull_down)]
+            lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
 
     # Tabulate the sweeps
     for result in results:
@@ -457,9 +778,29 @@ def check_netlists(folder: Path) -> None:
             raise StudyError(f"netlist {folder / (cell + '.spice')} is missing; run make netlist in {ROOT} first")
 
 
+def chosen_corners(known: dict[str, model.Corner], names: list[str] | None, config: Path) -> list[model.Corner]:
+    """The corners asked for, or every corner of the sign-off file."""
+    if names is None:
+        return list(known.values())
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise StudyError(f"corner {', '.join(unknown)} is not in {config}, which has {', '.join(known)}")
+    return [known[name] for name in dict.fromkeys(names)]
+
+
+def threshold_of(path: Path) -> float:
+    try:
+        return designs.drive(designs.load(path)).threshold
+    except designs.DesignError as error:
+        raise StudyError(str(error)) from error
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", nargs="+", choices=CORNERS, default=list(CORNERS))
+    parser.add_argument("--corner", nargs="+", help="corners of the sign-off file to run (default: all)")
+    parser.add_argument("--signoff", type=Path, default=model.SIGNOFF, help="sign-off file whose corners are run")
+    parser.add_argument("--design", type=Path, default=ROOT / "design/hldo.toml",
+                        help="design file of the netlists, for threshold_ratio")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/drive_study_tables.md")
     parser.add_argument("--table", type=Path, default=ROOT / "tables/hldo_ea_drive.toml", help="drive table to write")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build/netlist", help="folder of the rendered netlists")
@@ -470,17 +811,20 @@ def main() -> int:
     try:
         netlists = args.netlist.resolve()
         check_netlists(netlists)
+        corners = chosen_corners(signoff_corners(args.signoff), args.corner, args.signoff)
+        threshold = threshold_of(args.design)
 
-        # Run the corners three at a time, each deck after the other
+        # Run the corners two at a time, each deck after the other
         with tempfile.TemporaryDirectory(prefix="drive_study_") as scratch:
             work = (args.work or Path(scratch)).resolve()
-            say(f"corners {', '.join(args.corner)}, run folders in {work}")
+            say(f"corners {', '.join(corner.name for corner in corners)}, threshold_ratio {threshold:g}, "
+                f"run folders in {work}")
             with ThreadPoolExecutor(max_workers=JOBS) as pool:
-                futures = [pool.submit(study_corner, corner, netlists, work) for corner in args.corner]
+                futures = [pool.submit(study_corner, corner, netlists, work, threshold) for corner in corners]
                 results = [future.result() for future in futures]
 
         # Write the report and the drive table
-        text = report(results)
+        text = report(results, threshold)
         table = drive_table(results)
         for path, content in ((args.out, text), (args.table, table)):
             path.parent.mkdir(parents=True, exist_ok=True)

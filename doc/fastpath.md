@@ -139,18 +139,22 @@ case with the measured hldo_stc, so the table says `meets_every_case = false`.
 | compensator residual of a single action | at most 1 mA |
 | comparator window at VFB | 5 mV |
 
-The written setting passes 7 of the 72 runs: the slow release at the fast end
+The written setting passes 6 of the 72 runs: the slow release at the fast end
 at tt and ff_cold, the slow release at the cell end at ff_cold, and the
-releases at ff_cold at the fast end (and at the cell end from I_hi).
+releases at ff_cold at the fast end. The sweep was run again on 2026-12-23
+(`python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 6`, 8.9 min),
+after the repair of the amplifier at rest changed its drive and second stage,
+and chose the same setting. The release from I_hi at the cell end and ff_cold,
+which passed with 0.2 mV to spare before, now peaks at 1.9800 V and fails.
 
 | Case | Undershoot (mV) | Peak (V) | Last step after the event (ns) | Runs passed |
 |---|---|---|---|---|
-| undershoot | 159 to 269 | 1.874 to 2.076 | 64 to 128 | 0 of 12 |
-| light | 194 to 472 | 1.826 to 2.214 | 0 to 187 | 0 of 12 |
-| release_lo | 0 to 37 | 1.961 to 2.136 | 7 to 9 | 1 of 12 |
-| release_hi | 2 to 16 | 1.955 to 2.126 | 7 to 9 | 2 of 12 |
-| slow_release | 61 to 133 | 1.941 to 2.486 | 7 to 11 | 4 of 12 |
-| walk_step | 70 to 138 | 1.862 to 2.114 | 65 to 130 | 0 of 12 |
+| undershoot | 162 to 269 | 1.872 to 2.077 | 64 to 128 | 0 of 12 |
+| light | 198 to 479 | 1.816 to 2.214 | 0 to 187 | 0 of 12 |
+| release_lo | 0 to 42 | 1.961 to 2.137 | 7 to 9 | 1 of 12 |
+| release_hi | 0 to 21 | 1.954 to 2.127 | 7 to 9 | 1 of 12 |
+| slow_release | 66 to 143 | 1.932 to 2.118 | 7 to 13 | 4 of 12 |
+| walk_step | 71 to 139 | 1.871 to 2.116 | 65 to 130 | 0 of 12 |
 
 The detector is what fails. hldo_stc fires 3.5 to 6.3 ns after its threshold
 at 10 mV/ns of overdrive and keeps its output 10 to 17 ns after the slope has

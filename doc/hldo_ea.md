@@ -38,18 +38,17 @@ the feedback branch wins, the diode XMU3 takes the difference and XMU4 mirrors
 it onto V_GA, `up_ratio` times larger. The pull-down side does the same at node
 d with the branches swapped (XMN1, XMN2, XMN3) and XMN4, `down_ratio` times
 larger. At balance both differences are negative, nodes u and d sit near the
-rails, and XMU4 and XMN4 carry at most a few nanoamperes (9 nA at ss_hot in
-the drive study), so the drive adds nothing measurable to the small-signal
-loop. The model carries only its sense gates on the first stage's
+rails, and XMU4 and XMN4 carry only what At rest below gives, so the drive
+adds nothing measurable to the small-signal loop. The model carries only its sense gates on the first stage's
 outputs and its idle drains on V_GA.
 
 Because the drive reads the first stage's own branch currents, its dead band
 is centred on the amplifier's balance, whatever the input pair's offset. The
-band is set by the mismatch of the second stage and of the drive's mirrors,
-not by the pair's offset over the 16 mismatch samples. At balance the branch
-ratio is within a few percent of 1, and a threshold of 1.25 puts each edge of
-the band roughly 5 to 10 mV from balance at VFB (the drive study's tables give
-the current against VFB - VREF).
+band must exceed the branch imbalance that the loop itself sets at balance,
+which comes from the second stage and from every other current into V_GA (see
+At rest below). With a threshold of 1.5 an output reaches 0.5 uA 18 to 36 mV
+from balance at VFB, which is 27 to 54 mV at VOUT (the drive study's band
+tables).
 
 The drive's current is bounded by the first stage's tail: XMU4 can give at
 most `up_ratio` times a quarter of the 2 uA tail, and only with the pair fully
@@ -62,6 +61,76 @@ Without the hold of x, x sat near VIN until the bias arrived and then fell to
 ground, and Cm1 coupled that fall onto V_GA and turned MPA fully on (start-up
 overshoot of 32 to 43 % at VIN ramps of 0.33 V/us). The inverter XMIP and
 XMIN gives the inverted bias_ok.
+
+## At rest
+
+The drive must rest at balance at every corner, crossing, supply and
+mismatch sample. The first form, with a threshold of 1.25, mirrors of 2/4 um
+and a second stage of one finger (0.25 uA), did not. At sf and 125 C its
+outputs carried 26 to 86 nA at balance, and the zero-load margin fell to -16
+degrees. Mismatch samples at tt, ss_hot and sf at 125 C fell as low as -21
+degrees. A rest bench (the loop at its operating point, reading each device's
+current) found three causes that add up:
+
+- At 125 C XMN4 and XMU4 (L 0.5 um) conduct tens of nanoamperes with their
+  gates only 80 to 100 mV from the rail, because the 5 V devices' subthreshold
+  slope there is about 165 mV a decade and DIBL is large at that length. That
+  current moves with the branch imbalance, so it adds gain at balance, and the
+  loop answers it by unbalancing the branches further towards the threshold.
+- The second stage sets the branch imbalance at balance. M09 works at VIN -
+  V_GA (0.6 to 0.8 V at zero load) and M10 at about VIN - 0.7 V, which gives 5
+  to 6 % more current in M10 at L 8 um, and the nFET mirror adds about 1.5 %.
+  The pull-up XMPU injects 27 to 40 nA, which pulls the other way. The
+  nominal ratio ran from 0.92 to 1.14 over the five corners.
+- Mismatch spreads the ratio with a sigma of about 5 % (tt, 16 samples), from
+  the second stage and the drive's own small mirrors.
+
+The repair raises the threshold to 1.5, widens the drive's mirrors to 4/4 um,
+and doubles the second stage and its load to 2 and 6 fingers (0.5 uA), which
+halves what a fixed current into V_GA costs in branch imbalance. The table
+gives the rest figures of the committed design at zero load, from the rest
+bench of 2026-12-23 (the drive study's tables give the same figures at the
+two V_GA levels of its sweep).
+
+| Corner | VIN (V) | Branch ratio at balance | XMU4 (nA) | XMN4 (nA) |
+|---|---|---|---|---|
+| tt | 3.0 / 3.6 | 1.010 / 1.042 | 0.0001 / 0.0001 | 0.06 / 0.07 |
+| ss_hot | 3.0 / 3.6 | 1.035 / 1.064 | 0.12 / 0.13 | 5.0 / 5.9 |
+| ff_cold | 3.0 / 3.6 | 1.001 / 1.039 | 0 / 0 | 0.0004 / 0.0005 |
+| sf_hot | 3.0 / 3.6 | 1.114 / 1.161 | 0.07 / 0.09 | 43 / 51 |
+| ff_hot | 3.0 / 3.6 | 1.076 / 1.114 | 0.70 / 0.82 | 21 / 25 |
+
+Over 16 samples the ratio lies between 0.94 and 1.10 at tt and between 0.98
+and 1.21 at ss_hot and sf at 125 C, so the largest imbalance (1.21) stays 24 %
+below the threshold. XMN4 still carries 43 to 51 nA at sf and 125 C. That is
+its off-state leakage at 125 C, with d near ground, and it barely depends on
+the branches, so it acts as a fixed current into V_GA that the second stage
+balances. Node d rests 52 to 57 mV above ground, XMN3 carries 0.1 to 1.2 nA,
+and XMN4 carries 36 to 38 times that instead of its nominal 10, because its
+drain sits at V_GA and the short device's DIBL raises its current. The
+zero-load margins show that it adds no gain: 54 to 60 degrees at the five
+corners, both supplies and every sample.
+
+Longer output devices leak less (L 1 um cut XMN4 to 21 nA at sf and 125 C,
+L 2 um to 17 nA), but their gates slow the drive. The line step grew to 456 to
+519 mV at L 1 um, and the start-up took 70 us to settle at ff_cold (runs below).
+
+The draws that failed in the first form were run once outside CI with
+`signoff sim signoff/hldo.toml loop startup --seed 2 --corner tt,ss_hot`
+(2026-12-23). Their zero-load margins at VIN 3.6 V are 56.3 degrees (tt,
+sample 20011), 58.0 degrees (ss_hot, sample 20002) and 58.4 degrees (ss_hot,
+sample 20003), and none of the 64 start-ups shows a rest ripple above 0.001
+mV. The start-up overshoots more with mismatch at ss_hot and VIN 3.6 V than at
+the nominal corners. The project row `startup_overshoot_samples` runs it with
+the 16 samples of the sign-off seed and misses: 7.5 % at sample 16 and 6.2 %
+at sample 4, against 1.5 % at the nominal corner (run of 2026-12-23). Seed 2
+gives 6.7, 6.5 and 6.4 % at samples 20002, 20004 and 20008. The first form of
+the drive gave 5.8 % at sample 16, and the variants of the runs below gave
+6.7 to 7.9 % there, so the wider band costs start-up overshoot. In these
+samples VOUT stays near ground until VIN passes about 2.5 V, 2 us after
+bias_ok rises, because the drive can only just pull V_GA down as fast as VIN
+rises. MPA then turns on hard, VOUT rises at about 2.6 V/us, overshoots, and
+the drive rings once each way before VOUT settles.
 
 ## The bleeder
 
@@ -154,18 +223,87 @@ a drive with its own fast sense path, or the ring amplifier, was not tried.
 The row stays open in `signoff/pending` with its best figure, and
 `tests/misses.md` lists it.
 
+## Settling
+
+MPA's own steps (step_mpa and release_mpa) must settle to 1 % within 2 us.
+Neither does at every corner. Two mechanisms set the time, and neither is the
+doublet alone.
+
+- In the release the drive rings. VOUT jumps about 260 mV, the pull-up side
+  turns MPA off and holds V_GA up until VOUT re-enters the band, by which time
+  MPA carries far less than the load, so VOUT falls 40 to 100 mV below its
+  level. The pull-down side then overshoots the other way by 40 to 60 mV, and
+  only the third pull lands inside the band. Weaker outputs (ratios of 8 to 10
+  instead of 20 and 10) settle the release in 1.0 to 1.9 us at all five
+  corners, but the same weakness makes the start-up overshoot (up to 14 % at
+  ff_hot) and lengthens the line step to 420 to 473 mV.
+- After the step the drive stops at the band's edge, and the class-A path
+  closes the rest with a time constant of 2.8 us at tt and 3.4 us at ss_hot.
+  That tail lies near the doublet of Cm2 with R1 and R2. Halving Cm2, or
+  halving the divider's resistance, shortened it to 1.9 us at tt and 2.6 us at
+  ss_hot but not by half, and it made the settling at ss_hot longer (3.2 and
+  3.5 us against 2.7 us), because the deviation that the tail starts from grew.
+  Halving either in the first form moved the release's settling at tt from 2.48
+  to 2.63 and 2.54 us. The tail is therefore the closed loop's slow pole
+  between the doublet's zero and pole, placed by the main path's gain there.
+
+A wider band, which the rest needs, leaves more of the step to the class-A
+path, and a faster class-A path, which the band's edge needs, costs zero-load
+margin. The equation model's bound puts the largest A1·Gm2 for 45 degrees at
+about twice the committed value (the model's guide, zero-load bound), and the
+loop bench reached 44 to 50 degrees with three fingers in the second stage.
+
+## Runs of the rest repair
+
+These runs took the scratch rest bench, the loop bench with 16 samples at tt,
+ss_hot and sf at 125 C, and the line, start-up, step and release benches at
+the five corners, on the schematic with the sizes changed by hand (runs of
+2026-12-23). The step and release decks then ran to 25 us, and the committed
+decks run to 50 us, which moves step_mpa's settling at ss_hot from 2.81 to
+3.08 us in the first form. Margins give the corners, then the samples.
+
+| Change from the first form | Zero-load margin (deg) | Line step (mV) | Start-up overshoot (%) | step_mpa (us) | release_mpa (us) |
+|---|---|---|---|---|---|
+| none (first form) | -15.8 to 72.1, samples down to -20.7 | 198 to 262 | 1.0 to 3.0 | 0.48 to 2.81 | 2.14 to 4.11 |
+| outputs at L 1 um, twice as wide | 68.8 to 72.0, samples down to 5.7 | 456 to 519 | 2.8 to 7.4, settling 70 us at ff_cold | 0.80 to 3.57 | 3.91 to 5.62 |
+| outputs at L 2 um, four times as wide | 60.3 to 76.2 | 741 to 836 | 6.6 to 33.8, not settled | 1.63 to 1.85 | 7.15 to 9.37 |
+| threshold 1.5 | 68.9 to 73.4, samples down to 6.7 | 237 to 277 | 0.2 to 3.7 | 0.51 to 4.48 | 2.47 to 5.77 |
+| threshold 1.7 | 69.8 to 74.1 | 257 to 289 | 0.3 to 4.1 | 0.52 to 5.21 | 2.99 to 5.18 |
+| threshold 1.5, outputs at L 0.75 um | 70.3 to 73.8 | 359 to 439 | 1.4 to 3.3 | 0.63 to 5.30 | 2.92 to 5.33 |
+| threshold 1.5, mirrors 4/8 um | 68.3 to 73.8 | 275 to 324 | 2.9 to 8.7 | 0.63 to 1.77 | 2.60 to 4.95 |
+| threshold 1.5, mirrors 4/4 um | 68.2 to 73.9 | 246 to 282 | 1.0 to 3.5 | 0.55 to 3.82 | 2.51 to 5.42 |
+| the same, second stage 2 fingers (committed) | 54.3 to 59.7 | 243 to 263 | 1.5 to 4.3 | 0.55 to 2.66 | 2.26 to 4.09 |
+| the same, second stage 3 fingers | 44.1 to 50.1 | 234 to 263 | 2.2 to 5.3 | 0.54 to 1.82 | 2.15 to 3.90 |
+| committed, output ratios 8 and 8 | 54.4 to 59.8 | 420 to 473 | 1.1 to 14.1 | 0.48 to 3.41 | 1.18 to 1.62 |
+| committed, threshold 1.35, ratios 8 and 6 | 54.3 to 58.8, samples down to 17.8 | 412 to 468 | 0.6 to 13.3 | 0.51 to 3.78 | 1.15 to 1.58 |
+| committed, ratios 10 and 10 | not run | not run | not run | 0.48 to 2.77 | 1.17 to 3.30 |
+| committed, ratios 10 and 5 | not run | not run | not run | 0.56 to 4.25 | 1.16 to 1.89 |
+| committed, ratios 10 and 7 | not run | not run | not run | 0.50 to 3.76 | 1.05 to 2.34 |
+
+The committed row meets every margin with samples at three corners and keeps
+the start-up and line figures of the first form. Its step and release settling
+miss 2 us as the first form's did. These are more than three recorded attempts
+at the settling rows with this drive. They do not show the rows out of reach:
+a drive whose strength falls as VOUT nears the band (so that the release does
+not ring without weakening the start-up), the model's missing mirror pole, and
+the ring amplifier were not tried.
+
 ## Drive study
 
 `scripts/drive_study.py` holds hldo_ea alone with VOUT at 1.8 V and V_GA at
-the levels where MPA carries 0.1 mA and I_hi (8 mA), and sweeps VFB - VREF. It
-writes `doc/drive_study_tables.md`: the current into V_GA from -100 to +100 mV
-at each corner, the idle currents at VIN 3.0 and 3.6 V, and the time from a
-30 mV step on VFB until the drive carries 10 uA. At every corner the drive
-stays below 10 uA for a 30 mV step (largest 1.3 to 3.2 uA), and at 100 mV it
-gives 4.2 to 4.9 uA pulling up and 6.0 to 9.6 uA pulling down. That falls
-short of the 10 uA that the line step needs from the start of its edge, and
-`tests/misses.md` lists it.
+the levels where MPA carries 0.1 mA and I_hi (8 mA), at the five corners of
+`signoff/hldo.toml`, and sweeps VFB - VREF. It writes
+`doc/drive_study_tables.md`: the current into V_GA from -100 to +100 mV, the
+balance with its branch ratio and the drive's rest currents at VIN 3.0 and
+3.6 V, the band's edges and its margin, the idle currents, and the time from a
+30 mV step on VFB until the drive carries 10 uA. The band's margin (threshold
+over the worst imbalance at balance) is 1.30 at sf_hot and 3.6 V, the least of
+the five corners, and 1.42 to 1.48 at tt, ss_hot and ff_cold. At every corner
+the drive stays below 10 uA for a 30 mV step (largest 0.08 to 2.05 uA), and at
+100 mV it gives 4.1 to 5.3 uA pulling up and 4.8 to 9.3 uA pulling down. That
+falls short of the 10 uA that the line step needs from the start of its edge,
+and `tests/misses.md` lists it.
 
-The amplifier's idle current is 19.0 to 19.4 uA at VIN 3.0 and 3.6 V at every
-corner, of which the drive takes 0.78 to 0.82 uA, within the 35 uA line of the
-budget (drive study, run of 2026-12-22). The bleeder is the separate line above.
+The amplifier's idle current is 19.5 to 19.9 uA at VIN 3.0 and 3.6 V at every
+corner, of which the drive takes 0.78 to 0.86 uA, within the 35 uA line of the
+budget (drive study, run of 2026-12-23). The bleeder is the separate line above.
