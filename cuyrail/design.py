@@ -136,6 +136,7 @@ class Drive:
 
     sense_share: float
     threshold: float
+    down_threshold: float
     mirror_width: float
     mirror_length: float
     output_width: float
@@ -157,6 +158,7 @@ def drive(design: dict) -> Drive:
     result = Drive(
         sense_share=number(table, "sense_share", "ea.drive"),
         threshold=number(table, "threshold_ratio", "ea.drive"),
+        down_threshold=number(table, "down_threshold_ratio", "ea.drive"),
         mirror_width=number(table, "mirror_width_um", "ea.drive"),
         mirror_length=number(table, "mirror_length_um", "ea.drive"),
         output_width=number(table, "output_width_um", "ea.drive"),
@@ -170,8 +172,9 @@ def drive(design: dict) -> Drive:
         raise DesignError("[ea.bleeder] takes the bias device's length; remove its length_um")
     if result.sense_share > 1:
         raise DesignError(f"[ea.drive] sense_share = {result.sense_share} is above 1, a sense device wider than the load")
-    if result.threshold <= 1:
-        raise DesignError(f"[ea.drive] threshold_ratio = {result.threshold} must be above 1, or the drive acts at balance")
+    for key, ratio in (("threshold_ratio", result.threshold), ("down_threshold_ratio", result.down_threshold)):
+        if ratio <= 1:
+            raise DesignError(f"[ea.drive] {key} = {ratio} must be above 1, or the drive acts at balance")
     for key, length in (("mirror_length_um", result.mirror_length), ("output_length_um", result.output_length)):
         if length < 0.5:
             raise DesignError(f"[ea.drive] {key} = {length} is below the 0.5 um minimum")

@@ -63,10 +63,11 @@ def drive_values(drive: designs.Drive, load, bias) -> dict:
         raise designs.DesignError(f"the drive's sense devices of {sense:g} um are below the {MIN_WIDTH:g} um minimum width")
     return {
         "threshold": f"{drive.threshold:g}",
+        "down_threshold": f"{drive.down_threshold:g}",
         "sense": size(sense, load.length),
         "sense_threshold": size(sense * drive.threshold, load.length),
         "mirror": size(drive.mirror_width, drive.mirror_length),
-        "mirror_threshold": size(drive.mirror_width * drive.threshold, drive.mirror_length),
+        "mirror_threshold": size(drive.mirror_width * drive.down_threshold, drive.mirror_length),
         "output": size(drive.output_width, drive.output_length),
         "output_up": size(drive.output_width * drive.up_ratio, drive.output_length),
         "output_down": size(drive.output_width * drive.down_ratio, drive.output_length),

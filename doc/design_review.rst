@@ -595,13 +595,14 @@ causes, and the amplifier's guide gives the runs.
        imbalance, and the loop answers it by unbalancing the branches
        further towards the threshold.
      - critical
-     - The threshold rose from 1.25 to 1.5, the drive's mirrors grew from
-       2/4 to 4/4 um, and the second stage doubled to 0.5 uA. sf at 125 C and
-       ff at 125 C are corners of ``signoff/hldo.toml``. XMN4 still leaks 43
-       to 51 nA at sf and 125 C, as a fixed current that adds no gain.
+     - The pull-up threshold rose from 1.25 to 1.5 (the imbalance leans that
+       way), the pull-down threshold stayed at 1.25, the drive's mirrors grew
+       from 2/4 to 4/4 um, and the second stage doubled to 0.5 uA. sf at 125 C
+       and ff at 125 C are corners of ``signoff/hldo.toml``. XMN4 still leaks
+       55 to 63 nA at sf and 125 C, as a fixed current that adds no gain.
      - The zero-load rows with samples at tt, ss_hot and sf_hot (sign-off
        run of 2026-12-23). The loop bench at the five corners without samples
-       gave 54.3 to 58.8 deg (runs of the rest repair in the amplifier's
+       gave 54.1 to 58.4 deg (runs of the rest repair in the amplifier's
        guide). The rest bench's figures there, and the drive study's tables.
    * - H2
      - Mismatch samples took the zero-load margin to 21.3 and 33.1 deg at tt
@@ -610,26 +611,31 @@ causes, and the amplifier's guide gives the runs.
        systematic 5 to 6 % from the second stage's drain voltages and the
        pull-up's 27 to 40 nA.
      - critical
-     - The same repair. The largest ratio over 16 samples at tt, ss_hot and
-       sf at 125 C is 1.21 against the threshold of 1.5. The failing draws
-       of seed 2 give 56.3 deg (tt, sample 20011) and 58.0 and 58.4 deg
-       (ss_hot, samples 20002 and 20003), once outside CI. Three ss_hot
-       samples of seed 2 overshoot 6.4 to 6.7 % at start-up, listed in
-       ``tests/misses.md``.
+     - The same repair. Over 16 samples at tt, ss_hot and sf at 125 C the
+       ratio lies between 0.94 and 1.24, inside the pull-up threshold of 1.5
+       and the pull-down side's 1/1.25. The failing draws of seed 2 gave 56.3
+       deg (tt, sample 20011) and 58.0 and 58.4 deg (ss_hot, samples 20002
+       and 20003), once outside CI with both thresholds at 1.5. The start-up
+       with samples at ss_hot overshoots up to 7.2 % (sample 16), a project
+       row listed in ``signoff/pending``.
      - ``phase_margin_zero_load`` and ``phase_margin_zero_load_hot`` with
-       16 samples at VIN 3.0 and 3.6 V (sign-off run of 2026-12-23).
+       16 samples at VIN 3.0 and 3.6 V (sign-off run of 2026-12-23), and
+       ``startup_overshoot_samples``.
    * - R3
-     - The settling rows miss: step_mpa 2.70 us at ss_hot, release_mpa 2.26
-       to 4.09 us at the five corners. After the step the class-A path
-       closes the band with a time constant of 2.8 to 3.4 us, which sits
-       between the zero and the pole of the Cm2 doublet (halving R1·Cm2
-       shortened it by 23 to 32 %). The release rings through three pulls.
+     - With both thresholds at 1.5 the settling rows missed: step_mpa 2.70
+       us at ss_hot, release_mpa 2.26 to 4.09 us at the five corners. After
+       the step the class-A path closes the band with a time constant of 2.8
+       to 3.4 us, which sits between the zero and the pole of the Cm2
+       doublet (halving R1·Cm2 shortened it by 23 to 32 %). The release
+       rings through three pulls.
      - major
-     - None that meets both rows without breaking another. Weaker outputs
-       settle the release but break the start-up overshoot, and a third
-       finger in the second stage speeds the step but takes the zero-load
-       margin below 45 deg. More than three attempts are recorded in the
-       amplifier's guide, and the rows stay in ``signoff/pending``.
+     - The pull-down threshold of 1.25 puts that edge nearer balance, and
+       step_mpa settles in 0.51 to 1.50 us. For the release, none that does
+       not break another row: weaker outputs settle it but break the
+       start-up overshoot, and a third finger in the second stage takes the
+       zero-load margin below 45 deg. More than three attempts are recorded
+       in the amplifier's guide, and the release row stays in
+       ``signoff/pending`` (2.17 to 4.48 us).
      - ``step_mpa_settling`` and ``release_mpa_settling`` at the five
        corners (sign-off run of 2026-12-23).
    * - R4

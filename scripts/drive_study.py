@@ -242,19 +242,34 @@ def imbalance(feedback: float, reference: float) -> float:
     return float(feedback) / float(reference)
 
 
-def worst_imbalance(ratios) -> float:
-    """The largest of the ratios and their inverses."""
+@dataclass(frozen=True)
+class Thresholds:
+    """Branch ratios at which XMU4 (up) and XMN4 (down) begin to act."""
+
+    up: float
+    down: float
+
+
+THRESHOLD_KEYS = {"up": "threshold_ratio", "down": "down_threshold_ratio"}
+
+
+def worst_imbalance(ratios, side: str) -> float:
+    """The largest XM03/XM04 of the ratios on the pull-up side, or the largest XM04/XM03 on the pull-down side."""
+    if side not in THRESHOLD_KEYS:
+        raise StudyError(f"a side of the drive is up or down, not {side!r}")
     ratios = vector(ratios, "imbalance")
     if ratios.ndim != 1 or len(ratios) == 0 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
         raise StudyError("the imbalances must be one or more positive numbers")
-    return float(np.max(np.maximum(ratios, 1 / ratios)))
+    return float(np.max(ratios if side == "up" else 1 / ratios))
 
 
-def band_margin(threshold: float, ratios) -> float:
-    """threshold_ratio over the worst imbalance; above 1, every balance lies inside the nominal band."""
-    if not math.isfinite(threshold) or threshold <= 1:
-        raise StudyError(f"threshold_ratio {threshold!r} must be a number above 1")
-    return threshold / worst_imbalance(ratios)
+def band_margin(threshold: float, ratios, side: str) -> float:
+    """The side's threshold over its worst imbalance; above 1, every balance lies inside that side's band."""
+    worst = worst_imbalance(ratios, side)
+    number = isinstance(threshold, (int, float)) and not isinstance(threshold, bool)
+    if not number or not math.isfinite(threshold) or threshold <= 1:
+        raise StudyError(f"{THRESHOLD_KEYS[side]} {threshold!r} must be a number above 1")
+    return threshold / worst
 
 
 # Decks
@@ -475,7 +490,7 @@ def rest_of(values: dict[str, float], label: str, supply: float, load: str, gate
     return Rest(supply, load, gate, offset, *currents, down_edge, up_edge)
 
 
-def study_corner(found: model.Corner, netlists: Path, work: Path, threshold: float) -> Result:
+def study_corner(found: model.Corner, netlists: Path, work: Path, thresholds: Thresholds) -> Result:
     corner, supply = found.name, found.vdd
     supplies = [supply] + [level for level in IDLE_SUPPLIES if level != supply]
 
@@ -555,7 +570,7 @@ def study_corner(found: model.Corner, netlists: Path, work: Path, threshold: flo
             except StudyError as error:
                 raise StudyError(f"{corner} at VIN {level:.1f} V and {LOADS[name] * 1e3:g} mA: {error}") from error
             rests.append(rest)
-            say(f"{corner}: {rest_text(rest, threshold)}")
+            say(f"{corner}: {rest_text(rest, thresholds)}")
 
     return Result(corner, supply, found.temp, levels, idle_levels, expected, into_ga, drive,
                   amplifier_idle, drive_idle, steps["up"], steps["down"], rests)
@@ -588,9 +603,11 @@ def window_text(rest: Rest) -> str:
     return f"{edge_text(rest.down_edge, -1, VOUT / VREF)} to {edge_text(rest.up_edge, 1, VOUT / VREF)}"
 
 
-def rest_text(rest: Rest, threshold: float) -> str:
+def rest_text(rest: Rest, thresholds: Thresholds) -> str:
+    up = band_margin(thresholds.up, [rest.ratio], "up")
+    down = band_margin(thresholds.down, [rest.ratio], "down")
     return (f"VIN {rest.supply:.1f} V, {LOADS[rest.load] * 1e3:g} mA: balance at {rest.offset * 1e3:+.2f} mV, "
-            f"XM03/XM04 {rest.ratio:.3f} (margin {band_margin(threshold, [rest.ratio]):.2f}), "
+            f"XM03/XM04 {rest.ratio:.3f} (margin {up:.2f} up, {down:.2f} down), "
             f"XMU4 {nanoamperes(rest.pull_up)} nA, XMN4 {nanoamperes(rest.pull_down)} nA at rest, "
             f"band {edge_text(rest.down_edge, -1)} to {edge_text(rest.up_edge, 1)} mV")
 
@@ -606,25 +623,29 @@ def delay_text(found: Reach) -> str:
 @dataclass(frozen=True)
 class Summary:
     supply: float
-    worst: float
-    margin: float
+    up_worst: float
+    up_margin: float
+    down_worst: float
+    down_margin: float
     pull_up: float
     pull_down: float
 
 
-def summaries(rests: list[Rest], threshold: float) -> list[Summary]:
-    """Worst imbalance, margin and largest rest currents over the loads, for each supply in the order first met."""
+def summaries(rests: list[Rest], thresholds: Thresholds) -> list[Summary]:
+    """Worst imbalances, margins and largest rest currents of both sides, per supply in the order first met."""
     supplies = list(dict.fromkeys(rest.supply for rest in rests))
     found = []
     for supply in supplies:
         group = [rest for rest in rests if rest.supply == supply]
         ratios = [rest.ratio for rest in group]
-        found.append(Summary(supply, worst_imbalance(ratios), band_margin(threshold, ratios),
+        found.append(Summary(supply,
+                             worst_imbalance(ratios, "up"), band_margin(thresholds.up, ratios, "up"),
+                             worst_imbalance(ratios, "down"), band_margin(thresholds.down, ratios, "down"),
                              max(rest.pull_up for rest in group), max(rest.pull_down for rest in group)))
     return found
 
 
-def report(results: list[Result], threshold: float) -> str:
+def report(results: list[Result], thresholds: Thresholds) -> str:
     lines = [
         "Generated by scripts/drive_study.py. Rerun the script rather than editing this file.",
         "",
@@ -680,18 +701,25 @@ def report(results: list[Result], threshold: float) -> str:
     lines += [
         "## Band margin",
         "",
-        f"The drive is sized to act only where one branch carries more than threshold_ratio ({threshold:g}) times "
-        "the other. "
-        "For each corner and supply, the worst imbalance is the largest of XM03/XM04 and its inverse at both loads, "
-        "and the margin is threshold_ratio over it, so a margin above 1 puts every balance inside the nominal band. "
+        "Each side of the drive has its own threshold. "
+        f"XMU4 pulls V_GA up only where XM03 carries more than threshold_ratio ({thresholds.up:g}) times XM04, "
+        f"and XMN4 pulls it down only where XM04 carries more than down_threshold_ratio ({thresholds.down:g}) "
+        "times XM03. "
+        "For each corner and supply, the pull-up margin is threshold_ratio over the largest XM03/XM04 at balance "
+        "at both loads, and the pull-down margin is down_threshold_ratio over the largest XM04/XM03. "
+        "A margin above 1 puts every balance inside that side's nominal band. "
+        "Where one branch leads at every balance, the other side's largest ratio is below 1 and its margin exceeds "
+        "its threshold. "
         "The largest rest currents are also taken over both loads.",
         "",
-        "| Corner | VIN (V) | Worst imbalance | Margin | Largest XMU4 rest (nA) | Largest XMN4 rest (nA) |",
-        "|---|---:|---:|---:|---:|---:|",
+        "| Corner | VIN (V) | Largest XM03/XM04 | Pull-up margin | Largest XM04/XM03 | Pull-down margin "
+        "| Largest XMU4 rest (nA) | Largest XMN4 rest (nA) |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for result in results:
-        for summary in summaries(result.rests, threshold):
-            cells = [result.corner, f"{summary.supply:.1f}", f"{summary.worst:.3f}", f"{summary.margin:.2f}",
+        for summary in summaries(result.rests, thresholds):
+            cells = [result.corner, f"{summary.supply:.1f}", f"{summary.up_worst:.3f}", f"{summary.up_margin:.2f}",
+                     f"{summary.down_worst:.3f}", f"{summary.down_margin:.2f}",
                      nanoamperes(summary.pull_up), nanoamperes(summary.pull_down)]
             lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
@@ -788,11 +816,12 @@ def chosen_corners(known: dict[str, model.Corner], names: list[str] | None, conf
     return [known[name] for name in dict.fromkeys(names)]
 
 
-def threshold_of(path: Path) -> float:
+def threshold_of(path: Path) -> Thresholds:
     try:
-        return designs.drive(designs.load(path)).threshold
+        drive = designs.drive(designs.load(path))
     except designs.DesignError as error:
         raise StudyError(str(error)) from error
+    return Thresholds(drive.threshold, drive.down_threshold)
 
 
 def main() -> int:
@@ -800,7 +829,7 @@ def main() -> int:
     parser.add_argument("--corner", nargs="+", help="corners of the sign-off file to run (default: all)")
     parser.add_argument("--signoff", type=Path, default=model.SIGNOFF, help="sign-off file whose corners are run")
     parser.add_argument("--design", type=Path, default=ROOT / "design/hldo.toml",
-                        help="design file of the netlists, for threshold_ratio")
+                        help="design file of the netlists, for threshold_ratio and down_threshold_ratio")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/drive_study_tables.md")
     parser.add_argument("--table", type=Path, default=ROOT / "tables/hldo_ea_drive.toml", help="drive table to write")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build/netlist", help="folder of the rendered netlists")
@@ -812,19 +841,19 @@ def main() -> int:
         netlists = args.netlist.resolve()
         check_netlists(netlists)
         corners = chosen_corners(signoff_corners(args.signoff), args.corner, args.signoff)
-        threshold = threshold_of(args.design)
+        thresholds = threshold_of(args.design)
 
         # Run the corners two at a time, each deck after the other
         with tempfile.TemporaryDirectory(prefix="drive_study_") as scratch:
             work = (args.work or Path(scratch)).resolve()
-            say(f"corners {', '.join(corner.name for corner in corners)}, threshold_ratio {threshold:g}, "
-                f"run folders in {work}")
+            say(f"corners {', '.join(corner.name for corner in corners)}, threshold_ratio {thresholds.up:g} up, "
+                f"down_threshold_ratio {thresholds.down:g} down, run folders in {work}")
             with ThreadPoolExecutor(max_workers=JOBS) as pool:
-                futures = [pool.submit(study_corner, corner, netlists, work, threshold) for corner in corners]
+                futures = [pool.submit(study_corner, corner, netlists, work, thresholds) for corner in corners]
                 results = [future.result() for future in futures]
 
         # Write the report and the drive table
-        text = report(results, threshold)
+        text = report(results, thresholds)
         table = drive_table(results)
         for path, content in ((args.out, text), (args.table, table)):
             path.parent.mkdir(parents=True, exist_ok=True)

@@ -42,8 +42,8 @@ XCM3 y vfb {{ mim }} w={{ cm3_side }} l={{ cm3_side }}
 * bleeder at VOUT, which keeps MPA's current up at zero load
 XMBL vout ibias vss vss {{ n }} {{ bleeder }}
 
-* dead-band drive: each side mirrors the first stage's branch currents and
-* passes only what one branch carries above {{ threshold }} times the other
+* dead-band drive: each side mirrors the first stage's branch currents and passes only what
+* one branch carries above a threshold times the other, {{ threshold }} pulling up and {{ down_threshold }} pulling down
 XMU1 ns v1a vin vin {{ p }} {{ sense }}
 XMU5 ns ns vss vss {{ n }} {{ mirror }}
 XMU6 u ns vss vss {{ n }} {{ mirror }}

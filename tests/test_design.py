@@ -118,7 +118,7 @@ def test_no_output_capacitor(tmp_path):
 
 DRIVE = {
     "ea": {
-        "drive": {"sense_share": 0.25, "threshold_ratio": 1.25, "mirror_width_um": 2.0, "mirror_length_um": 4.0,
+        "drive": {"sense_share": 0.25, "threshold_ratio": 1.25, "down_threshold_ratio": 1.25, "mirror_width_um": 2.0, "mirror_length_um": 4.0,
                   "output_width_um": 5.0, "output_length_um": 0.5, "up_ratio": 20.0, "down_ratio": 10.0,
                   "hold_width_um": 2.0},
         "bleeder": {"fingers": 16},
@@ -145,6 +145,9 @@ def test_project_drive():
 @pytest.mark.parametrize("table, key, value, message", [
     ("drive", "threshold_ratio", 1.0, "must be above 1"),
     ("drive", "threshold_ratio", 1.001, None),
+    ("drive", "down_threshold_ratio", 1.0, "must be above 1"),
+    ("drive", "down_threshold_ratio", 1.001, None),
+    ("drive", "down_threshold_ratio", None, "down_threshold_ratio"),
     ("drive", "output_length_um", 0.49, "0.5 um minimum"),
     ("drive", "output_length_um", 0.5, None),
     ("drive", "mirror_length_um", 0.49, "0.5 um minimum"),

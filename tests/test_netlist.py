@@ -188,7 +188,7 @@ def test_drive_devices_follow_the_design():
     assert found["XMU1"] == ["ns", "v1a", "vin", "vin", netlist.PFET, f"w={sense:g}", f"l={load_length:g}"]
     assert found["XMN1"][:2] == ["d", "v1b"]
     assert found["XMU2"][5] == f"w={sense * drive.threshold:g}"
-    assert found["XMN2"][5] == f"w={drive.mirror_width * drive.threshold:g}"
+    assert found["XMN2"][5] == f"w={drive.mirror_width * drive.down_threshold:g}"
 
     # Output devices in their ratios, and the hold and bleeder devices
     assert found["XMU4"][:2] == ["ga", "u"] and found["XMU4"][5] == f"w={drive.output_width * drive.up_ratio:g}"

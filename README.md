@@ -17,7 +17,24 @@ You need two commands from the project's root.
 | `make check` | runs the test suite and then every sign-off configuration (`signoff/hldo.toml`, `signoff/hldo_ctrl.toml`, `signoff/bod.toml`) |
 
 `.ci/run` installs what the checks use and calls `make check`. It prints the
-time of each part and the open items of `signoff/pending`.
+time of each part and the open items of `signoff/pending`. A run on a clean
+clone with an empty HOME, held to 2 cores with `taskset -c 0,1`, took these
+times (run of 2026-12-23 on commit f02e782, on a machine whose Python
+packages were already installed):
+
+| Part of `.ci/run` | Time on 2 cores |
+|---|---|
+| install | 4 s |
+| test suite (`make test`) | 170 s |
+| netlists, layout and guard-ring check | about 5 s |
+| `signoff run signoff/hldo.toml` | 782 s |
+| `signoff run signoff/hldo_ctrl.toml` | 1 s |
+| `signoff run signoff/bod.toml` | 0 s |
+| whole run | 962 s |
+
+The full sizing search (`make size`) and the fast path's sweep (`make
+fastpath`) run by hand, not in CI. The tests run the same code on reduced
+searches.
 
 The steps can also be run one at a time, as `make netlist`, `make layout`,
 `make guard` and `make signoff`, or through the command line:
@@ -78,7 +95,8 @@ described in [doc/hldo_ea.md](doc/hldo_ea.md), and the search keeps them from
 the base design. No candidate of the committed specification passes the
 line step, so the command ends with exit status 2 and names the rows that no
 candidate met, and `design/hldo.toml` keeps the main path of the last passing
-run with the drive and bleeder added by hand.
+run with the drive and bleeder added by hand and its second stage doubled by
+hand in the repair of the amplifier at rest.
 
 The benchmark `scripts/benchmark_size.py [--cores 0,1]` runs the command into
 a scratch file and reports its model evaluations, ngspice runs and wall time,

@@ -130,7 +130,7 @@ case with the measured hldo_stc, so the table says `meets_every_case = false`.
 |---|---|
 | current of one force step (four units at V_ON), at every corner and VIN | 10 to 13 mA, so one unit carries 2.5 to 3.25 mA |
 | step period of the force sequencer | 1.0 to 1.1 ns |
-| STC threshold, each direction | 8 to 11 mV/ns |
+| STC threshold, each direction | 10 to 14 mV/ns |
 | oscillator period | 4 to 8 ns |
 | hldo_cout at tt | 150 pF (36 tiles, unchanged) |
 | bank counters | 6 bits, counting units; a full counter refuses a step |
@@ -139,37 +139,40 @@ case with the measured hldo_stc, so the table says `meets_every_case = false`.
 | compensator residual of a single action | at most 1 mA |
 | comparator window at VFB | 5 mV |
 
-The written setting passes 6 of the 72 runs: the slow release at the fast end
+The written setting passes 5 of the 72 runs: the slow release at the fast end
 at tt and ff_cold, the slow release at the cell end at ff_cold, and the
 releases at ff_cold at the fast end. The sweep was run again on 2026-12-23
-(`python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 6`, 8.9 min),
-after the repair of the amplifier at rest changed its drive and second stage,
-and chose the same setting. The release from I_hi at the cell end and ff_cold,
-which passed with 0.2 mV to spare before, now peaks at 1.9800 V and fails.
+(`python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 6`, 5.2 min),
+after the repair of the amplifier at rest changed its drive, its second stage
+and the drive table. It chose the STC threshold of 10 to 14 mV/ns instead of
+8 to 11 mV/ns, and left the rest of the setting as it was. The release from
+I_hi at the cell end and ff_cold, which passed with 0.2 mV to spare before,
+now peaks at 1.9800 V and fails.
 
 | Case | Undershoot (mV) | Peak (V) | Last step after the event (ns) | Runs passed |
 |---|---|---|---|---|
-| undershoot | 162 to 269 | 1.872 to 2.077 | 64 to 128 | 0 of 12 |
-| light | 198 to 479 | 1.816 to 2.214 | 0 to 187 | 0 of 12 |
-| release_lo | 0 to 42 | 1.961 to 2.137 | 7 to 9 | 1 of 12 |
-| release_hi | 0 to 21 | 1.954 to 2.127 | 7 to 9 | 1 of 12 |
-| slow_release | 66 to 143 | 1.932 to 2.118 | 7 to 13 | 4 of 12 |
-| walk_step | 71 to 139 | 1.871 to 2.116 | 65 to 130 | 0 of 12 |
+| undershoot | 130 to 291 | 1.865 to 2.077 | 64 to 129 | 0 of 12 |
+| light | 232 to 414 | 1.827 to 2.305 | 0 to 187 | 0 of 12 |
+| release_lo | 0 to 37 | 1.973 to 2.163 | 7 to 10 | 1 of 12 |
+| release_hi | 0 to 16 | 1.966 to 2.152 | 7 to 10 | 1 of 12 |
+| slow_release | 60 to 131 | 1.950 to 2.517 | 7 to 12 | 3 of 12 |
+| walk_step | 67 to 140 | 1.872 to 2.024 | 51 to 130 | 0 of 12 |
 
 The detector is what fails. hldo_stc fires 3.5 to 6.3 ns after its threshold
 at 10 mV/ns of overdrive and keeps its output 10 to 17 ns after the slope has
 ended, so the sequencer keeps stepping after the load is met, and the event
 ends only when rvg falls after 15 cycles of activity (at 64, 96 and 128 ns for
-the 4, 6 and 8 ns clocks of the three ends). The same setting with the STC's
-latency and release times halved (`--detector-scale 0.5`, run of 2026-12-22)
-passes 27 of 72 runs, and with them quartered 5 of 72. Why the quartered
+the 4, 6 and 8 ns clocks of the three ends). The first sweep's setting (STC
+threshold 8 to 11 mV/ns) with the STC's latency and release times halved
+(`--detector-scale 0.5`, run of 2026-12-22, on the amplifier before its
+repair) passed 27 of 72 runs, and with them quartered 5 of 72. Why the quartered
 detector does worse was not traced. Two rule changes
 were each run once at tt, ss_hot and ff_cold and not taken: ending the event
 at its second reversal took the undershoot case to 335 to 799 mV, and arming
 the force through a low rvg while VFB is 20 or 40 mV off left steps past
 40 ns in every undershoot, light and walk case.
 
-Note that the release cases at the slow end pass 1.98 V at every corner. The
+Note that the release cases at the slow end reach 1.98 V or more at every corner. The
 design review's G1 found the same with a 1.6 ns period; a shorter period
 helps the release and costs undershoot, and the screening found no period of
 the two that serves both with this detector.

@@ -10,7 +10,9 @@ balance. A bleeder at VOUT keeps MPA's current up at zero load.
 
 The netlist comes from `templates/hldo_ea.spice.j2`, sized by the `[ea]`
 tables of `design/hldo.toml`. The main path's devices are sized by
-`cuyrail size`. The drive and the bleeder (`[ea.drive]`, `[ea.bleeder]`) are
+`cuyrail size`, except the second stage, which the repair of the drive at rest
+doubled by hand (At rest below), and whose range in `specs/hldo.toml` now
+starts there. The drive and the bleeder (`[ea.drive]`, `[ea.bleeder]`) are
 sized by hand from the runs below.
 
 ## Ports
@@ -29,15 +31,17 @@ sized by hand from the runs below.
 ## The drive
 
 Each side of the drive mirrors both branch currents of the first stage and
-passes only what one branch carries beyond `threshold_ratio` times the other.
+passes only what one branch carries beyond a threshold times the other,
+`threshold_ratio` (1.5) on the pull-up side and `down_threshold_ratio` (1.25)
+on the pull-down side.
 The sense devices are `sense_share` of the load's width at its length, so the
 drive keeps its ratios when the search resizes the first stage.
 The pull-up side sinks a copy of the feedback branch (XMU1, XMU5, XMU6) against
 `threshold_ratio` times a copy of the reference branch (XMU2) at node u. When
 the feedback branch wins, the diode XMU3 takes the difference and XMU4 mirrors
 it onto V_GA, `up_ratio` times larger. The pull-down side does the same at node
-d with the branches swapped (XMN1, XMN2, XMN3) and XMN4, `down_ratio` times
-larger. At balance both differences are negative, nodes u and d sit near the
+d with the branches swapped and `down_threshold_ratio` in XMN2 (XMN1, XMN2,
+XMN3) and XMN4, `down_ratio` times larger. At balance both differences are negative, nodes u and d sit near the
 rails, and XMU4 and XMN4 carry only what At rest below gives, so the drive
 adds nothing measurable to the small-signal loop. The model carries only its sense gates on the first stage's
 outputs and its idle drains on V_GA.
@@ -46,9 +50,11 @@ Because the drive reads the first stage's own branch currents, its dead band
 is centred on the amplifier's balance, whatever the input pair's offset. The
 band must exceed the branch imbalance that the loop itself sets at balance,
 which comes from the second stage and from every other current into V_GA (see
-At rest below). With a threshold of 1.5 an output reaches 0.5 uA 18 to 36 mV
-from balance at VFB, which is 27 to 54 mV at VOUT (the drive study's band
-tables).
+At rest below). The imbalance at balance always leans towards the feedback
+branch, so the pull-up side needs the higher threshold and the pull-down side,
+whose edge sets how far the class-A path must carry VOUT back after a load
+step, can sit closer. The drive study's band tables give where each output
+reaches 0.5 uA.
 
 The drive's current is bounded by the first stage's tail: XMU4 can give at
 most `up_ratio` times a quarter of the 2 uA tail, and only with the pair fully
@@ -85,31 +91,32 @@ current) found three causes that add up:
 - Mismatch spreads the ratio with a sigma of about 5 % (tt, 16 samples), from
   the second stage and the drive's own small mirrors.
 
-The repair raises the threshold to 1.5, widens the drive's mirrors to 4/4 um,
-and doubles the second stage and its load to 2 and 6 fingers (0.5 uA), which
-halves what a fixed current into V_GA costs in branch imbalance. The table
-gives the rest figures of the committed design at zero load, from the rest
-bench of 2026-12-23 (the drive study's tables give the same figures at the
-two V_GA levels of its sweep).
+The repair raises the pull-up threshold to 1.5, keeps the pull-down threshold
+at 1.25, widens the drive's mirrors to 4/4 um, and doubles the second stage
+and its load to 2 and 6 fingers (0.5 uA), which halves what a fixed current
+into V_GA costs in branch imbalance. The table gives the rest figures of the
+committed design at zero load, from the rest bench of 2026-12-23 (the drive
+study's tables give the same figures at the two V_GA levels of its sweep).
 
 | Corner | VIN (V) | Branch ratio at balance | XMU4 (nA) | XMN4 (nA) |
 |---|---|---|---|---|
-| tt | 3.0 / 3.6 | 1.010 / 1.042 | 0.0001 / 0.0001 | 0.06 / 0.07 |
-| ss_hot | 3.0 / 3.6 | 1.035 / 1.064 | 0.12 / 0.13 | 5.0 / 5.9 |
-| ff_cold | 3.0 / 3.6 | 1.001 / 1.039 | 0 / 0 | 0.0004 / 0.0005 |
-| sf_hot | 3.0 / 3.6 | 1.114 / 1.161 | 0.07 / 0.09 | 43 / 51 |
-| ff_hot | 3.0 / 3.6 | 1.076 / 1.114 | 0.70 / 0.82 | 21 / 25 |
+| tt | 3.0 / 3.6 | 1.010 / 1.042 | 0.0001 / 0.0001 | 0.09 / 0.11 |
+| ss_hot | 3.0 / 3.6 | 1.039 / 1.069 | 0.12 / 0.14 | 7.0 / 8.0 |
+| ff_cold | 3.0 / 3.6 | 1.001 / 1.039 | 0 / 0 | 0.0008 / 0.0009 |
+| sf_hot | 3.0 / 3.6 | 1.140 / 1.189 | 0.08 / 0.10 | 55 / 63 |
+| ff_hot | 3.0 / 3.6 | 1.091 / 1.130 | 0.72 / 0.86 | 28 / 32 |
 
-Over 16 samples the ratio lies between 0.94 and 1.10 at tt and between 0.98
-and 1.21 at ss_hot and sf at 125 C, so the largest imbalance (1.21) stays 24 %
-below the threshold. XMN4 still carries 43 to 51 nA at sf and 125 C. That is
+Over 16 samples the ratio lies between 0.94 and 1.10 at tt, between 0.98 and
+1.11 at ss_hot and between 1.09 and 1.24 at sf and 125 C. The largest (1.24)
+stays 21 % below the pull-up threshold, and the least (0.94) 17 % above the
+pull-down side's 1/1.25. XMN4 still carries 55 to 63 nA at sf and 125 C. That is
 its off-state leakage at 125 C, with d near ground, and it barely depends on
 the branches, so it acts as a fixed current into V_GA that the second stage
-balances. Node d rests 52 to 57 mV above ground, XMN3 carries 0.1 to 1.2 nA,
-and XMN4 carries 36 to 38 times that instead of its nominal 10, because its
-drain sits at V_GA and the short device's DIBL raises its current. The
-zero-load margins show that it adds no gain: 54 to 60 degrees at the five
-corners, both supplies and every sample.
+balances. Node d rests 60 to 120 mV above ground (rest bench), and XMN4
+carries 36 to 38 times XMN3's current instead of its nominal 10, because its
+drain sits at V_GA and the short device's DIBL raises its current (drive study
+with both thresholds at 1.5). The zero-load margins show that it adds no gain: 53.5 to 59.2
+degrees at the five corners, both supplies and every sample.
 
 Longer output devices leak less (L 1 um cut XMN4 to 21 nA at sf and 125 C,
 L 2 um to 17 nA), but their gates slow the drive. The line step grew to 456 to
@@ -117,16 +124,17 @@ L 2 um to 17 nA), but their gates slow the drive. The line step grew to 456 to
 
 The draws that failed in the first form were run once outside CI with
 `signoff sim signoff/hldo.toml loop startup --seed 2 --corner tt,ss_hot`
-(2026-12-23). Their zero-load margins at VIN 3.6 V are 56.3 degrees (tt,
-sample 20011), 58.0 degrees (ss_hot, sample 20002) and 58.4 degrees (ss_hot,
-sample 20003), and none of the 64 start-ups shows a rest ripple above 0.001
-mV. The start-up overshoots more with mismatch at ss_hot and VIN 3.6 V than at
+(2026-12-23, on the design with both thresholds at 1.5). Their zero-load
+margins at VIN 3.6 V are 56.3 degrees (tt, sample 20011), 58.0 degrees
+(ss_hot, sample 20002) and 58.4 degrees (ss_hot, sample 20003), and none of
+the 64 start-ups shows a rest ripple above 0.001 mV. The start-up overshoots more with mismatch at ss_hot and VIN 3.6 V than at
 the nominal corners. The project row `startup_overshoot_samples` runs it with
-the 16 samples of the sign-off seed and misses: 7.5 % at sample 16 and 6.2 %
-at sample 4, against 1.5 % at the nominal corner (run of 2026-12-23). Seed 2
-gives 6.7, 6.5 and 6.4 % at samples 20002, 20004 and 20008. The first form of
-the drive gave 5.8 % at sample 16, and the variants of the runs below gave
-6.7 to 7.9 % there, so the wider band costs start-up overshoot. In these
+the 16 samples of the sign-off seed and misses: 7.2 % at sample 16 and 5.9 %
+at sample 4, against 1.7 % at the nominal corner (sign-off run of
+2026-12-23). Seed 2 gave 6.7, 6.5 and 6.4 % at samples 20002, 20004 and 20008
+with both thresholds at 1.5. The first form of the drive gave 5.8 % at sample
+16, and the variants of the runs below gave 5.4 to 21.5 % there, so the wider
+band costs start-up overshoot. In these
 samples VOUT stays near ground until VIN passes about 2.5 V, 2 us after
 bias_ok rises, because the drive can only just pull V_GA down as fast as VIN
 rises. MPA then turns on hard, VOUT rises at about 2.6 V/us, overshoots, and
@@ -226,8 +234,8 @@ The row stays open in `signoff/pending` with its best figure, and
 ## Settling
 
 MPA's own steps (step_mpa and release_mpa) must settle to 1 % within 2 us.
-Neither does at every corner. Two mechanisms set the time, and neither is the
-doublet alone.
+The step does at all five corners (0.51 to 1.50 us), and the release does at
+none (2.17 to 4.48 us, sign-off run of 2026-12-23).
 
 - In the release the drive rings. VOUT jumps about 260 mV, the pull-up side
   turns MPA off and holds V_GA up until VOUT re-enters the band, by which time
@@ -237,28 +245,39 @@ doublet alone.
   instead of 20 and 10) settle the release in 1.0 to 1.9 us at all five
   corners, but the same weakness makes the start-up overshoot (up to 14 % at
   ff_hot) and lengthens the line step to 420 to 473 mV.
-- After the step the drive stops at the band's edge, and the class-A path
-  closes the rest with a time constant of 2.8 us at tt and 3.4 us at ss_hot.
-  That tail lies near the doublet of Cm2 with R1 and R2. Halving Cm2, or
-  halving the divider's resistance, shortened it to 1.9 us at tt and 2.6 us at
-  ss_hot but not by half, and it made the settling at ss_hot longer (3.2 and
-  3.5 us against 2.7 us), because the deviation that the tail starts from grew.
-  Halving either in the first form moved the release's settling at tt from 2.48
-  to 2.63 and 2.54 us. The tail is therefore the closed loop's slow pole
-  between the doublet's zero and pole, placed by the main path's gain there.
+- After the step the pull-down side stops at its band's edge, and the class-A
+  path closes the rest. With both thresholds at 1.5 that tail had a time
+  constant of 2.8 us at tt and 3.4 us at ss_hot, and step_mpa took 2.7 us at
+  ss_hot. The tail lies near the doublet of Cm2 with R1 and R2. Halving Cm2,
+  or halving the divider's resistance, shortened it to 1.9 us at tt and 2.6 us
+  at ss_hot but not by half, and it made the settling at ss_hot longer (3.2
+  and 3.5 us), because the deviation that the tail starts from grew. Halving
+  either in the first form moved the release's settling at tt from 2.48 to
+  2.63 and 2.54 us. The tail is therefore the closed loop's slow pole between
+  the doublet's zero and pole, placed by the main path's gain there, and the
+  cure was a pull-down edge nearer balance: a pull-down threshold of 1.25
+  brought step_mpa to 1.50 us at ss_hot.
 
-A wider band, which the rest needs, leaves more of the step to the class-A
-path, and a faster class-A path, which the band's edge needs, costs zero-load
-margin. The equation model's bound puts the largest A1·Gm2 for 45 degrees at
-about twice the committed value (the model's guide, zero-load bound), and the
-loop bench reached 44 to 50 degrees with three fingers in the second stage.
+As a window of VOUT the band runs from 18 to 33 mV below 1.8 V to 27 to 44 mV
+above it over the five corners (drive study). From the lower edge, where a
+load step leaves VOUT, the class-A path reaches the 1 % band well within 2 us
+at every corner. The wider, upper edge is where a release leaves VOUT, and
+there the drive rings before the class-A path takes over, so that edge does
+not meet the 2 us.
+
+A wider band, which the rest needs, leaves more of each event to the class-A
+path, and a faster class-A path costs zero-load margin. The equation model's
+bound puts the largest A1·Gm2 for 45 degrees at about twice the committed
+value (the model's guide, zero-load bound), and the loop bench reached 44 to
+50 degrees with three fingers in the second stage.
 
 ## Runs of the rest repair
 
 These runs took the scratch rest bench, the loop bench with 16 samples at tt,
-ss_hot and sf at 125 C, and the line, start-up, step and release benches at
-the five corners, on the schematic with the sizes changed by hand (runs of
-2026-12-23). The step and release decks then ran to 25 us, and the committed
+ss_hot and sf at 125 C, the line, start-up, step and release benches at the
+five corners, and for the later rows the start-up with 16 samples at ss_hot,
+on the schematic with the sizes changed by hand (runs of 2026-12-23). The
+committed row's figures come from the sign-off run. The step and release decks then ran to 25 us, and the committed
 decks run to 50 us, which moves step_mpa's settling at ss_hot from 2.81 to
 3.08 us in the first form. Margins give the corners, then the samples.
 
@@ -272,21 +291,28 @@ decks run to 50 us, which moves step_mpa's settling at ss_hot from 2.81 to
 | threshold 1.5, outputs at L 0.75 um | 70.3 to 73.8 | 359 to 439 | 1.4 to 3.3 | 0.63 to 5.30 | 2.92 to 5.33 |
 | threshold 1.5, mirrors 4/8 um | 68.3 to 73.8 | 275 to 324 | 2.9 to 8.7 | 0.63 to 1.77 | 2.60 to 4.95 |
 | threshold 1.5, mirrors 4/4 um | 68.2 to 73.9 | 246 to 282 | 1.0 to 3.5 | 0.55 to 3.82 | 2.51 to 5.42 |
-| the same, second stage 2 fingers (committed) | 54.3 to 59.7 | 243 to 263 | 1.5 to 4.3 | 0.55 to 2.66 | 2.26 to 4.09 |
+| the same, second stage 2 fingers | 54.3 to 59.7 | 243 to 263 | 1.5 to 4.3 | 0.55 to 2.66 | 2.26 to 4.09 |
 | the same, second stage 3 fingers | 44.1 to 50.1 | 234 to 263 | 2.2 to 5.3 | 0.54 to 1.82 | 2.15 to 3.90 |
-| committed, output ratios 8 and 8 | 54.4 to 59.8 | 420 to 473 | 1.1 to 14.1 | 0.48 to 3.41 | 1.18 to 1.62 |
-| committed, threshold 1.35, ratios 8 and 6 | 54.3 to 58.8, samples down to 17.8 | 412 to 468 | 0.6 to 13.3 | 0.51 to 3.78 | 1.15 to 1.58 |
-| committed, ratios 10 and 10 | not run | not run | not run | 0.48 to 2.77 | 1.17 to 3.30 |
-| committed, ratios 10 and 5 | not run | not run | not run | 0.56 to 4.25 | 1.16 to 1.89 |
-| committed, ratios 10 and 7 | not run | not run | not run | 0.50 to 3.76 | 1.05 to 2.34 |
+| the 2-finger row, output ratios 8 and 8 | 54.4 to 59.8 | 420 to 473 | 1.1 to 14.1 | 0.48 to 3.41 | 1.18 to 1.62 |
+| the 2-finger row, threshold 1.35, ratios 8 and 6 | 54.3 to 58.8, samples down to 17.8 | 412 to 468 | 0.6 to 13.3 | 0.51 to 3.78 | 1.15 to 1.58 |
+| the 2-finger row, ratios 10 and 10 | not run | not run | not run | 0.48 to 2.77 | 1.17 to 3.30 |
+| the 2-finger row, ratios 10 and 5 | not run | not run | not run | 0.56 to 4.25 | 1.16 to 1.89 |
+| the 2-finger row, ratios 10 and 7 | not run | not run | not run | 0.50 to 3.76 | 1.05 to 2.34 |
+| the 2-finger row, pull-down threshold 1.25 (committed) | 53.5 to 59.2 | 240 to 261 | 1.7 to 4.0, samples at ss_hot to 7.2 | 0.51 to 1.50 | 2.17 to 4.48 |
+| pull-down threshold 1.25, pull-down ratio 6 | not run | 297 to 395 | 0.3 to 2.2, samples at ss_hot to 5.4 | 0.50 to 3.48 | 2.57 to 3.91 |
+| pull-down threshold 1.35, pull-down ratio 8 | not run | 242 to 315 | 0.9 to 3.0, samples at ss_hot to 6.5 | 0.46 to 3.09 | 2.32 to 4.21 |
+| pull-down threshold 1.25, pull-up ratio 14 | not run | 264 to 352 | 1.5 to 5.0, samples at ss_hot to 12.6 | 0.51 to 1.49 | 2.44 to 4.12 |
+| pull-down threshold 1.25, pull-up ratio 10 | not run | 363 to 431 | 1.8 to 10.4, samples at ss_hot to 21.5 | 0.51 to 1.49 | 1.05 to 4.29 |
 
-The committed row meets every margin with samples at three corners and keeps
-the start-up and line figures of the first form. Its step and release settling
-miss 2 us as the first form's did. These are more than three recorded attempts
-at the settling rows with this drive. They do not show the rows out of reach:
-a drive whose strength falls as VOUT nears the band (so that the release does
-not ring without weakening the start-up), the model's missing mirror pole, and
-the ring amplifier were not tried.
+The committed row meets every margin with samples at three corners, keeps the
+start-up and line figures of the first form at the nominal corners, and meets
+step_mpa at all five. Its release misses 2 us as the first form's did, and its
+start-up overshoots more with mismatch at ss_hot. These are more than three
+recorded attempts at the release and the start-up with samples, with this
+drive. They do not show the rows out of reach: a drive whose strength falls as
+VOUT nears the band (so that the release does not ring without weakening the
+start-up), the model's missing mirror pole, and the ring amplifier were not
+tried.
 
 ## Drive study
 
@@ -296,14 +322,17 @@ the levels where MPA carries 0.1 mA and I_hi (8 mA), at the five corners of
 `doc/drive_study_tables.md`: the current into V_GA from -100 to +100 mV, the
 balance with its branch ratio and the drive's rest currents at VIN 3.0 and
 3.6 V, the band's edges and its margin, the idle currents, and the time from a
-30 mV step on VFB until the drive carries 10 uA. The band's margin (threshold
-over the worst imbalance at balance) is 1.30 at sf_hot and 3.6 V, the least of
-the five corners, and 1.42 to 1.48 at tt, ss_hot and ff_cold. At every corner
-the drive stays below 10 uA for a 30 mV step (largest 0.08 to 2.05 uA), and at
-100 mV it gives 4.1 to 5.3 uA pulling up and 4.8 to 9.3 uA pulling down. That
-falls short of the 10 uA that the line step needs from the start of its edge,
-and `tests/misses.md` lists it.
+30 mV step on VFB until the drive carries 10 uA. The pull-up margin (1.5
+over the largest XM03/XM04 at balance) is least at sf_hot and 3.6 V, 1.27,
+and the pull-down margin (1.25 over the largest XM04/XM03) is least at
+ff_cold and 3.0 V, 1.23. The pull-up side reaches 0.5 uA with VFB 18 to 29
+mV above VREF and the pull-down side 12 to 22 mV below it, a window of -33 to
++44 mV around 1.8 V at VOUT at the widest (ss_hot). At every corner the drive stays below 10 uA for a
+30 mV step (largest 0.57 to 3.22 uA), and at 100 mV it gives 4.1 to 5.3 uA
+pulling up and 5.3 to 9.6 uA pulling down. That falls short of the 10 uA that
+the line step needs from the start of its edge, and `tests/misses.md` lists
+it.
 
 The amplifier's idle current is 19.5 to 19.9 uA at VIN 3.0 and 3.6 V at every
-corner, of which the drive takes 0.78 to 0.86 uA, within the 35 uA line of the
+corner, of which the drive takes 0.78 to 0.89 uA, within the 35 uA line of the
 budget (drive study, run of 2026-12-23). The bleeder is the separate line above.
