@@ -141,6 +141,8 @@ class Drive:
     mirror_length: float
     output_width: float
     output_length: float
+    down_output_width: float
+    down_output_length: float
     up_ratio: float
     down_ratio: float
     hold_width: float
@@ -163,6 +165,8 @@ def drive(design: dict) -> Drive:
         mirror_length=number(table, "mirror_length_um", "ea.drive"),
         output_width=number(table, "output_width_um", "ea.drive"),
         output_length=number(table, "output_length_um", "ea.drive"),
+        down_output_width=number(table, "down_output_width_um", "ea.drive"),
+        down_output_length=number(table, "down_output_length_um", "ea.drive"),
         up_ratio=number(table, "up_ratio", "ea.drive"),
         down_ratio=number(table, "down_ratio", "ea.drive"),
         hold_width=number(table, "hold_width_um", "ea.drive"),
@@ -175,11 +179,12 @@ def drive(design: dict) -> Drive:
     for key, ratio in (("threshold_ratio", result.threshold), ("down_threshold_ratio", result.down_threshold)):
         if ratio <= 1:
             raise DesignError(f"[ea.drive] {key} = {ratio} must be above 1, or the drive acts at balance")
-    for key, length in (("mirror_length_um", result.mirror_length), ("output_length_um", result.output_length)):
+    for key, length in (("mirror_length_um", result.mirror_length), ("output_length_um", result.output_length),
+                        ("down_output_length_um", result.down_output_length)):
         if length < 0.5:
             raise DesignError(f"[ea.drive] {key} = {length} is below the 0.5 um minimum")
-    for key, width in (("mirror_width_um", result.mirror_width),
-                       ("output_width_um", result.output_width), ("hold_width_um", result.hold_width)):
+    for key, width in (("mirror_width_um", result.mirror_width), ("output_width_um", result.output_width),
+                       ("down_output_width_um", result.down_output_width), ("hold_width_um", result.hold_width)):
         if width < 0.42:
             raise DesignError(f"[ea.drive] {key} = {width} is below the 0.42 um minimum width")
     return result

@@ -1014,11 +1014,13 @@ def excess(outcomes: list[Outcome], figures=tuple(FIGURES)) -> float:
 
 # Sweep of the settings
 
+# hldo_cout stays at 150 pF, because 200 pF slowed the proportional loop's start-up at ff_cold past its
+# 20 us (21.0 us on the schematic), which this model does not judge
 SWEEP = {
     "step_ma": ([9.0, 12.0], [10.0, 13.0]),
     "period_ns": ([1.0, 1.1], [1.2, 1.3]),
     "threshold_mv_ns": ([8.0, 11.0], [10.0, 14.0]),
-    "cout_pf": (150.0, 200.0),
+    "cout_pf": (150.0,),
 }
 FIXED = {"clock_ns": [4.0, 8.0], "counter_bits": 8, "reversals": 3, "fine_after_reversals": 1, "cut_level_ma": 0.01,
          "residual_ma": 1.0}

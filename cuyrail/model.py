@@ -996,7 +996,7 @@ def operating_point(data: dict, corner_name: str, iload: float, *, folder: Path 
         sense_cgg = (2 + drive.threshold) * sense["cgg"] / 2
         drive_current = (2 + drive.threshold) * sense.current
         up = bias(pfet, drive.output_width * drive.up_ratio, drive.output_length, 0.0, vin - vga, vgs=0.0)
-        down = bias(nfet, drive.output_width * drive.down_ratio, drive.output_length, 0.0, vga, vgs=0.0)
+        down = bias(nfet, drive.down_output_width * drive.down_ratio, drive.down_output_length, 0.0, vga, vgs=0.0)
         hold = bias(pfet, drive.hold_width, 0.5, 0.0, vin - vga, vgs=0.0)
         drive_cdd = up["cdd"] + down["cdd"] + hold["cdd"]
         pass_gds += bleeder["gds"]

@@ -70,7 +70,8 @@ def drive_values(drive: designs.Drive, load, bias) -> dict:
         "mirror_threshold": size(drive.mirror_width * drive.down_threshold, drive.mirror_length),
         "output": size(drive.output_width, drive.output_length),
         "output_up": size(drive.output_width * drive.up_ratio, drive.output_length),
-        "output_down": size(drive.output_width * drive.down_ratio, drive.output_length),
+        "down_diode": size(drive.down_output_width, drive.down_output_length),
+        "output_down": size(drive.down_output_width * drive.down_ratio, drive.down_output_length),
         "hold_width": f"{drive.hold_width:g}",
         "bleeder": f"w={drive.bleeder_fingers * bias.finger:g} l={bias.length:g} nf={drive.bleeder_fingers}",
     }

@@ -597,12 +597,13 @@ causes, and the amplifier's guide gives the runs.
      - critical
      - The pull-up threshold rose from 1.25 to 1.5 (the imbalance leans that
        way), the pull-down threshold stayed at 1.25, the drive's mirrors grew
-       from 2/4 to 4/4 um, and the second stage doubled to 0.5 uA. sf at 125 C
-       and ff at 125 C are corners of ``signoff/hldo.toml``. XMN4 still leaks
-       55 to 63 nA at sf and 125 C, as a fixed current that adds no gain.
+       from 2/4 to 4/4 um, the pull-down output grew to 0.75 um length, and
+       the second stage doubled to 0.5 uA. sf at 125 C and ff at 125 C are
+       corners of ``signoff/hldo.toml``. XMN4 still leaks 28 to 29 nA at sf
+       and 125 C, as a fixed current that adds no gain.
      - The zero-load rows with samples at tt, ss_hot and sf_hot (sign-off
        run of 2026-12-23). The loop bench at the five corners without samples
-       gave 54.1 to 58.4 deg (runs of the rest repair in the amplifier's
+       gave 54 to 59 deg (runs of the rest repair in the amplifier's
        guide). The rest bench's figures there, and the drive study's tables.
    * - H2
      - Mismatch samples took the zero-load margin to 21.3 and 33.1 deg at tt
@@ -612,15 +613,16 @@ causes, and the amplifier's guide gives the runs.
        pull-up's 27 to 40 nA.
      - critical
      - The same repair. Over 16 samples at tt, ss_hot and sf at 125 C the
-       ratio lies between 0.94 and 1.24, inside the pull-up threshold of 1.5
+       ratio lies between 0.94 and 1.16, inside the pull-up threshold of 1.5
        and the pull-down side's 1/1.25. The failing draws of seed 2 gave 56.3
        deg (tt, sample 20011) and 58.0 and 58.4 deg (ss_hot, samples 20002
-       and 20003), once outside CI with both thresholds at 1.5. The start-up
-       with samples at ss_hot overshoots up to 7.2 % (sample 16), a project
-       row listed in ``signoff/pending``.
+       and 20003), once outside CI on an earlier step of the repair (both
+       thresholds at 1.5). The start-up with samples at ss_hot overshoots 0.7
+       to 4.1 % (5.8 % at sample 16 in the first form).
      - ``phase_margin_zero_load`` and ``phase_margin_zero_load_hot`` with
-       16 samples at VIN 3.0 and 3.6 V (sign-off run of 2026-12-23), and
-       ``startup_overshoot_samples``.
+       16 samples at VIN 3.0 and 3.6 V (sign-off run of 2026-12-23),
+       ``startup_overshoot_samples``, and ``vout_low_hot`` and
+       ``vout_high_hot``, which misses by 1 mV at sf_hot (listed).
    * - R3
      - With both thresholds at 1.5 the settling rows missed: step_mpa 2.70
        us at ss_hot, release_mpa 2.26 to 4.09 us at the five corners. After
@@ -630,12 +632,12 @@ causes, and the amplifier's guide gives the runs.
        rings through three pulls.
      - major
      - The pull-down threshold of 1.25 puts that edge nearer balance, and
-       step_mpa settles in 0.51 to 1.50 us. For the release, none that does
+       step_mpa settles in 0.60 to 0.86 us. For the release, none that does
        not break another row: weaker outputs settle it but break the
        start-up overshoot, and a third finger in the second stage takes the
        zero-load margin below 45 deg. More than three attempts are recorded
        in the amplifier's guide, and the release row stays in
-       ``signoff/pending`` (2.17 to 4.48 us).
+       ``signoff/pending`` (2.41 to 4.07 us).
      - ``step_mpa_settling`` and ``release_mpa_settling`` at the five
        corners (sign-off run of 2026-12-23).
    * - R4
@@ -904,6 +906,15 @@ take their rows from its result (``doc/fastpath.md``).
      - ``test_cut_stops_at_v_off``: the release at the fast end fires the cut
        twice and leaves V_GA at V_OFF. The drivers' bench of the cut waits
        for the drivers.
+   * - G6
+     - After the repair of the amplifier at rest the sweep chose 200 pF of
+       hldo_cout (48 tiles). The model does not judge the proportional loop's
+       start-up, and with 200 pF the start-up at ff_cold settled in 21.0 us
+       against 20 us on the schematic (sign-off run of 2026-12-23).
+     - major
+     - The sweep holds hldo_cout at 150 pF and says why beside its settings.
+       A larger capacitor needs the start-up sized with it first.
+     - ``startup_time`` at the five corners in CI.
 
 The first draft of the model had faults of its own, found by reading it with
 small runs. VOUT before an event was not judged, the cut's V_OFF check failed

@@ -52,7 +52,7 @@ XMU3 u u vin vin {{ p }} {{ output }}
 XMU4 ga u vin vin {{ p }} {{ output_up }}
 XMN1 d v1b vin vin {{ p }} {{ sense }}
 XMN2 d ns vss vss {{ n }} {{ mirror_threshold }}
-XMN3 d d vss vss {{ n }} {{ output }}
+XMN3 d d vss vss {{ n }} {{ down_diode }}
 XMN4 ga d vss vss {{ n }} {{ output_down }}
 
 * hold while bias_ok is low: both drive sides off, the buffer node at ground and V_GA at VIN

@@ -119,7 +119,8 @@ def test_no_output_capacitor(tmp_path):
 DRIVE = {
     "ea": {
         "drive": {"sense_share": 0.25, "threshold_ratio": 1.25, "down_threshold_ratio": 1.25, "mirror_width_um": 2.0, "mirror_length_um": 4.0,
-                  "output_width_um": 5.0, "output_length_um": 0.5, "up_ratio": 20.0, "down_ratio": 10.0,
+                  "output_width_um": 5.0, "output_length_um": 0.5, "down_output_width_um": 7.5,
+                  "down_output_length_um": 0.75, "up_ratio": 20.0, "down_ratio": 10.0,
                   "hold_width_um": 2.0},
         "bleeder": {"fingers": 16},
     }
@@ -150,6 +151,10 @@ def test_project_drive():
     ("drive", "down_threshold_ratio", None, "down_threshold_ratio"),
     ("drive", "output_length_um", 0.49, "0.5 um minimum"),
     ("drive", "output_length_um", 0.5, None),
+    ("drive", "down_output_length_um", 0.49, "0.5 um minimum"),
+    ("drive", "down_output_length_um", 0.5, None),
+    ("drive", "down_output_width_um", 0.41, "0.42 um minimum"),
+    ("drive", "down_output_width_um", None, "down_output_width_um"),
     ("drive", "mirror_length_um", 0.49, "0.5 um minimum"),
     ("bleeder", "length_um", 4.0, "takes the bias device's length"),
     ("drive", "sense_share", 1.01, "above 1"),

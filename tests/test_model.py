@@ -338,8 +338,10 @@ def test_output_capacitance_reaches_the_output_node(data, monkeypatch):
     without = {name: table for name, table in committed.items() if name != "cout"}
     loaded = model.operating_point(committed, "tt", 0.0, units=False).elements.co
     bare = model.operating_point(without, "tt", 0.0, units=False).elements.co
-    print(f"model: Co {bare * 1e12:.1f} pF without hldo_cout, {loaded * 1e12:.1f} pF with it")
-    assert loaded - bare == pytest.approx(150e-12, rel=0.05, abs=0)
+    target = committed["fastpath"]["cout_pf"] * 1e-12
+    print(f"model: Co {bare * 1e12:.1f} pF without hldo_cout, {loaded * 1e12:.1f} pF with it, "
+          f"{target * 1e12:g} pF sized by the fast path")
+    assert loaded - bare == pytest.approx(target, rel=0.05, abs=0)
 
 
 def test_passives_reuse_the_law_for_new_sides(data, monkeypatch):

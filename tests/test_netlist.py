@@ -192,7 +192,9 @@ def test_drive_devices_follow_the_design():
 
     # Output devices in their ratios, and the hold and bleeder devices
     assert found["XMU4"][:2] == ["ga", "u"] and found["XMU4"][5] == f"w={drive.output_width * drive.up_ratio:g}"
-    assert found["XMN4"][:2] == ["ga", "d"] and found["XMN4"][5] == f"w={drive.output_width * drive.down_ratio:g}"
+    assert found["XMN4"][:2] == ["ga", "d"] and found["XMN4"][5] == f"w={drive.down_output_width * drive.down_ratio:g}"
+    assert found["XMN4"][6] == f"l={drive.down_output_length:g}"
+    assert found["XMN3"][5:7] == [f"w={drive.down_output_width:g}", f"l={drive.down_output_length:g}"]
     assert found["XMPO"][:4] == ["ga", "bias_ok", "vin", "vin"]
     assert found["XMXS"][:2] == ["x", "bias_okb"]
     assert found["XMBL"][:4] == ["vout", "ibias", "vss", "vss"]

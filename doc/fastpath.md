@@ -130,9 +130,9 @@ case with the measured hldo_stc, so the table says `meets_every_case = false`.
 |---|---|
 | current of one force step (four units at V_ON), at every corner and VIN | 10 to 13 mA, so one unit carries 2.5 to 3.25 mA |
 | step period of the force sequencer | 1.0 to 1.1 ns |
-| STC threshold, each direction | 10 to 14 mV/ns |
+| STC threshold, each direction | 8 to 11 mV/ns |
 | oscillator period | 4 to 8 ns |
-| hldo_cout at tt | 150 pF (36 tiles, unchanged) |
+| hldo_cout at tt | 150 pF (36 tiles), held by the sweep |
 | bank counters | 6 bits, counting units; a full counter refuses a step |
 | end of an event | one-unit steps after the first reversal; the exception for unabsorbed steps ends after 3 reversals |
 | cut level (MPA's current at V_OFF) | 0.01 mA |
@@ -140,23 +140,29 @@ case with the measured hldo_stc, so the table says `meets_every_case = false`.
 | comparator window at VFB | 5 mV |
 
 The written setting passes 5 of the 72 runs: the slow release at the fast end
-at tt and ff_cold, the slow release at the cell end at ff_cold, and the
-releases at ff_cold at the fast end. The sweep was run again on 2026-12-23
-(`python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 6`, 5.2 min),
-after the repair of the amplifier at rest changed its drive, its second stage
-and the drive table. It chose the STC threshold of 10 to 14 mV/ns instead of
-8 to 11 mV/ns, and left the rest of the setting as it was. The release from
-I_hi at the cell end and ff_cold, which passed with 0.2 mV to spare before,
-now peaks at 1.9800 V and fails.
+at tt (both supplies) and ff_cold, and the releases at ff_cold at the fast
+end. The sweep was run again on 2026-12-23 (`python3 -m cuyrail fastpath
+design/hldo.toml --sweep --jobs 6`, 6.9 min), after the repair of the
+amplifier at rest changed its drive, its second stage and the drive table, and
+chose the setting it had chosen before. The release from I_hi at the cell end
+and ff_cold, which passed with 0.2 mV to spare before, now peaks at 1.9801 V
+and fails.
+
+The sweep holds hldo_cout at 150 pF. Runs of it that day on intermediate
+drives of the repair chose 150 pF with a threshold of 10 to 14 mV/ns (5 and 6
+of 72 runs passed), and once 200 pF with steps of 9 to 12 mA (5 of 72). With
+200 pF the proportional loop's start-up at ff_cold settled in 21.0 us on the
+schematic, past its 20 us, which this model does not judge, so 200 pF is no
+longer among the candidates.
 
 | Case | Undershoot (mV) | Peak (V) | Last step after the event (ns) | Runs passed |
 |---|---|---|---|---|
-| undershoot | 130 to 291 | 1.865 to 2.077 | 64 to 129 | 0 of 12 |
-| light | 232 to 414 | 1.827 to 2.305 | 0 to 187 | 0 of 12 |
-| release_lo | 0 to 37 | 1.973 to 2.163 | 7 to 10 | 1 of 12 |
-| release_hi | 0 to 16 | 1.966 to 2.152 | 7 to 10 | 1 of 12 |
-| slow_release | 60 to 131 | 1.950 to 2.517 | 7 to 12 | 3 of 12 |
-| walk_step | 67 to 140 | 1.872 to 2.024 | 51 to 130 | 0 of 12 |
+| undershoot | 169 to 359 | 1.877 to 2.077 | 64 to 128 | 0 of 12 |
+| light | 209 to 486 | 1.827 to 2.488 | 0 to 249 | 0 of 12 |
+| release_lo | 0 to 38 | 1.961 to 2.137 | 7 to 9 | 1 of 12 |
+| release_hi | 0 to 16 | 1.954 to 2.127 | 7 to 9 | 1 of 12 |
+| slow_release | 71 to 154 | 1.940 to 2.489 | 7 to 10 | 3 of 12 |
+| walk_step | 71 to 139 | 1.864 to 2.117 | 65 to 130 | 0 of 12 |
 
 The detector is what fails. hldo_stc fires 3.5 to 6.3 ns after its threshold
 at 10 mV/ns of overdrive and keeps its output 10 to 17 ns after the slope has

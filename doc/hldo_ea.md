@@ -41,7 +41,10 @@ The pull-up side sinks a copy of the feedback branch (XMU1, XMU5, XMU6) against
 the feedback branch wins, the diode XMU3 takes the difference and XMU4 mirrors
 it onto V_GA, `up_ratio` times larger. The pull-down side does the same at node
 d with the branches swapped and `down_threshold_ratio` in XMN2 (XMN1, XMN2,
-XMN3) and XMN4, `down_ratio` times larger. At balance both differences are negative, nodes u and d sit near the
+XMN3) and XMN4, `down_ratio` times larger. The pull-down diode and output
+(XMN3 and XMN4) take their own size, 7.5/0.75 um for the diode
+(`down_output_width_um`, `down_output_length_um`), because their leakage at
+125 C sets the imbalance at balance and their speed the start-up. At balance both differences are negative, nodes u and d sit near the
 rails, and XMU4 and XMN4 carry only what At rest below gives, so the drive
 adds nothing measurable to the small-signal loop. The model carries only its sense gates on the first stage's
 outputs and its idle drains on V_GA.
@@ -92,31 +95,38 @@ current) found three causes that add up:
   the second stage and the drive's own small mirrors.
 
 The repair raises the pull-up threshold to 1.5, keeps the pull-down threshold
-at 1.25, widens the drive's mirrors to 4/4 um, and doubles the second stage
-and its load to 2 and 6 fingers (0.5 uA), which halves what a fixed current
-into V_GA costs in branch imbalance. The table gives the rest figures of the
+at 1.25, widens the drive's mirrors to 4/4 um, lengthens the pull-down diode
+and output to 0.75 um (XMN4 87/0.75 um), and doubles the second stage and its
+load to 2 and 6 fingers (0.5 uA), which halves what a fixed current into V_GA
+costs in branch imbalance. The table gives the rest figures of the
 committed design at zero load, from the rest bench of 2026-12-23 (the drive
 study's tables give the same figures at the two V_GA levels of its sweep).
 
 | Corner | VIN (V) | Branch ratio at balance | XMU4 (nA) | XMN4 (nA) |
 |---|---|---|---|---|
-| tt | 3.0 / 3.6 | 1.010 / 1.042 | 0.0001 / 0.0001 | 0.09 / 0.11 |
-| ss_hot | 3.0 / 3.6 | 1.039 / 1.069 | 0.12 / 0.14 | 7.0 / 8.0 |
-| ff_cold | 3.0 / 3.6 | 1.001 / 1.039 | 0 / 0 | 0.0008 / 0.0009 |
-| sf_hot | 3.0 / 3.6 | 1.140 / 1.189 | 0.08 / 0.10 | 55 / 63 |
-| ff_hot | 3.0 / 3.6 | 1.091 / 1.130 | 0.72 / 0.86 | 28 / 32 |
+| tt | 3.0 / 3.6 | 1.010 / 1.042 | 0.0001 / 0.0001 | 0.07 / 0.07 |
+| ss_hot | 3.0 / 3.6 | 1.036 / 1.064 | 0.12 / 0.13 | 5.6 / 5.7 |
+| ff_cold | 3.0 / 3.6 | 1.001 / 1.039 | 0 / 0 | 0.0005 / 0.0005 |
+| sf_hot | 3.0 / 3.6 | 1.079 / 1.109 | 0.07 / 0.08 | 28 / 29 |
+| ff_hot | 3.0 / 3.6 | 1.065 / 1.096 | 0.68 / 0.78 | 16 / 17 |
 
 Over 16 samples the ratio lies between 0.94 and 1.10 at tt, between 0.98 and
-1.11 at ss_hot and between 1.09 and 1.24 at sf and 125 C. The largest (1.24)
-stays 21 % below the pull-up threshold, and the least (0.94) 17 % above the
-pull-down side's 1/1.25. XMN4 still carries 55 to 63 nA at sf and 125 C. That is
+1.11 at ss_hot and between 1.03 and 1.16 at sf and 125 C. The largest (1.16)
+stays 29 % below the pull-up threshold, and the least (0.94) 17 % above the
+pull-down side's 1/1.25. XMN4 still carries 28 to 29 nA at sf and 125 C. That is
 its off-state leakage at 125 C, with d near ground, and it barely depends on
 the branches, so it acts as a fixed current into V_GA that the second stage
-balances. Node d rests 60 to 120 mV above ground (rest bench), and XMN4
-carries 36 to 38 times XMN3's current instead of its nominal 10, because its
-drain sits at V_GA and the short device's DIBL raises its current (drive study
-with both thresholds at 1.5). The zero-load margins show that it adds no gain: 53.5 to 59.2
-degrees at the five corners, both supplies and every sample.
+balances. Node d rests 60 to 120 mV above ground (rest bench). At L 0.5 um
+XMN4 carried 36 to 38 times XMN3's current instead of its nominal 10, because
+its drain sits at V_GA and the short device's DIBL raises its current (drive
+study with both thresholds at 1.5), and 55 to 63 nA at sf and 125 C. At 0.75
+um that leakage halved. The zero-load margins show that what is left adds no
+gain: 55.0 to 59.4 degrees at both supplies and every sample at ss_hot and sf
+at 125 C, and 56.0 to 57.5 degrees over the samples at tt. It still shifts the
+balance, which sits 5 to 7 mV above VREF at VFB at sf and 125 C. With the
+input pair's offset (11 mV sigma at VOUT) the highest static VOUT over 16
+samples there is 1.8370 V, 1 mV above the 1.836 V of the static row, and the
+project row `vout_high_hot` lists it.
 
 Longer output devices leak less (L 1 um cut XMN4 to 21 nA at sf and 125 C,
 L 2 um to 17 nA), but their gates slow the drive. The line step grew to 456 to
@@ -129,16 +139,20 @@ margins at VIN 3.6 V are 56.3 degrees (tt, sample 20011), 58.0 degrees
 (ss_hot, sample 20002) and 58.4 degrees (ss_hot, sample 20003), and none of
 the 64 start-ups shows a rest ripple above 0.001 mV. The start-up overshoots more with mismatch at ss_hot and VIN 3.6 V than at
 the nominal corners. The project row `startup_overshoot_samples` runs it with
-the 16 samples of the sign-off seed and misses: 7.2 % at sample 16 and 5.9 %
-at sample 4, against 1.7 % at the nominal corner (sign-off run of
-2026-12-23). Seed 2 gave 6.7, 6.5 and 6.4 % at samples 20002, 20004 and 20008
-with both thresholds at 1.5. The first form of the drive gave 5.8 % at sample
-16, and the variants of the runs below gave 5.4 to 21.5 % there, so the wider
-band costs start-up overshoot. In these
+the 16 samples of the sign-off seed: 0.7 to 4.1 %, the most at sample 16
+(sign-off run of 2026-12-23). The first form of the drive gave 5.8 % at that
+sample, and the variants of the runs below with the short pull-down output
+gave 5.4 to 21.5 %. Seed 2 gave 6.7, 6.5 and 6.4 % at samples 20002, 20004
+and 20008 with both thresholds at 1.5 and the short output, and was not run
+again on the committed design. In these
 samples VOUT stays near ground until VIN passes about 2.5 V, 2 us after
 bias_ok rises, because the drive can only just pull V_GA down as fast as VIN
 rises. MPA then turns on hard, VOUT rises at about 2.6 V/us, overshoots, and
-the drive rings once each way before VOUT settles.
+the drive rings once each way before VOUT settles. The 0.75 um pull-down
+output turns MPA on less hard, which brought sample 16 from 7.2 to 4.1 %. Its
+cost is a slower pull-down in the line step's falling edge (296 to 377 mV
+against 240 to 261 mV) and a start-up that settles in 15.9 us at ff_cold,
+against the row's 20 us.
 
 ## The bleeder
 
@@ -234,8 +248,8 @@ The row stays open in `signoff/pending` with its best figure, and
 ## Settling
 
 MPA's own steps (step_mpa and release_mpa) must settle to 1 % within 2 us.
-The step does at all five corners (0.51 to 1.50 us), and the release does at
-none (2.17 to 4.48 us, sign-off run of 2026-12-23).
+The step does at all five corners (0.60 to 0.86 us), and the release does at
+none (2.41 to 4.07 us, sign-off run of 2026-12-23).
 
 - In the release the drive rings. VOUT jumps about 260 mV, the pull-up side
   turns MPA off and holds V_GA up until VOUT re-enters the band, by which time
@@ -256,9 +270,10 @@ none (2.17 to 4.48 us, sign-off run of 2026-12-23).
   2.63 and 2.54 us. The tail is therefore the closed loop's slow pole between
   the doublet's zero and pole, placed by the main path's gain there, and the
   cure was a pull-down edge nearer balance: a pull-down threshold of 1.25
-  brought step_mpa to 1.50 us at ss_hot.
+  brought step_mpa to 1.50 us at ss_hot, and the 0.75 um pull-down output to
+  0.86 us.
 
-As a window of VOUT the band runs from 18 to 33 mV below 1.8 V to 27 to 44 mV
+As a window of VOUT the band runs from 20 to 36 mV below 1.8 V to 27 to 44 mV
 above it over the five corners (drive study). From the lower edge, where a
 load step leaves VOUT, the class-A path reaches the 1 % band well within 2 us
 at every corner. The wider, upper edge is where a release leaves VOUT, and
@@ -298,18 +313,28 @@ decks run to 50 us, which moves step_mpa's settling at ss_hot from 2.81 to
 | the 2-finger row, ratios 10 and 10 | not run | not run | not run | 0.48 to 2.77 | 1.17 to 3.30 |
 | the 2-finger row, ratios 10 and 5 | not run | not run | not run | 0.56 to 4.25 | 1.16 to 1.89 |
 | the 2-finger row, ratios 10 and 7 | not run | not run | not run | 0.50 to 3.76 | 1.05 to 2.34 |
-| the 2-finger row, pull-down threshold 1.25 (committed) | 53.5 to 59.2 | 240 to 261 | 1.7 to 4.0, samples at ss_hot to 7.2 | 0.51 to 1.50 | 2.17 to 4.48 |
+| the 2-finger row, pull-down threshold 1.25 | 53.5 to 59.2 | 240 to 261 | 1.7 to 4.0, samples at ss_hot to 7.2 | 0.51 to 1.50 | 2.17 to 4.48 |
 | pull-down threshold 1.25, pull-down ratio 6 | not run | 297 to 395 | 0.3 to 2.2, samples at ss_hot to 5.4 | 0.50 to 3.48 | 2.57 to 3.91 |
 | pull-down threshold 1.35, pull-down ratio 8 | not run | 242 to 315 | 0.9 to 3.0, samples at ss_hot to 6.5 | 0.46 to 3.09 | 2.32 to 4.21 |
 | pull-down threshold 1.25, pull-up ratio 14 | not run | 264 to 352 | 1.5 to 5.0, samples at ss_hot to 12.6 | 0.51 to 1.49 | 2.44 to 4.12 |
 | pull-down threshold 1.25, pull-up ratio 10 | not run | 363 to 431 | 1.8 to 10.4, samples at ss_hot to 21.5 | 0.51 to 1.49 | 1.05 to 4.29 |
+| pull-down threshold 1.25, pull-up threshold 1.4 | samples down to -3.2 | 231 to 252 | 1.8 to 3.9, samples at ss_hot to 7.2 | 0.51 to 1.54 | 2.13 to 4.50 |
+| the same, pull-down output 7.5/0.75 um, XMN4 75 um | 55.1 to 59.1 | 332 to 410 | 1.4 to 3.1, samples at ss_hot to 4.3 | 0.61 to 2.79 | 2.38 to 4.10 |
+| pull-down threshold 1.25, pull-down output 7.5/0.75 um, XMN4 75 um | 55.3 to 59.2 | 332 to 411 | 1.4 to 3.3, samples at ss_hot to 4.2 | 0.61 to 2.78 | 2.45 to 4.09 |
+| the same, XMN4 100 um | 54.7 to 58.9 | 298 to 346 | 2.8 to 5.2, samples at ss_hot to 3.8, not settled at ff_cold | 0.76 to 0.88 | 2.40 to 4.13 |
+| the same, XMN4 87 um (committed) | 55.0 to 59.4 | 296 to 377 | 2.0 to 4.1, samples at ss_hot to 4.1 | 0.60 to 0.86 | 2.41 to 4.07 |
+| the committed amplifier with 200 pF of hldo_cout (48 tiles) | 52.2 to 56.7 | 297 to 377 | 2.4 to 4.2, settling 21.0 us at ff_cold, samples at ss_hot to 3.9 | 0.70 to 0.86 | 3.24 to 4.57 |
+| pull-down output 6/0.6 um, XMN4 60 um | 54.3 to 59.2 | 241 to 301 | 1.6 to 3.7, samples at ss_hot to 6.1 | 0.50 to 1.98 | 2.28 to 3.71 |
+| pull-down output 6/0.6 um, XMN4 75 um | 53.9 to 59.0 | 247 to 265 | 2.7 to 5.3, samples at ss_hot to 6.4, settling 69 us at ff_cold | 0.63 to 0.80 | 2.23 to 4.75 |
 
-The committed row meets every margin with samples at three corners, keeps the
-start-up and line figures of the first form at the nominal corners, and meets
-step_mpa at all five. Its release misses 2 us as the first form's did, and its
-start-up overshoots more with mismatch at ss_hot. These are more than three
-recorded attempts at the release and the start-up with samples, with this
-drive. They do not show the rows out of reach: a drive whose strength falls as
+The fast path's sweep once chose 200 pF of hldo_cout for this amplifier. With
+it the start-up at ff_cold settles in 21.0 us, past the 20 us of the start-up
+row, so the sweep now holds hldo_cout at 150 pF. The committed row meets every
+margin with samples at three corners, the
+start-up rows at the five corners and with samples at ss_hot, and step_mpa at
+all five. Its release misses 2 us as the first form's did, and its line step
+is larger than the first form's. These are more than three recorded attempts
+at the release and the line step with this drive. They do not show the rows out of reach: a drive whose strength falls as
 VOUT nears the band (so that the release does not ring without weakening the
 start-up), the model's missing mirror pole, and the ring amplifier were not
 tried.

@@ -315,16 +315,18 @@ fingers (nine in the load) within 0.4 % in A1 Gm2 and 0.1 degree in margin.
 
 | Corner | A1 Gm2 as sized | Margin as sized | A1 Gm2 at 45 deg | Ratio |
 |---|---|---|---|---|
-| tt | 9.28 uS | 61.1 deg | 19.87 uS | 2.14 |
-| ss_hot | 7.11 uS | 62.8 deg | 17.00 uS | 2.39 |
-| ff_cold | 11.76 uS | 59.3 deg | 22.70 uS | 1.93 |
+| tt | 9.28 uS | 61.0 deg | 19.85 uS | 2.14 |
+| ss_hot | 7.11 uS | 62.8 deg | 16.99 uS | 2.39 |
+| ff_cold | 11.76 uS | 59.3 deg | 22.69 uS | 1.93 |
 
-A1 Gm2 moves with the corner, so the ratio is the figure a sizing keeps. In the
-model the second stage can be widened by 1.9 times before ff_cold drops to
-45 degrees.
+These figures are of 2026-12-23, on the committed design. A1 Gm2 moves with
+the corner, so the ratio is the figure a sizing keeps. In the model the second
+stage can be widened by 1.9 times before ff_cold drops to 45 degrees. With
+200 pF of hldo_cout, which the fast path's sweep once chose, the ratios fall
+to 1.93, 2.15 and 1.75.
 
 Note that the model reads high against the loop bench, and more so as Gm2
-rises. At tt it gives 74.3, 61.1 and 52.6 degrees for a second stage of one,
+rises. At tt it gave 74.3, 61.1 and 52.6 degrees for a second stage of one,
 two and three fingers, where the bench gave 70 to 73, 54 to 58 and 44 to
 49 degrees over five corners. The network leaves out the pole of the mirror
 M10 and M12 (near 700 kHz at tt, with M11 and M12 at L = 8 um), through which
@@ -342,7 +344,7 @@ margins at tt become 73.2, 58.5 and 48.8 degrees and the bound at tt falls to
 | `test_probe_gain_against_ngspice` | the probe gain of the round sizing against ngspice .ac with its own double-injection probe, within 0.1 % and 0.1 degree |
 | `test_probe_gain_meets_loop_gain_at_dc` | both breaks of the round sizing at DC, within 0.5 % |
 | `test_passives_at_tt_by_hand`, `test_capacitance_law` | the MIM capacitors from the kit's area and perimeter figures within 1 %, R2/R1 against the segment count, and the law at the two measured sides |
-| `test_output_capacitance_at_tt_by_hand`, `test_output_capacitance_reaches_the_output_node` | hldo_cout's capacitance against the gate oxide and the MIM figures within 5 %, and its 150 pF in Co |
+| `test_output_capacitance_at_tt_by_hand`, `test_output_capacitance_reaches_the_output_node` | hldo_cout's capacitance against the gate oxide and the MIM figures within 5 %, and the fast path's cout_pf in Co |
 | `test_mirrors_follow_the_reference` | each mirror's current against its finger ratio, and the currents that meet at each node |
 | `test_divider_noise_against_ngspice` | the divider's output noise against ngspice .noise on the closed network, within 1 % |
 | `test_formula_gain_matches_the_network_where_the_assumptions_hold` | eq. (1) from the formulas against the whole network |

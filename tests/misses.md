@@ -19,15 +19,16 @@ that have no passing test yet. A miss here does not fail CI.
 | Static sweep between its points | The static bench samples VOUT every 0.5 mA from 0 to 50 mA. A narrow excursion of VOUT between two points would not be seen. | The sweep is a DC transfer curve of a loop that has no such feature in the model; a finer step costs time at 32 mismatch runs. |
 | Input pair fault not caught | "Input pair area cut by 16" (`tests/faults/pair_area.patch`) raises the noise to 84.6 uVrms at tt, 95.1 at ss_hot and 76.3 at ff_cold on the schematic, below the 150 uVrms row, so the sign-off run does not catch it. Listed as `hldo:faults:pair_area`. | The as-built pair of 80/2 um is far quieter than the plan's noise budget. The design is not made noisier so that the fault is caught. |
 | Line step | `line_step/schematic` (sign-off run of 2026-12-23, locked row): 242 to 262 mV at the five corners against 60 mV. Listed in `signoff/pending`. | VOUT peaks in the first 0.2 to 0.3 us of the edge, before the drive's output node has swung from rest. More than three recorded attempts with this drive missed (the amplifier's guide, Line step and Runs of the rest repair). The supply feedforward of the plan is not built yet. |
-| Settling of MPA's own release | `release_mpa_settling/schematic` 2.17 to 4.48 us at the five corners (sign-off run of 2026-12-23), against 2 us. Listed in `signoff/pending`. step_mpa now settles in 0.51 to 1.50 us. | The release rings through three pulls of the drive. Weaker outputs settle it in 1.0 to 1.9 us but raise the start-up overshoot to 10 to 14 % at ff_hot. The runs are in the amplifier's guide (Settling, Runs of the rest repair). |
-| Start-up overshoot over mismatch at ss_hot | `startup_overshoot_samples/schematic` (sign-off run of 2026-12-23): 7.2 % at ss_hot, VIN 3.6 V, sample 16, and 5.9 % at sample 4, against 5 %. Seed 2, once outside CI with both thresholds at 1.5: 6.7, 6.5 and 6.4 % at samples 20002, 20004 and 20008. Listed in `signoff/pending`. | The drive turns MPA on hard once VIN passes about 2.5 V and then rings. The first form of the drive gave 5.8 % at sample 16, and the variants of the rest repair gave 5.4 to 21.5 % (the amplifier's guide, At rest and Runs of the rest repair). |
-| Drive leakage at 125 C | The rest bench of the amplifier's guide (At rest): XMN4 carries 55 to 63 nA at balance at sf_hot and 28 to 32 nA at ff_hot, the off-state leakage of its 50/0.5 um device at 125 C, raised by DIBL at V_GA. | The margins with samples at ss_hot and sf_hot (53.5 to 59.2 deg) show that it adds no gain, so it stands as a fixed current into V_GA. Longer outputs leak less but slow the drive (line step 456 to 519 mV at L 1 um). |
+| Settling of MPA's own release | `release_mpa_settling/schematic` 2.41 to 4.07 us at the five corners (sign-off run of 2026-12-23), against 2 us. Listed in `signoff/pending`. step_mpa now settles in 0.60 to 0.86 us. | The release rings through three pulls of the drive. Weaker outputs settle it in 1.0 to 1.9 us but raise the start-up overshoot to 10 to 14 % at ff_hot. The runs are in the amplifier's guide (Settling, Runs of the rest repair). |
+| Start-up overshoot with seed 2 | `signoff sim signoff/hldo.toml loop startup --seed 2 --corner tt,ss_hot` (run of 2026-12-23, outside CI, on an earlier step of the repair with both thresholds at 1.5 and a 0.5 um pull-down output): 6.7, 6.5 and 6.4 % at ss_hot, VIN 3.6 V, samples 20002, 20004 and 20008, against 5 %. | With the sign-off seed the committed design gives 0.7 to 4.1 % (`startup_overshoot_samples`). The seed-2 draw was not run again on the committed design. |
+| Drive leakage at 125 C | The rest bench of the amplifier's guide (At rest): XMN4 carries 28 to 29 nA at balance at sf_hot and 16 to 17 nA at ff_hot, the off-state leakage of its 87/0.75 um device at 125 C. | The margins with samples at ss_hot and sf_hot (55.0 to 59.4 deg) show that it adds no gain, so it stands as a fixed current into V_GA. Longer outputs leak less but slow the drive (line step 456 to 519 mV with both outputs at L 1 um). |
+| Static VOUT over mismatch at the hot crossings | `vout_high_hot/schematic` (run of 2026-12-23): 1.8370 V at sf_hot, VIN 3.6 V, sample 1, against 1.836 V. Listed in `signoff/pending`. | The locked static rows run their samples at tt only (highest 1.8281 V). At sf and 125 C the drive's leakage into V_GA puts the balance 5 to 7 mV above VREF at VFB, and the input pair's offset (11 mV sigma at VOUT) adds to it. Not attempted in this repair. |
 | Second stage's mirror pole in the equation model | `python3 -m cuyrail model design/hldo.toml --corner tt --iload 0 --bound`: the model's zero-load margin is 74.3, 61.1 and 52.6 deg with one, two and three fingers in the second stage, against 70 to 73, 54 to 58 and 44 to 49 deg from the loop bench at five corners. | The model leaves out the pole of the M10 to M12 mirror (near 690 kHz at tt), so its bound on A1·Gm2 at 45 deg is an upper limit. Adding the node would change every margin that `cuyrail size` relies on, and it was not added in this repair. |
 | Drive at 10 uA | `scripts/drive_study.py` (run of 2026-12-23, `doc/drive_study_tables.md`): after a 30 mV step on VFB the drive never reaches 10 uA at any of the five corners (largest 0.57 to 3.22 uA), and at 100 mV it gives 4.1 to 5.3 uA pulling up and 5.3 to 9.6 uA pulling down, against the about 10 uA that the line step needs from the start of its edge. | The drive's current is bounded by the first stage's 2 uA tail times its output ratios, and larger ratios limit-cycle. |
 | Drive currents after extraction | The line, step_mpa and release_mpa decks read the drive's currents from `@m.xdut.xea.xmu4.msky130_fd_pr__pfet_g5v0d10v5[id]` and its nFET twin, the schematic's instance names. An extracted hldo_ea has other names, and the decks would stop with an error on the save. | The amplifier has no layout yet. The layout step must name the devices the same way or read the currents another way. |
 | bias_ok in the startup bench | The startup bench raises bias_ok at VIN 1.9 V, 0.3 us after the bias current. An earlier bias_ok, while the bias line is still charging, was not run. | hldo_bias is not drawn yet; its own start-up bench must show that bias_ok rises only once the currents are valid. |
 | Thermal noise reference of the direct deck | `tests/direct.py` reads the thermal noise from the total output at 10 GHz. At the nfet, tt, L 2 um, VGS 0.987 V, VDS 0.613 V the tables' thermal figure misses it by 4.2 dB at VSB 0.9 V and 9.3 dB at VSB 1.2 V, where VSB is on the grid; read at 10 MHz or 100 MHz, the direct run agrees with the tables within 0.03 dB at VSB 0, 0.6 and 1.2 V. The new body-bias cases therefore judge ID, gm and gds only. | The 10 GHz reading is the deck's, and changing it moves the figures of the existing cases and of the accuracy study, which may explain part of its 37 thermal misses. Not yet changed or rerun. |
-| Fast path cases with the measured STC | `python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 6` (run of 2026-12-23, 16 settings): no setting meets every case, and the written one passes 5 of 72 runs (figures in `design/hldo.toml`). Force steps go on until rvg falls after 15 cycles (51 to 130 ns after the undershoot and walk events), the undershoot case dips by up to 291 mV, the light step dips by up to 414 mV and peaks at up to 2.31 V, and every release at the slow and cell ends reaches 1.98 V or more. Listed under `cuyrail:netlists` in `signoff/pending`. | hldo_stc fires 3.5 to 6.3 ns after its threshold at 10 mV/ns of overdrive and holds its output 10 to 17 ns after the slope ends, so the staircase keeps stepping after the load is met. With the STC's times halved (`--detector-scale 0.5`, run of 2026-12-22 on the amplifier before its repair) the first sweep's setting passed 27 of 72 runs, and with them quartered 5 of 72. Two rule changes were each run once at tt, ss_hot and ff_cold and not taken: ending the event at its second reversal (undershoot case 335 to 799 mV), and arming the force through rvg while VFB is 20 or 40 mV off (steps still past 40 ns in every undershoot, light and walk case). |
+| Fast path cases with the measured STC | `python3 -m cuyrail fastpath design/hldo.toml --sweep --jobs 6` (run of 2026-12-23, 8 settings at 150 pF): no setting meets every case, and the written one passes 5 of 72 runs (figures in `design/hldo.toml`). Force steps go on until rvg falls after 15 cycles (64 to 130 ns after the undershoot and walk events), the undershoot case dips by up to 359 mV, the light step dips by up to 486 mV and peaks at up to 2.49 V, and every release at the slow and cell ends reaches 1.98 V or more. Listed under `cuyrail:netlists` in `signoff/pending`. | hldo_stc fires 3.5 to 6.3 ns after its threshold at 10 mV/ns of overdrive and holds its output 10 to 17 ns after the slope ends, so the staircase keeps stepping after the load is met. With the STC's times halved (`--detector-scale 0.5`, run of 2026-12-22 on the amplifier before its repair) the first sweep's setting passed 27 of 72 runs, and with them quartered 5 of 72. Two rule changes were each run once at tt, ss_hot and ff_cold and not taken: ending the event at its second reversal (undershoot case 335 to 799 mV), and arming the force through rvg while VFB is 20 or 40 mV off (steps still past 40 ns in every undershoot, light and walk case). |
 | hldo_stc targets | `python3 scripts/stc_latency.py` (run of 2026-12-22, `doc/hldo_stc.md`): latency 3.5 to 6.3 ns at 10 mV/ns of overdrive against about 1.9 ns, release 10 to 17 ns, a hold to about 7 mV/ns instead of 3, a falling threshold of 19.2 mV/ns at ff_cold above 16, and thresholds from 5.1 to 25.7 mV/ns over the crossings and 6.2 to 21.7 mV/ns over 16 samples at tt. The 16 samples ran at tt and 3.3 V only, not at VIN 3.0 and 3.6 V. The release on mismatch samples, a recheck of the crossings after the hold was widened, and a bench of re_stc were not run. | The comparison node slews about 1 V on Cstc times the overdrive, and the sense and threshold currents come from mirrors of opposite types. A variant at 19.7 uA gained little (3.84 and 5.21 ns at tt). |
 | Second simulation of the fast path | `tests/test_fastpath_spice.py` puts the model's currents into one capacitor in ngspice and agrees with the model's undershoot within 1.6 to 1.7 %, against a 2 % bound. | The single node leaves out the charge that the feedback node takes through Cm2, which follows VOUT, so a larger Cm2 alone can push the difference past 2 %. |
 | Fast path model's simplifications | The compensator moves MPA's current by one unit less a fixed residual wherever MPA sits, which a charge pulse of fixed size does not do at the window's edges. The amplifier's network is linearised at the case's starting load. The drive table and the STC's table are measured at each corner's own supply and used at tt at 3.0 and 3.6 V. V_ON has no settling of its own. No transistor-level load bench holds the model yet. | The drivers, the compensator, the load bench and the controller are not built. |
