@@ -19,18 +19,18 @@ You need two commands from the project's root.
 `.ci/run` installs what the checks use and calls `make check`. It prints the
 time of each part and the open items of `signoff/pending`. A run on a clean
 clone with an empty HOME, held to 2 cores with `taskset -c 0,1`, took these
-times (run of 2026-12-23 on commit f02e782, on a machine whose Python
+times (run of 2026-12-23 on commit 3fb05db, on a machine whose Python
 packages were already installed):
 
 | Part of `.ci/run` | Time on 2 cores |
 |---|---|
-| install | 4 s |
-| test suite (`make test`) | 170 s |
-| netlists, layout and guard-ring check | about 5 s |
-| `signoff run signoff/hldo.toml` | 782 s |
+| install | 8 s |
+| test suite (`make test`) | 181 s |
+| netlists, layout and guard-ring check | about 4 s |
+| `signoff run signoff/hldo.toml` | 1055 s |
 | `signoff run signoff/hldo_ctrl.toml` | 1 s |
 | `signoff run signoff/bod.toml` | 0 s |
-| whole run | 962 s |
+| whole run | 1249 s |
 
 The full sizing search (`make size`) and the fast path's sweep (`make
 fastpath`) run by hand, not in CI. The tests run the same code on reduced

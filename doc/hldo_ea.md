@@ -137,21 +137,22 @@ The draws that failed in the first form were run once outside CI with
 (2026-12-23, on the design with both thresholds at 1.5). Their zero-load
 margins at VIN 3.6 V are 56.3 degrees (tt, sample 20011), 58.0 degrees
 (ss_hot, sample 20002) and 58.4 degrees (ss_hot, sample 20003), and none of
-the 64 start-ups shows a rest ripple above 0.001 mV. The start-up overshoots more with mismatch at ss_hot and VIN 3.6 V than at
+the 64 start-ups shows a rest ripple above 0.001 mV.
+
+The start-up overshoots more with mismatch at ss_hot and VIN 3.6 V than at
 the nominal corners. The project row `startup_overshoot_samples` runs it with
 the 16 samples of the sign-off seed: 0.7 to 4.1 %, the most at sample 16
 (sign-off run of 2026-12-23). The first form of the drive gave 5.8 % at that
 sample, and the variants of the runs below with the short pull-down output
 gave 5.4 to 21.5 %. Seed 2 gave 6.7, 6.5 and 6.4 % at samples 20002, 20004
 and 20008 with both thresholds at 1.5 and the short output, and was not run
-again on the committed design. In these
-samples VOUT stays near ground until VIN passes about 2.5 V, 2 us after
+again on the committed design. In these samples VOUT stays near ground until VIN passes about 2.5 V, 2 us after
 bias_ok rises, because the drive can only just pull V_GA down as fast as VIN
 rises. MPA then turns on hard, VOUT rises at about 2.6 V/us, overshoots, and
 the drive rings once each way before VOUT settles. The 0.75 um pull-down
 output turns MPA on less hard, which brought sample 16 from 7.2 to 4.1 %. Its
-cost is a slower pull-down in the line step's falling edge (296 to 377 mV
-against 240 to 261 mV) and a start-up that settles in 15.9 us at ff_cold,
+cost is a slower pull-down in the line step (296 to 377 mV against 240 to 261
+mV) and a start-up that settles in 15.9 us at ff_cold,
 against the row's 20 us.
 
 ## The bleeder
@@ -183,8 +184,8 @@ branches needs only a band above the second stage's mismatch.
 These runs took the sign-off decks of the line, start-up, step and release
 benches and the loop bench at tt, ss_hot and ff_cold on the schematic, with
 the drive's sizes changed by hand (runs of 2026-12-22). The last row is the
-committed design, from the sign-off run on the schematic, which also holds the
-loop at VIN 3.0 and 3.6 V.
+first form that At rest starts from, from the sign-off run of that day on the
+schematic, which also held the loop at VIN 3.0 and 3.6 V.
 
 | Drive | Line step (mV) | Start-up overshoot (%) | Start-up settling (us) | step_mpa settling (us) | release_mpa settling (us) | Zero-load margin (deg) |
 |---|---|---|---|---|---|---|
@@ -197,7 +198,7 @@ loop at VIN 3.0 and 3.6 V.
 | ratios 20 up, 10 down, threshold 1.25 | 223 to 251 | 0 to 2.3 | 2.0 to 4.4 | 0.4 to 2.4 | 2.1 to 2.9 | not run |
 | ratios 20 up, 10 down, threshold 1.15, mirrors at L 2 um, bleeder at 1 um (first sign-off run) | 214 to 243 | 0.9 to 2.5 | 2.0 to 69 | 0.3 to 1.3 | 2.0 to 2.7 | 54 to 81, and -4 at ss_hot and VIN 3.6 V |
 | ratios 20 up, 10 down, threshold 1.25, mirrors at L 4 um, bleeder at 1 um | 233 to 266 | 0.4 to 2.5 | 2.2 to 6.4 | 0.5 to 2.7 | 2.1 to 3.0 | 69 to 75 (69 to 88 at VIN 3.0 and 3.6 V) |
-| the same with the bleeder at MB's length (committed) | 234 to 262 | 1.0 to 1.9 | 1.6 to 6.0 | 0.5 to 2.8 | 2.1 to 3.0 | 70 to 72 (70 to 88 at VIN 3.0 and 3.6 V) |
+| the same with the bleeder at MB's length (the first form of At rest) | 234 to 262 | 1.0 to 1.9 | 1.6 to 6.0 | 0.5 to 2.8 | 2.1 to 3.0 | 70 to 72 (70 to 88 at VIN 3.0 and 3.6 V) |
 
 A drive that idles at balance (first row) gives the smallest line step, but it
 adds transconductance to the main path at balance and the loop is unstable at
@@ -216,8 +217,9 @@ keep it resting there.
 
 ## Line step
 
-The line step misses its 60 mV row. VOUT reaches its peak in the first 0.2
-to 0.3 us of the 0.6 V/us edge, before the drive carries any current. At rest
+The line step misses its 60 mV row, with 296 to 377 mV at the five corners
+(sign-off run of 2026-12-23). VOUT reaches its peak in the first 0.2 to 0.3
+us of the 0.6 V/us edge, before the drive carries any current. At rest
 node u sits within about 0.1 V of VIN, and the small difference of the branch
 currents that the edge produces has to pull it down by about 0.7 V before
 XMU4 conducts. Until then V_GA follows VIN only through MPA's gate-source
