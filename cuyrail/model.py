@@ -663,6 +663,20 @@ PASSIVE_SECTIONS = {
 }
 
 
+def corner_entry(entry, where) -> Corner:
+    """A [[corner]] table of a specification or sign-off file."""
+    try:
+        name, process = entry["name"], entry["process"]
+        res, cap = entry.get("res", "typical"), entry.get("cap", "typical")
+        vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        passives = PASSIVE_SECTIONS[(res, cap)]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"{where}: corner {entry!r} is not readable") from error
+    if not isinstance(name, str) or process not in spice.PROCESSES or not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise ModelError(f"{where}: corner {entry!r} is not readable")
+    return Corner(name, vdd, temp, passives, process, res, cap)
+
+
 def corners(limits: Path = LIMITS) -> dict[str, Corner]:
     """Every corner that has device tables, with the supply and passives of the specification.
 
@@ -673,19 +687,13 @@ def corners(limits: Path = LIMITS) -> dict[str, Corner]:
         spec = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ModelError(f"cannot read the specification's corners from {limits}: {error}") from error
-    named = {}
-    for entry in spec.get("corner", []):
-        try:
-            key = (entry.get("res", "typical"), entry.get("cap", "typical"))
-            named[entry["name"]] = (float(entry["vdd"]), float(entry["temp"]), PASSIVE_SECTIONS[key], entry["process"], key)
-        except (KeyError, TypeError, ValueError) as error:
-            raise ModelError(f"{limits}: corner {entry!r} is not readable") from error
+    named = {found.name: found for found in (corner_entry(entry, limits) for entry in spec.get("corner", []))}
     result = {}
     for name, (process, temp) in tables.CORNERS.items():
-        vdd, spec_temp, passives, spec_process, (res, cap) = named.get(name, (3.3, temp, "tt", process, ("typical", "typical")))
-        if (spec_process, spec_temp) != (process, temp):
-            raise ModelError(f"corner {name} is {spec_process} at {spec_temp:g} C in {limits}, the tables have {process} at {temp:g} C")
-        result[name] = Corner(name, vdd, temp, passives, process, res, cap)
+        found = named.get(name, Corner(name, 3.3, temp, "tt", process))
+        if (found.process, found.temp) != (process, temp):
+            raise ModelError(f"corner {name} is {found.process} at {found.temp:g} C in {limits}, the tables have {process} at {temp:g} C")
+        result[name] = found
     return result
 
 
@@ -726,18 +734,10 @@ def signoff_corners(config: Path = SIGNOFF, root: Path = ROOT) -> dict[str, Corn
     """
     result = {}
     for path, entry in _corner_entries(config, root):
-        try:
-            name, process = entry["name"], entry["process"]
-            key = (entry.get("res", "typical"), entry.get("cap", "typical"))
-            vdd, temp = float(entry["vdd"]), float(entry["temp"])
-            passives = PASSIVE_SECTIONS[key]
-        except (KeyError, TypeError, ValueError, AttributeError) as error:
-            raise ModelError(f"{path}: corner {entry!r} is not readable") from error
-        if not isinstance(name, str) or process not in spice.PROCESSES or not (math.isfinite(vdd) and math.isfinite(temp)):
-            raise ModelError(f"{path}: corner {entry!r} is not readable")
-        if name in result:
-            raise ModelError(f"{path}: corner {name} is named twice")
-        result[name] = Corner(name, vdd, temp, passives, process, *key)
+        found = corner_entry(entry, path)
+        if found.name in result:
+            raise ModelError(f"{path}: corner {found.name} is named twice")
+        result[found.name] = found
     return result
 
 

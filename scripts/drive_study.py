@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from cuyrail import bench, model, resim, spice  # noqa: E402
 from cuyrail import design as designs  # noqa: E402
+from cuyrail import netlist as netlists_of  # noqa: E402
 
 JOBS = 2
 
@@ -800,10 +801,14 @@ def drive_table(results: list[Result]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def check_netlists(folder: Path) -> None:
-    for cell in ("hldo_ea", "hldo_pass"):
-        if not (folder / f"{cell}.spice").is_file():
-            raise StudyError(f"netlist {folder / (cell + '.spice')} is missing; run make netlist in {ROOT} first")
+def render_netlists(design: Path, folder: Path) -> Path:
+    """hldo_ea and hldo_pass rendered from the design, so that the decks hold the thresholds the report quotes."""
+    try:
+        for cell in ("hldo_ea", "hldo_pass"):
+            netlists_of.write(cell, design, folder)
+    except designs.DesignError as error:
+        raise StudyError(str(error)) from error
+    return folder
 
 
 def chosen_corners(known: dict[str, model.Corner], names: list[str] | None, config: Path) -> list[model.Corner]:
@@ -829,23 +834,21 @@ def main() -> int:
     parser.add_argument("--corner", nargs="+", help="corners of the sign-off file to run (default: all)")
     parser.add_argument("--signoff", type=Path, default=model.SIGNOFF, help="sign-off file whose corners are run")
     parser.add_argument("--design", type=Path, default=ROOT / "design/hldo.toml",
-                        help="design file of the netlists, for threshold_ratio and down_threshold_ratio")
+                        help="design file whose hldo_ea and hldo_pass the study renders and runs")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/drive_study_tables.md")
     parser.add_argument("--table", type=Path, default=ROOT / "tables/hldo_ea_drive.toml", help="drive table to write")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "build/netlist", help="folder of the rendered netlists")
     parser.add_argument("--work", type=Path, help="folder for the run folders (default: a temporary folder)")
     args = parser.parse_args()
     start = time.monotonic()
 
     try:
-        netlists = args.netlist.resolve()
-        check_netlists(netlists)
         corners = chosen_corners(signoff_corners(args.signoff), args.corner, args.signoff)
         thresholds = threshold_of(args.design)
 
         # Run the corners two at a time, each deck after the other
         with tempfile.TemporaryDirectory(prefix="drive_study_") as scratch:
             work = (args.work or Path(scratch)).resolve()
+            netlists = render_netlists(args.design, work / "netlist")
             say(f"corners {', '.join(corner.name for corner in corners)}, threshold_ratio {thresholds.up:g} up, "
                 f"down_threshold_ratio {thresholds.down:g} down, run folders in {work}")
             with ThreadPoolExecutor(max_workers=JOBS) as pool:

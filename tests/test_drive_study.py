@@ -190,13 +190,23 @@ def test_figures_are_never_blank():
     assert study.delay_text(study.Reach(412e-9, 12e-6)) == "412 ns"
 
 
-def test_missing_netlist(tmp_path):
-    print("check: a folder without the netlists is refused with the command that makes them")
-    with pytest.raises(study.StudyError, match="make netlist"):
-        study.check_netlists(tmp_path)
-    (tmp_path / "hldo_ea.spice").write_text("* hldo_ea\n")
-    with pytest.raises(study.StudyError, match="hldo_pass"):
-        study.check_netlists(tmp_path)
+def test_netlists_come_from_the_design(tmp_path):
+    print("check: the study renders hldo_ea and hldo_pass from the design it quotes")
+    folder = study.render_netlists(study.ROOT / "design/hldo.toml", tmp_path / "netlist")
+    thresholds = study.threshold_of(study.ROOT / "design/hldo.toml")
+    text = (folder / "hldo_ea.spice").read_text()
+    assert f"{thresholds.up:g} pulling up and {thresholds.down:g} pulling down" in text
+    assert (folder / "hldo_pass.spice").is_file()
+
+
+def test_missing_or_garbled_design_renders_nothing(tmp_path):
+    print("check: a missing or garbled design is refused before any deck runs")
+    with pytest.raises(study.StudyError):
+        study.render_netlists(tmp_path / "missing.toml", tmp_path / "netlist")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[ea\n")
+    with pytest.raises(study.StudyError):
+        study.render_netlists(garbled, tmp_path / "netlist")
 
 
 def test_report_has_every_figure():

@@ -343,7 +343,9 @@ tried.
 
 ## Drive study
 
-`scripts/drive_study.py` holds hldo_ea alone with VOUT at 1.8 V and V_GA at
+`scripts/drive_study.py` renders hldo_ea and hldo_pass from the design file
+it is given, so that its decks hold the thresholds it reports. It holds hldo_ea
+alone with VOUT at 1.8 V and V_GA at
 the levels where MPA carries 0.1 mA and I_hi (8 mA), at the five corners of
 `signoff/hldo.toml`, and sweeps VFB - VREF. It writes
 `doc/drive_study_tables.md`: the current into V_GA from -100 to +100 mV, the
