@@ -915,6 +915,13 @@ take their rows from its result (``doc/fastpath.md``).
      - The sweep holds hldo_cout at 150 pF and says why beside its settings.
        A larger capacitor needs the start-up sized with it first.
      - ``startup_time`` at the five corners in CI.
+   * - G7
+     - With mismatch at ff_cold and sf and 125 C, stcl stays high after a
+       rising step, and after one step the opposite output can fire tens of
+       ns later.
+     - major
+     - None yet, listed in the cell's guide.
+     - No bench yet.
 
 The first draft of the model had faults of its own, found by reading it with
 small runs. VOUT before an event was not judged, the cut's V_OFF check failed

@@ -34,7 +34,7 @@ there limit-cycles.
 |---|---|---|---|
 | loop | `hldo_loop.sp` | pm_deg, ugf_hz, adc_db, ea_current_ua | loop gain by double injection at {iload}: a voltage and a current probe between VOUT and the sense side |
 | static | `hldo_static.sp` | vout_min_v, vout_max_v | DC sweep of the load from 0 to 50 mA in 0.5 mA steps |
-| noise | `hldo_noise.sp` | vn_uvrms | `.noise` at 10 mA, integrated from 10 Hz to 100 kHz |
+| noise | `hldo_noise.sp` | vn_uvrms | `.noise` at 10 mA, integrated from 10 Hz to 100 kHz; the divider's resistor bodies are noiseless in ngspice, so their thermal noise is left out |
 | psrr | `hldo_psrr.sp` | psrr_10k_db | `.ac` on VIN at 10 mA, read at 10 kHz |
 | line | `hldo_line.sp` | deviation_mv, drive_switchings, drive_late_switchings, rest_ripple_mv | VIN from 3.0 to 3.6 V in 1 us at 10 us and back in 1 us at 61 us, at 10 mA |
 | startup | `hldo_startup.sp` | overshoot_pct, settle_us, rest_ripple_mv | VIN from 0 to the corner's supply in 10 us at zero load, with a late bias |

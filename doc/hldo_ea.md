@@ -68,8 +68,11 @@ output devices are off. XMPO (2/0.5 um) pulls V_GA to VIN, so MPA stays off
 while the amplifier has no bias, and XMXS holds the buffer node x at ground.
 Without the hold of x, x sat near VIN until the bias arrived and then fell to
 ground, and Cm1 coupled that fall onto V_GA and turned MPA fully on (start-up
-overshoot of 32 to 43 % at VIN ramps of 0.33 V/us). The inverter XMIP and
-XMIN gives the inverted bias_ok.
+overshoot of 32 to 43 % at VIN ramps of 0.33 V/us). The hold of x is enough
+for the start-up bench's VIN ramp of 10 us. On a VIN ramp of 1 us, Cm1 lifts x
+faster than XMXS can hold it, and VOUT rises to VIN before the loop brings it
+back. At ff_hot a 20 us ramp also overshoots past the start-up row's 5 %. The
+inverter XMIP and XMIN gives the inverted bias_ok.
 
 ## At rest
 

@@ -1,11 +1,12 @@
 # Spike-to-time converter
 
-hldo_stc watches the slope of VOUT. stch is asserted while VOUT falls faster
-than the falling threshold, and stcl while it rises faster than the rising
-threshold. Both outputs are logic levels of the VIN domain (0 or VIN). The
-cell is the derivative path of the hybrid LDO described in "A
-Bandwidth-Boosted Hybrid LDO With Spike-To-Time Converter for Near-Threshold
-Regulation", Section II-E "Spike-to-Time Converter".
+hldo_stc watches the slope of VOUT. With nominal devices at the corners of the
+sign-off configuration, stch is asserted while VOUT falls faster than the
+falling threshold, and stcl while it rises faster than the rising threshold.
+Both outputs are logic levels of the VIN domain (0 or VIN). The cell is the
+derivative path of the hybrid LDO described in "A Bandwidth-Boosted Hybrid LDO
+With Spike-To-Time Converter for Near-Threshold Regulation", Section II-E
+"Spike-to-Time Converter".
 
 The netlist comes from `templates/hldo_stc.spice.j2`, sized by the `[stc]`
 table of `design/hldo.toml`. The sizes are set by hand from the runs below.
@@ -186,9 +187,18 @@ of mismatch in each mirror moves the difference by tens of percent.
 - The hold lowers the threshold to about 7 mV/ns (two units on 0.29 pF, a
   hand figure), not to 3 mV/ns. A hold margin of one unit, the first sizing,
   latched stcl at sf and 125 C because four nFET units carried less than
-  three pFET units there.
+  three pFET units there. Two units still latch it with mismatch. In some
+  samples at ff_cold and at sf and 125 C, stcl stays high after a rising
+  step with VOUT flat, because the five threshold units carry less than the
+  sense current there.
 - The release takes 10 to 17 ns, set by the hold margin charging the
   comparison node back from the clamp.
+- After a single step of VOUT that then stays flat, the opposite output can
+  fire some tens of nanoseconds later. The damping resistor (XRZ1 or XRZ2)
+  carries the booster's swing onto the common-gate bias (vbn or vbp), which
+  one unit holds, and as that bias recovers the other branch conducts past
+  its threshold. It was seen in mismatch samples at tt and ff_cold, and with
+  nominal devices at sf and fs at -40 C.
 - The threshold spreads from 5.06 to 25.7 mV/ns over the crossings and
   from 6.21 to 21.7 mV/ns over 16 mismatch samples at tt, against 8 to
   16 mV/ns. Larger mirror devices, and sense and threshold currents taken
